@@ -1,0 +1,76 @@
+# ==========================================================================
+# Makefile  build, views and tests of SumCellTestChip
+# ==========================================================================
+
+CXX        ?= g++
+CXXFLAGS   ?= -std=c++17 -O2 -Wall -Wextra -Wpedantic -Werror
+PYTHON_EXE ?= /opt/eda/bin/python3
+VENV       ?= build/venv
+PYTHON     := $(VENV)/bin/python
+
+CELLS       := su_xnx2_1
+HEADERS     := $(wildcard src/*.hpp)
+LIB_SOURCES := $(filter-out src/main.cpp,$(wildcard src/*.cpp))
+
+export PDK      := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+export OMP_NUM_THREADS := 1
+
+.PHONY: all views update-views venv test unit readback area signoff clean
+
+all: views
+
+# --------------------------------------------------------------------------
+# Generator and views
+# --------------------------------------------------------------------------
+
+build/bin/sumcell: $(LIB_SOURCES) src/main.cpp $(HEADERS)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -Isrc -o $@ $(LIB_SOURCES) src/main.cpp
+
+build/bin/unit_tests: $(LIB_SOURCES) $(HEADERS) $(wildcard tests/unit/*.cpp tests/unit/*.hpp)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -Isrc -Itests/unit -o $@ $(LIB_SOURCES) $(wildcard tests/unit/*.cpp)
+
+views: build/bin/sumcell rules/sg13g2_rules.tsv $(CELLS:%=cells/%.cdl)
+	build/bin/sumcell build --rules rules/sg13g2_rules.tsv --cells cells --out build $(CELLS)
+
+# committed LEF after a change to a recipe or a schematic
+update-views: views
+	cp $(CELLS:%=build/lef/%.lef) lef/
+
+# --------------------------------------------------------------------------
+# Tests
+# --------------------------------------------------------------------------
+
+$(PYTHON): requirements.txt
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	@touch $@
+
+venv: $(PYTHON)
+
+unit: build/bin/unit_tests $(PYTHON)
+	build/bin/unit_tests
+	$(PYTHON) -m pytest -q tests/unit
+
+readback: views $(PYTHON)
+	$(PYTHON) tests/readback.py --all build
+
+# stands in for the spec's area rows, whose figure signoff takes from the bounding box of every layer
+area: views $(PYTHON)
+	$(PYTHON) tests/area_check.py --limits signoff/sumcell.limits.toml --gds build/gds --lef lef $(CELLS)
+
+signoff: views
+	signoff run signoff/sumcell.toml
+
+# each stage with its minutes, for the CI log
+stage = @start=$$(date +%s); $(MAKE) --no-print-directory $(1) || exit 1; \
+	echo "stage $(2): $$(awk -v s=$$(( $$(date +%s) - start )) 'BEGIN { printf "%.1f", s / 60 }') min"
+
+test:
+	$(call stage,unit readback area,unit and read-back tests)
+	$(call stage,signoff,sign-off)
+
+clean:
+	rm -rf build

@@ -1,0 +1,29 @@
+// ==========================================================================
+// cells.hpp  layout recipes of the library cells
+// ==========================================================================
+#pragma once
+
+#include <memory>
+#include <string>
+#include <vector>
+
+#include "cdl.hpp"
+#include "geometry.hpp"
+#include "lef.hpp"
+#include "rules.hpp"
+
+namespace sumcell {
+
+struct CellView {
+    std::unique_ptr<Cell> cell;
+    Coord width  = 0;
+    Coord height = 0;
+    std::vector<PinInfo> pins;
+};
+
+std::vector<std::string> recipe_names();
+
+// draws the named cell from its schematic; throws LayoutError for a schematic the recipe cannot place
+CellView build_cell(const std::string& name, const RuleTable& rules, const Subckt& schematic);
+
+}  // namespace sumcell

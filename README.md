@@ -1,0 +1,53 @@
+# SumCellTestChip
+
+SumCellTestChip is a small standard-cell library and test die for IHP SG13G2. Its cells are the dual-output feedback XOR/XNOR gate and the transmission-gate full adder of the low-power adder article ("Optimising power consumption and delay in full-adder design based on CMOS technology", sections 3 and 4), re-sized to sg13_lv devices at L 0.13 um and 1.2 V, together with latch-array and CAM bits built on the same XOR/XNOR, a footer sleep switch and the CAM periphery.
+
+Every cell starts from a hand-written CDL schematic in `cells/`. The generator `sumcell` (C++17, standard library only) reads the schematic and the rule table `rules/sg13g2_rules.tsv`, which `rules/write_rules.py` writes from the kit's DRC deck, and draws the cell in the frame of sg13g2_stdcell. It writes GDSII, a canonical polygon dump and the LEF abstract. The cells abut the kit's own cells and are judged by the kit's DRC and LVS through `signoff`.
+
+## 1 Status
+
+The generator, the rule table and su_xnx2_1 are built. The other cells, characterisation, the routed block and the die are not built yet. Every item that is not built or not met is a row of `signoff/pending`, which CI prints.
+
+## 2 Tools
+
+The project needs the following tools on the machine. They are not installed by the project.
+
+| Tool       | Use                                                        |
+|------------|------------------------------------------------------------|
+| signoff    | the sign-off: DRC, LVS, abutment, extraction, benches, faults |
+| KLayout    | the kit's DRC deck, read-back of the GDS (Python module `klayout`) |
+| Magic, Netgen | extraction and LVS inside `signoff`                      |
+| ngspice    | benches, with the kit's models (`PDK=ihp-sg13g2`)           |
+| g++ 12, make | the generator                                            |
+
+The IHP SG13G2 kit must be installed under `$PDK_ROOT` (default `/opt/pdk`). Only a last line SIGNOFF PASS from `signoff run signoff/sumcell.toml` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+Python packages from PyPI (gdstk and pytest, pinned in `requirements.txt`) are installed by `make venv` into `build/venv`, a virtual environment made from `$PYTHON_EXE` with its site packages, so that the kit's `klayout` module stays visible. `make test` runs this step when the environment is missing.
+
+## 3 Use
+
+The two set-up commands are listed in the following table.
+
+| Command     | Result                                                                 |
+|-------------|------------------------------------------------------------------------|
+| `make`      | builds `sumcell` and writes `build/gds`, `build/dump` and `build/lef` for every cell |
+| `make test` | unit tests, GDS read-back, then `signoff run signoff/sumcell.toml`      |
+
+After a change to a schematic or a recipe, `make update-views` copies the rebuilt LEF into `lef/`, where the sign-off compares it with the one just built. The rule table is regenerated with `python3 rules/write_rules.py -o rules/sg13g2_rules.tsv`.
+
+The die's own sign-off (`make die-signoff`) does not fit in the CI budget and runs outside CI. The die is not built yet.
+
+## 4 Repository
+
+The layout of the repository is listed in the following table.
+
+| Path              | Content                                                  |
+|-------------------|----------------------------------------------------------|
+| `src/`            | C++ sources of `sumcell`                                 |
+| `cells/`          | CDL schematics                                           |
+| `rules/`          | rule-table writer and the generated table                |
+| `lef/`, `verilog/` | committed views                                         |
+| `benches/`        | ngspice decks run by `signoff`                           |
+| `signoff/`        | configuration, locked limits, pending list               |
+| `tests/`          | unit tests, read-back test, own inputs (`cases`), fault patches (`faults`) |
+| `doc/`            | design review table                                      |
