@@ -16,7 +16,7 @@ export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS := 1
 
-.PHONY: all views update-views venv test unit readback area signoff clean
+.PHONY: all views update-views venv test unit readback area signoff cross skew clean
 
 all: views
 
@@ -64,13 +64,22 @@ area: views $(PYTHON)
 signoff: views
 	signoff run signoff/sumcell.toml
 
+# second simulation of the bench figures signoff reported
+cross: $(PYTHON)
+	$(PYTHON) tests/cross_check.py
+
+# outside the specification: prints its misses, fails only when it cannot run
+skew:
+	bash tests/skew_probe.sh
+
 # each stage with its minutes, for the CI log
 stage = @start=$$(date +%s); $(MAKE) --no-print-directory $(1) || exit 1; \
 	echo "stage $(2): $$(awk -v s=$$(( $$(date +%s) - start )) 'BEGIN { printf "%.1f", s / 60 }') min"
 
 test:
 	$(call stage,unit readback area,unit and read-back tests)
-	$(call stage,signoff,sign-off)
+	$(call stage,signoff cross,sign-off)
+	$(call stage,skew,skewed corners probe)
 
 clean:
 	rm -rf build

@@ -106,7 +106,11 @@ while k lt 13
       let count = 1
     end
     if count lt points
-      let time_x = grid * (first + count - 1 + (half - wave[count - 1]) / (wave[count] - wave[count - 1]))
+      let time_x = grid * (first + count - 1)
+      let rise = wave[count] - wave[count - 1]
+      if rise ne 0
+        let time_x = time_x + grid * (half - wave[count - 1]) / rise
+      end
     else
       let time_x = grid * final
     end
@@ -118,7 +122,11 @@ while k lt 13
       let count = 1
     end
     if count lt points
-      let time_xn = grid * (first + count - 1 + (half - wave[count - 1]) / (wave[count] - wave[count - 1]))
+      let time_xn = grid * (first + count - 1)
+      let rise = wave[count] - wave[count - 1]
+      if rise ne 0
+        let time_xn = time_xn + grid * (half - wave[count - 1]) / rise
+      end
     else
       let time_xn = grid * final
     end

@@ -113,8 +113,9 @@ The findings of the first review are listed in the following table.
      - medium
      - An NMOS at L 0.26 um is stronger at 0.6 V than one at L 0.13 um.
        Feedback weakened by length latches wrong after input 00 to 01.
-     - Feedback devices are weakened by width (0.30 um). xnx_function and
-       fa_function bind from 0.6 to 1.2 V at the typical corner.
+     - Feedback devices are weakened by width (NMOS 0.15 um, PMOS 0.30 um,
+       all at L 0.13 um). xnx_function and fa_function bind from 0.6 to
+       1.2 V at the typical corner.
      - xnx_function and fa_function, and the no_regeneration fault.
      - Built for su_xnx2_1 (row xnx_function with bench xnx_sweep, fault
        no_regeneration). fa_function not built yet
@@ -126,7 +127,10 @@ The findings of the first review are listed in the following table.
      - The lock states 29.0304, 50.8032, 30.8448 and 45.36 um2 for 16, 28, 17
        and 25 sites.
      - The area rows xnx_area, fa_area, latbit_area and cambit_area.
-     - Built for su_xnx2_1 (row xnx_area). The other rows are not built yet
+     - Built for su_xnx2_1 (row xnx_area, whose figure signoff takes from
+       the bounding box of every layer, so ``tests/area_check.py`` stands in
+       under a ``tool:`` row ``sumcell:spec:xnx_area``). The other rows are
+       not built yet
        (``sumcell:spec:fa_area``, ``sumcell:spec:latbit_area``,
        ``sumcell:spec:cambit_area``).
 

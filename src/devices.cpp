@@ -138,29 +138,22 @@ Row::Row(const RuleTable& rules, const Subckt& schematic, std::vector<Column> co
 
     // toward a neighbour that shares the diffusion, a device stops short of the neighbour's gate unless the
     // neighbour's Activ covers its whole height
-    for (std::size_t i = 0; i < columns_.size(); ++i) {
-        const Column& column = columns_[i];
-        if (!column.gate) continue;
-        for (Side side : {Side::p, Side::n}) {
-            const std::string& name = side == Side::p ? column.p : column.n;
-            if (name.empty()) continue;
-            Rect& rect = activ_[name];
-
-            auto extent = [&](std::size_t diffusion, std::size_t neighbour, bool has_neighbour, int sign) {
-                if (!has_neighbour) return columns_[diffusion].x + sign * end;
-                const Column& other = columns_[neighbour];
-                const std::string& other_name = side == Side::p ? other.p : other.n;
-                if (other_name.empty()) return columns_[diffusion].x + sign * end;
-                Rect other_rect = activ_[other_name];
-                Coord edge = other.x - sign * gate_half;
-                bool covered = other_rect.y0 <= rect.y0 && other_rect.y1 >= rect.y1;
-                return covered ? edge : edge - sign * gate_gap;
-            };
-            rect.x0 = extent(i - 1, i - 2, i >= 2 && columns_[i - 2].gate, -1);
-            rect.x1 = extent(i + 1, i + 2, i + 2 < columns_.size() && columns_[i + 2].gate, +1);
-            device_column_[name] = i;
-        }
-    }
+    each_device([&](std::size_t i, Side side, const std::string& name) {
+        Rect& rect = activ_[name];
+        auto extent = [&](std::size_t diffusion, std::size_t neighbour, bool has_neighbour, int sign) {
+            if (!has_neighbour) return columns_[diffusion].x + sign * end;
+            const Column& other = columns_[neighbour];
+            const std::string& other_name = side == Side::p ? other.p : other.n;
+            if (other_name.empty()) return columns_[diffusion].x + sign * end;
+            Rect other_rect = activ_[other_name];
+            Coord edge = other.x - sign * gate_half;
+            bool covered = other_rect.y0 <= rect.y0 && other_rect.y1 >= rect.y1;
+            return covered ? edge : edge - sign * gate_gap;
+        };
+        rect.x0 = extent(i - 1, i - 2, i >= 2 && columns_[i - 2].gate, -1);
+        rect.x1 = extent(i + 1, i + 2, i + 2 < columns_.size() && columns_[i + 2].gate, +1);
+        device_column_[name] = i;
+    });
 }
 
 Coord Row::device_width(const std::string& name) const { return schematic_.device(name).width; }
@@ -168,34 +161,28 @@ Coord Row::device_width(const std::string& name) const { return schematic_.devic
 void Row::check_schematic() const {
     Coord length = rules_.nm("Gat_a");
     std::set<std::string> placed;
-    for (std::size_t i = 0; i < columns_.size(); ++i) {
-        const Column& column = columns_[i];
-        if (!column.gate) continue;
-        for (Side side : {Side::p, Side::n}) {
-            const std::string& name = side == Side::p ? column.p : column.n;
-            if (name.empty()) continue;
-            const Mos& mos = schematic_.device(name);
-            if (!placed.insert(name).second) throw LayoutError(name + ": placed twice by the recipe");
-            if (mos.pmos() != (side == Side::p))
-                throw LayoutError(name + ": a " + mos.model + " cannot sit in the " +
-                                  (side == Side::p ? "PMOS" : "NMOS") + " row");
-            if (mos.length != length)
-                throw LayoutError(name + ": l=" + std::to_string(mos.length) + "n, the recipe draws only " +
-                                  std::to_string(length) + "n gates");
-            if (mos.bulk != (side == Side::p ? "VDD" : "VSS"))
-                throw LayoutError(name + ": bulk " + mos.bulk + " is not the row's well or substrate");
-            if (i == 0 || i + 1 >= columns_.size() || columns_[i - 1].gate || columns_[i + 1].gate)
-                throw LayoutError(name + ": the recipe gives it no diffusion on both sides");
-            const std::string& left  = side == Side::p ? columns_[i - 1].p : columns_[i - 1].n;
-            const std::string& right = side == Side::p ? columns_[i + 1].p : columns_[i + 1].n;
-            bool matches = (left == mos.drain && right == mos.source) || (left == mos.source && right == mos.drain);
-            if (!matches)
-                throw LayoutError(name + ": the recipe places it between " + left + " and " + right +
-                                  ", the schematic joins " + mos.drain + " and " + mos.source);
+    each_device([&](std::size_t i, Side side, const std::string& name) {
+        const Mos& mos = schematic_.device(name);
+        if (!placed.insert(name).second) throw LayoutError(name + ": placed twice by the recipe");
+        if (mos.pmos() != (side == Side::p))
+            throw LayoutError(name + ": a " + mos.model + " cannot sit in the " +
+                              (side == Side::p ? "PMOS" : "NMOS") + " row");
+        if (mos.length != length)
+            throw LayoutError(name + ": l=" + std::to_string(mos.length) + "n, the recipe draws only " +
+                              std::to_string(length) + "n gates");
+        if (mos.bulk != (side == Side::p ? "VDD" : "VSS"))
+            throw LayoutError(name + ": bulk " + mos.bulk + " is not the row's well or substrate");
+        if (i == 0 || i + 1 >= columns_.size() || columns_[i - 1].gate || columns_[i + 1].gate)
+            throw LayoutError(name + ": the recipe gives it no diffusion on both sides");
+        const std::string& left  = side == Side::p ? columns_[i - 1].p : columns_[i - 1].n;
+        const std::string& right = side == Side::p ? columns_[i + 1].p : columns_[i + 1].n;
+        bool matches = (left == mos.drain && right == mos.source) || (left == mos.source && right == mos.drain);
+        if (!matches)
+            throw LayoutError(name + ": the recipe places it between " + left + " and " + right +
+                              ", the schematic joins " + mos.drain + " and " + mos.source);
 
-            check_fit(rules_, mos);
-        }
-    }
+        check_fit(rules_, mos);
+    });
     for (const auto& mos : schematic_.devices)
         if (!placed.count(mos.name)) throw LayoutError(mos.name + ": in the schematic but not placed by the recipe");
 }

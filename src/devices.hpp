@@ -80,6 +80,17 @@ public:
     void draw_devices(Cell& cell) const;
 
 private:
+    // calls visit(column index, side, device name) for every placed device
+    template <typename Visit>
+    void each_device(Visit visit) const {
+        for (std::size_t i = 0; i < columns_.size(); ++i) {
+            if (!columns_[i].gate) continue;
+            for (Side side : {Side::p, Side::n}) {
+                const std::string& name = side == Side::p ? columns_[i].p : columns_[i].n;
+                if (!name.empty()) visit(i, side, name);
+            }
+        }
+    }
     void check_schematic() const;
     Coord device_width(const std::string& name) const;
 

@@ -1,0 +1,362 @@
+# ==========================================================================
+# cross_check.py  second simulation of the reported bench figures
+# ==========================================================================
+
+import argparse
+import csv
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT_SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+TIMEOUT = 900
+
+# sweep bench sequence and time grid
+PAIRS = "00 01 00 10 00 11 01 10 01 11 10 11 00".split()
+STEP = 10e-9
+GRID = STEP / 2000
+SWEEP_CORNER = "typ_1p20V_25C"
+SWEEP_VDD = 1.2
+
+# level bench instances, one per input pair
+LEVEL_CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+LEVEL_INSTANCES = ("x00", "x01", "x10", "x11")
+
+# hand values of the stand-in cells in tests/cases
+LEVELS_FIXTURE = {"low_pct": 23.0, "high_pct": 64.0}
+SWEEP_FIXTURE_DELAY_PS = 213.0
+STUCK_ERRORS = sum(pair.count("1") == 1 for pair in PAIRS)
+
+
+class CrossError(Exception):
+    pass
+
+
+# --------------------------------------------------------------------------
+# Reported figures
+# --------------------------------------------------------------------------
+
+def number(value, where):
+    if isinstance(value, bool):
+        raise CrossError(f"{where}: {value!r} is not a number")
+    try:
+        result = float(value)
+    except (TypeError, ValueError):
+        raise CrossError(f"{where}: {value!r} is not a number")
+    if not math.isfinite(result):
+        raise CrossError(f"{where}: {value!r} is not a finite number")
+    return result
+
+
+def spec_rows(limits):
+    try:
+        table = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CrossError(f"{limits}: {error}")
+    return {row["figure"]: row["name"] for row in table.get("spec", []) if "figure" in row and "name" in row}
+
+
+def report_figure(report, row):
+    try:
+        figures = json.loads(Path(report).read_text())["figures"]
+    except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
+        raise CrossError(f"{report}: unreadable ({error})")
+    if not isinstance(figures, dict) or f"spec.{row}" not in figures:
+        raise CrossError(f"{report}: no figure spec.{row}")
+    return number(figures[f"spec.{row}"], f"{report}: spec.{row}")
+
+
+def point_figures(values, row):
+    try:
+        with open(values, newline="") as stream:
+            table = list(csv.DictReader(stream))
+    except (OSError, csv.Error) as error:
+        raise CrossError(f"{values}: unreadable ({error})")
+    return {line.get("where"): number(line.get("value"), f"{values}: {row} at {line.get('where')}")
+            for line in table if line.get("row") == row}
+
+
+def bench_figure(signoff, figure, where):
+    # The report holds one value per row, the worst over corners and
+    # supplies, so the value at one point is read from the value table.
+    rows = spec_rows(ROOT / "signoff" / "sumcell.limits.toml")
+    if figure not in rows:
+        raise CrossError(f"no spec row has the figure {figure}")
+    row = rows[figure]
+    worst = report_figure(Path(signoff) / "report.json", row)
+    points = point_figures(Path(signoff) / "spec" / "values.csv", row)
+    if where not in points:
+        raise CrossError(f"{signoff}: no value of {figure} at {where}")
+    if not any(math.isclose(worst, value, rel_tol=1e-5, abs_tol=1e-12) for value in points.values()):
+        raise CrossError(f"{signoff}: report value {worst:g} of {figure} is none of the table's values")
+    return points[where]
+
+
+# --------------------------------------------------------------------------
+# Comparison
+# --------------------------------------------------------------------------
+
+def compare(label, bench, cross, relative=None, absolute=None):
+    difference = abs(bench - cross)
+    if relative is not None:
+        agree = difference <= relative * min(abs(bench), abs(cross))
+        limit = f"{100 * relative:g} %"
+    else:
+        agree = difference <= absolute
+        limit = f"{absolute:g}"
+    print(f"{label:<52} bench {bench:<12.7g} check {cross:<12.7g} within {limit:<6} "
+          f"{'ok' if agree else 'MISMATCH'}")
+    return agree
+
+
+def control_block(deck):
+    try:
+        text = Path(deck).read_text()
+    except OSError as error:
+        raise CrossError(f"{deck}: {error}")
+    block = re.search(r"^\.control\b.*?^\.endc\b", text, re.M | re.S | re.I)
+    if not block:
+        raise CrossError(f"{deck}: no .control block")
+    lines = (line.strip() for line in block.group(0).splitlines())
+    return [line for line in lines if line and not line.startswith("*")]
+
+
+def same_control(bench, deck):
+    same = control_block(bench) == control_block(deck)
+    label = f"{Path(bench).name} .control in {Path(deck).parent.name}/run.sp"
+    print(f"{label:<52} {'same' if same else 'differs':<40} {'ok' if same else 'MISMATCH'}")
+    return same
+
+
+# --------------------------------------------------------------------------
+# Decks and runs
+# --------------------------------------------------------------------------
+
+def scratch_copy(source, target):
+    if not (Path(source) / "run.sp").is_file():
+        raise CrossError(f"{source}: no bench run (run.sp missing)")
+    shutil.rmtree(target, ignore_errors=True)
+    shutil.copytree(source, target)
+    return Path(target)
+
+
+def replace_control(folder, lines):
+    deck = folder / "run.sp"
+    text, count = re.subn(r"^\.control\b.*?^\.endc\b[^\n]*\n", "\n".join(lines) + "\n", deck.read_text(),
+                          flags=re.M | re.S | re.I)
+    if count != 1:
+        raise CrossError(f"{deck}: {count} .control blocks, expected one")
+    deck.write_text(text)
+
+
+def replace_cell(folder, fixture):
+    cells = folder / "cells.spice"
+    text, count = re.subn(r"^\.subckt\s+su_xnx2_1\b.*?^\.ends\b[^\n]*\n?", f".include {fixture}\n",
+                          cells.read_text(), flags=re.M | re.S | re.I)
+    if count != 1:
+        raise CrossError(f"{cells}: {count} definitions of su_xnx2_1, expected one")
+    cells.write_text(text)
+
+
+def ngspice(folder):
+    # OMP_NUM_THREADS does not reach the thread count of ngspice itself, so
+    # the copied kit file gets the house's single thread appended.
+    try:
+        spiceinit = KIT_SPICEINIT.read_text()
+    except OSError as error:
+        raise CrossError(f"kit .spiceinit: {error}")
+    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True,
+                                text=True, errors="replace", timeout=TIMEOUT)
+    except FileNotFoundError:
+        raise CrossError("ngspice is not on the PATH")
+    except subprocess.TimeoutExpired:
+        raise CrossError(f"{folder}/run.sp: no result within {TIMEOUT} s")
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise CrossError(f"{folder}/run.sp: ngspice exit status {result.returncode}, see run.log")
+    return result.stdout
+
+
+def printed(output, names, where):
+    found = dict(re.findall(r"^\s*(\w+)\s*=\s*(\S+)", output, re.M))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise CrossError(f"{where}: no result for {', '.join(missing)}")
+    return {name: number(found[name], f"{where}: {name}") for name in names}
+
+
+def operating_point(output, where):
+    values = {}
+    lines = output.splitlines()
+    for index, line in enumerate(lines):
+        if line.startswith("Index") and index + 2 < len(lines):
+            names = line.split()[1:]
+            row = lines[index + 2].split()
+            if len(row) != len(names) + 1 or row[0] != "0":
+                raise CrossError(f"{where}: unparsed table row {lines[index + 2]!r}")
+            values.update((name, number(value, f"{where}: {name}")) for name, value in zip(names, row[1:]))
+    return values
+
+
+# --------------------------------------------------------------------------
+# Sweep bench
+# --------------------------------------------------------------------------
+
+def transitions():
+    for k in range(1, len(PAIRS)):
+        changed = [i for i in range(2) if PAIRS[k][i] != PAIRS[k - 1][i]]
+        if len(changed) == 1:
+            rising = PAIRS[k][changed[0]] == "1"
+            odd = PAIRS[k].count("1") == 1
+            yield k, "ab"[changed[0]], rising, odd
+
+
+def sweep_run(signoff):
+    return Path(signoff) / "spec" / "xnx_sweep" / f"{SWEEP_CORNER}_vdd_{SWEEP_VDD:g}"
+
+
+def sweep_measures(vdd):
+    half = vdd / 2
+    finish = len(PAIRS) * STEP
+    lines = [f".tran {GRID:.6e} {finish:.6e}"]
+
+    # levels at the end of each step
+    for k in range(len(PAIRS)):
+        for node in ("a", "b", "x", "xn"):
+            lines.append(f".meas tran end_{node}_{k} FIND v({node}) AT={(k + 1) * STEP - GRID:.6e}")
+
+    # 50 % crossings after each single-input transition
+    for k, source, rising, odd in transitions():
+        trigger = f"TRIG v({source}) VAL={half:.6g} {'RISE' if rising else 'FALL'}=1 TD={k * STEP:.6e}"
+        for output, high in (("x", odd), ("xn", not odd)):
+            target = f"TARG v({output}) VAL={half:.6g} {'RISE' if high else 'FALL'}=1 TD={k * STEP:.6e}"
+            lines.append(f".meas tran delay_{output}_{k} {trigger} {target}")
+
+    # supply power over the twelve transitions, without the settling step
+    lines.append(f".meas tran power AVG par('-v(vdd)*i(VDD)') FROM={STEP:.6e} TO={finish:.6e}")
+    return lines
+
+
+def sweep_misses(levels, vdd):
+    misses = 0
+    for k, pair in enumerate(PAIRS):
+        for node, level in zip("ab", pair):
+            if abs(levels[f"end_{node}_{k}"] - int(level) * vdd) > 0.1 * vdd:
+                raise CrossError(f"input {node} at the end of step {k} is not the sequence's {level}")
+        odd = pair.count("1") == 1
+        misses += abs(levels[f"end_x_{k}"] - odd * vdd) > 0.1 * vdd
+        misses += abs(levels[f"end_xn_{k}"] - (not odd) * vdd) > 0.1 * vdd
+    return misses
+
+
+def check_sweep(signoff, scratch):
+    where = f"{SWEEP_CORNER} vdd={SWEEP_VDD:g}"
+    bench = {name: bench_figure(signoff, f"xnx_sweep.{name}", where)
+             for name in ("errors", "delay_ps", "power_uw", "pdp_fj")}
+    folder = scratch_copy(sweep_run(signoff), Path(scratch) / "sweep")
+    if not re.search(rf"^\.param\s+vdd\s*=\s*{SWEEP_VDD:g}\s*$", (folder / "run.sp").read_text(), re.M):
+        raise CrossError(f"{folder}/run.sp: no .param vdd={SWEEP_VDD:g}")
+
+    lines = sweep_measures(SWEEP_VDD)
+    replace_control(folder, lines)
+    names = [line.split()[2] for line in lines if line.startswith(".meas")]
+    results = printed(ngspice(folder), names, folder / "run.sp")
+
+    delays = [value for name, value in results.items() if name.startswith("delay_")]
+    delay_ps = 1e12 * max(delays)
+    power_uw = 1e6 * results["power"]
+    misses = sweep_misses(results, SWEEP_VDD)
+    print(f"xnx_sweep {where}: {len(delays)} delays over {len(delays) // 2} single-input transitions")
+    return all([
+        compare(f"xnx_sweep.errors {where}", bench["errors"], 0, absolute=0),
+        compare(f"xnx_sweep.errors {where} end levels", bench["errors"], misses, absolute=0),
+        compare(f"xnx_sweep.delay_ps {where}", bench["delay_ps"], delay_ps, relative=0.03),
+        compare(f"xnx_sweep.power_uw {where}", bench["power_uw"], power_uw, relative=0.03),
+        compare(f"xnx_sweep.pdp_fj {where} delay*power", bench["pdp_fj"],
+                bench["delay_ps"] * bench["power_uw"] * 1e-3, relative=0.005),
+    ])
+
+
+def check_sweep_fixtures(signoff, scratch):
+    source = sweep_run(signoff)
+    agree = [same_control(ROOT / "benches" / "xnx_sweep.sp", source / "run.sp")]
+    for name, fixture in (("sweep_fixture", "cross_sweep_fixture.sp"), ("sweep_stuck", "cross_sweep_stuck.sp")):
+        folder = scratch_copy(source, Path(scratch) / name)
+        replace_cell(folder, ROOT / "tests" / "cases" / fixture)
+        results = printed(ngspice(folder), ["errors", "delay_ps"], folder / "run.sp")
+        if name == "sweep_fixture":
+            agree.append(compare(f"xnx_sweep.errors {name}", results["errors"], 0, absolute=0))
+            agree.append(compare(f"xnx_sweep.delay_ps {name}", results["delay_ps"], SWEEP_FIXTURE_DELAY_PS,
+                                 relative=0.02))
+        else:
+            agree.append(compare(f"xnx_sweep.errors {name}", results["errors"], STUCK_ERRORS, absolute=0))
+    return all(agree)
+
+
+# --------------------------------------------------------------------------
+# Level bench
+# --------------------------------------------------------------------------
+
+def core_levels(levels, instances):
+    pairs = [(levels[f"v({name}.x_core)"], levels[f"v({name}.xn_core)"]) for name in instances]
+    supply = levels["v(vdd)"]
+    return {"low_pct": 100 * max(min(pair) for pair in pairs) / supply,
+            "high_pct": 100 * min(max(pair) for pair in pairs) / supply}
+
+
+def check_levels(signoff, scratch):
+    agree = []
+    for corner in LEVEL_CORNERS:
+        bench = {name: bench_figure(signoff, f"xnx_levels.{name}", corner) for name in ("low_pct", "high_pct")}
+        folder = scratch_copy(Path(signoff) / "spec" / "xnx_levels" / corner, Path(scratch) / f"levels_{corner}")
+        lines = [".op"] + [f".print op v({name}.x_core) v({name}.xn_core)" for name in LEVEL_INSTANCES]
+        replace_control(folder, lines + [".print op v(vdd)"])
+        levels = operating_point(ngspice(folder), folder / "run.sp")
+        wanted = [f"v({name}.{node})" for name in LEVEL_INSTANCES for node in ("x_core", "xn_core")] + ["v(vdd)"]
+        missing = [name for name in wanted if name not in levels]
+        if missing:
+            raise CrossError(f"{folder}/run.sp: no operating point for {', '.join(missing)}")
+        cross = core_levels(levels, LEVEL_INSTANCES)
+        for name in ("low_pct", "high_pct"):
+            agree.append(compare(f"xnx_levels.{name} {corner}", bench[name], cross[name], absolute=0.01))
+    return all(agree)
+
+
+def check_levels_fixture(signoff, scratch):
+    source = Path(signoff) / "spec" / "xnx_levels" / LEVEL_CORNERS[0]
+    agree = [same_control(ROOT / "benches" / "xnx_levels.sp", source / "run.sp")]
+    folder = scratch_copy(source, Path(scratch) / "levels_fixture")
+    replace_cell(folder, ROOT / "tests" / "cases" / "cross_levels_fixture.sp")
+    results = printed(ngspice(folder), list(LEVELS_FIXTURE), folder / "run.sp")
+    for name, value in LEVELS_FIXTURE.items():
+        agree.append(compare(f"xnx_levels.{name} levels_fixture", results[name], value, absolute=0.01))
+    return all(agree)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="second simulation of the reported bench figures")
+    parser.add_argument("--signoff", default=ROOT / "build" / "signoff" / "sumcell", type=Path)
+    parser.add_argument("--scratch", default=ROOT / "build" / "cross", type=Path)
+    args = parser.parse_args(argv)
+    try:
+        results = [check(args.signoff, args.scratch)
+                   for check in (check_sweep, check_sweep_fixtures, check_levels, check_levels_fixture)]
+    except (CrossError, OSError) as error:
+        print(f"cross: {error}", file=sys.stderr)
+        return 2
+    return 0 if all(results) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
