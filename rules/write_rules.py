@@ -140,9 +140,33 @@ def format_table(rules, layers):
     return "\n".join(lines) + "\n"
 
 
+def differences(path, table):
+    """Lines of the table at path that differ from the one the kit gives, each naming its line."""
+    try:
+        with open(path, encoding="utf-8") as stream:
+            found = stream.read().splitlines()
+    except OSError as error:
+        raise RuleError(f"cannot read {path}: {error}") from error
+    wanted = table.splitlines()
+    messages = []
+    for number in range(max(len(found), len(wanted))):
+        have = found[number] if number < len(found) else "(no line)"
+        want = wanted[number] if number < len(wanted) else "(no line)"
+        if have == want:
+            continue
+        fields, kit = have.split("\t"), want.split("\t")
+        if len(fields) == 4 and len(kit) == 4 and fields[:2] == kit[:2] == ["rule", kit[1]]:
+            messages.append(f"{path}:{number + 1}: rule {kit[1]} is {fields[2]} {fields[3]}, "
+                            f"the kit's deck gives {kit[2]} {kit[3]}")
+        else:
+            messages.append(f"{path}:{number + 1}: '{have}' where the kit gives '{want}'")
+    return messages
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Write the SG13G2 rule table from the kit's DRC deck.")
     parser.add_argument("-o", "--output", help="table file to write (default standard output)")
+    parser.add_argument("--check", metavar="TABLE", help="compare TABLE with the kit instead of writing one")
     parser.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT"), help="PDK root (default $PDK_ROOT)")
     options = parser.parse_args(arguments)
 
@@ -158,6 +182,15 @@ def main(arguments=None):
         return 1
 
     table = format_table(rules, layers)
+    if options.check:
+        try:
+            messages = differences(options.check, table)
+        except RuleError as error:
+            print(f"write_rules: {error}", file=sys.stderr)
+            return 1
+        for message in messages:
+            print(message, file=sys.stderr)
+        return 1 if messages else 0
     if options.output:
         try:
             with open(options.output, "w", encoding="utf-8", newline="\n") as stream:

@@ -204,3 +204,43 @@ def test_garbled_layer_properties_fails(copied_kit, tmp_path):
     path = copied_kit / write_rules.LAYER_PROPERTIES
     path.write_text(path.read_text()[:2000])
     expect_failure(copied_kit, tmp_path, "layer properties")
+
+
+# --------------------------------------------------------------------------
+# Check of a table against the kit
+# --------------------------------------------------------------------------
+
+def check(table, capsys):
+    status = write_rules.main(["--check", str(table)])
+    return status, capsys.readouterr().err
+
+
+def test_check_passes_the_committed_table(capsys):
+    assert check(TABLE, capsys) == (0, "")
+
+
+@pytest.mark.parametrize("value", ["0.165", "0.155"])
+def test_check_fails_a_value_five_nm_past_the_rule(tmp_path, capsys, value):
+    lines = TABLE.read_text().splitlines(keepends=True)
+    number = next(i for i, line in enumerate(lines) if line.startswith("rule\tCnt_a\t"))
+    lines[number] = f"rule\tCnt_a\t{value}\tum\n"
+    table = tmp_path / "table.tsv"
+    table.write_text("".join(lines))
+    status, message = check(table, capsys)
+    assert status == 1
+    assert f"table.tsv:{number + 1}: rule Cnt_a is {value} um, the kit's deck gives 0.16 um" in message
+
+
+def test_check_fails_a_missing_line(tmp_path, capsys):
+    lines = TABLE.read_text().splitlines(keepends=True)
+    table = tmp_path / "table.tsv"
+    table.write_text("".join(lines[:-1]))
+    status, message = check(table, capsys)
+    assert status == 1
+    assert f"table.tsv:{len(lines)}: '(no line)'" in message
+
+
+def test_check_fails_a_missing_table(tmp_path, capsys):
+    status, message = check(tmp_path / "absent.tsv", capsys)
+    assert status == 1
+    assert "cannot read" in message
