@@ -406,7 +406,7 @@ TEST(transform_composition) {
     CHECK(Transform{false, 5, {}}.apply(Point{1, 0}) == (Point{0, 1}));
 }
 
-// Each line was worked out by hand from the leaf polygon 0,0 400,0 400,100
+// Expected lines follow from the leaf polygon 0,0 400,0 400,100
 // 100,100 100,300 0,300 and its label at 50,200, placed at 1000,2000
 TEST(eight_orientations_in_dump) {
     struct Case {
