@@ -27,9 +27,9 @@ Layers::Layers(const RuleTable& rules)
 // Frame
 // --------------------------------------------------------------------------
 
-// Row height, site, rail width, the NWell bottom and the pSD bottom over the PMOS row are the kit cells'
-// frame, measured on sg13g2_stdcell, so that the wells and implants merge with kit neighbours. The track
-// pitch is the kit's technology LEF.
+// Row height, site, rail width, the NWell bottom, the pSD bottom over the PMOS row and the pSD overhang at
+// the cell sides are the kit cells' frame, measured on sg13g2_stdcell, so that the wells and implants merge
+// with kit neighbours. The track pitch is the kit's technology LEF.
 Frame::Frame(const RuleTable& rules) {
     height         = 3780;
     site           = 480;
@@ -37,9 +37,9 @@ Frame::Frame(const RuleTable& rules) {
     rail_half      = 220;
     nwell_bottom   = 1750;
     psd_bottom     = 1760;
+    psd_overhang   = 70;
     tie_half       = rules.nm("Cnt_a") / 2 + rules.nm("Cnt_c");
     psd_tie_half   = tie_half + rules.nm("pSD_c1");
-    psd_overhang   = rules.nm("Cnt_c");
     nwell_overhang = rules.nm("NW_e");
     psd_top        = height - tie_half - rules.nm("pSD_d1");
     n_bottom       = psd_tie_half + rules.nm("pSD_j");
