@@ -21,7 +21,8 @@ for corner in fs ss; do
     for temp in -40 25; do
         name=${corner}_${temp}
         sed -e "s/ mos_tt$/ mos_$corner/" -e "s/^\.temp 25$/.temp $temp/" "$source_dir/run.sp" > "$work/$name.sp"
-        grep -q "mos_$corner" "$work/$name.sp" || { echo "skew: no model section to replace in run.sp"; exit 2; }
+        grep -q " mos_$corner$" "$work/$name.sp" || { echo "skew: no model section to replace in run.sp"; exit 2; }
+        grep -q "^\.temp $temp$" "$work/$name.sp" || { echo "skew: no .temp line to replace in run.sp"; exit 2; }
         cases+=("$name")
     done
 done
