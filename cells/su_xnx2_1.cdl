@@ -4,13 +4,15 @@
 * x_core and xn_core are the article's core nodes x and xn, renamed because
 * SPICE names ignore case and the pins are X and XN. The feedback pair is made
 * weak by width only: MT6 and MT8 at the least Activ width, MT5 and MT7 at a
-* single contact's width, every gate at 130 nm.
+* single contact's width, every gate at 130 nm. MPA1 must pull an up against
+* MT6 through MT2 at the fs corner, so it is as wide as the kit's drive-1 PMOS;
+* the generator folds it into fingers.
 
 .SUBCKT su_xnx2_1 X XN A B VDD VSS
 *.PININFO A:I B:I X:O XN:O VDD:B VSS:B
 
 * input inverter pair, A to an to ab
-MPA1 an      A       VDD VDD sg13_lv_pmos m=1 w=520.00n l=130.00n ng=1
+MPA1 an      A       VDD VDD sg13_lv_pmos m=1 w=1120.00n l=130.00n ng=1
 MNA1 an      A       VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
 MPA2 ab      an      VDD VDD sg13_lv_pmos m=1 w=520.00n l=130.00n ng=1
 MNA2 ab      an      VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1

@@ -6,7 +6,7 @@ MACRO su_xnx2_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN su_xnx2_1 0 0 ;
-  SIZE 6.72 BY 3.78 ;
+  SIZE 7.68 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN X
@@ -14,7 +14,8 @@ MACRO su_xnx2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 6.135 0.65 6.345 3.225 ;
+        RECT 7.095 0.65 7.305 1.365 ;
+        RECT 7.095 1.155 7.305 3.225 ;
     END
   END X
   PIN XN
@@ -22,7 +23,8 @@ MACRO su_xnx2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.375 0.65 0.585 3.225 ;
+        RECT 0.375 0.65 0.585 1.365 ;
+        RECT 0.375 1.155 0.585 3.225 ;
     END
   END XN
   PIN A
@@ -30,7 +32,7 @@ MACRO su_xnx2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.62 1.155 3.37 1.365 ;
+        RECT 3.615 1.155 4.045 1.365 ;
     END
   END A
   PIN B
@@ -38,7 +40,7 @@ MACRO su_xnx2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.07 1.155 4.8 1.365 ;
+        RECT 2.23 1.155 2.66 1.365 ;
     END
   END B
   PIN VDD
@@ -47,10 +49,11 @@ MACRO su_xnx2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 6.72 4 ;
+        RECT 0 3.56 7.68 4 ;
         RECT 0.985 3.02 1.145 3.78 ;
-        RECT 2.965 2.68 3.125 3.78 ;
-        RECT 5.55 3.02 5.71 3.78 ;
+        RECT 3.58 2.73 3.74 3.78 ;
+        RECT 4.6 2.735 4.76 3.78 ;
+        RECT 6.47 3.02 6.63 3.78 ;
     END
   END VDD
   PIN VSS
@@ -59,29 +62,30 @@ MACRO su_xnx2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 6.72 0.22 ;
+        RECT 0 -0.22 7.68 0.22 ;
         RECT 0.985 0 1.145 0.91 ;
-        RECT 2.965 0 3.125 0.86 ;
-        RECT 5.55 0 5.71 0.91 ;
+        RECT 3.58 0 3.74 0.86 ;
+        RECT 6.47 0 6.63 0.91 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.765 1.885 5.475 2.045 ;
-      RECT 1.245 1.545 4.8 1.705 ;
-      RECT 1.58 0.6 1.74 1.705 ;
-      RECT 1.58 1.885 1.74 3.28 ;
-      RECT 2.18 1.18 2.44 1.34 ;
-      RECT 2.18 2.225 2.44 2.385 ;
-      RECT 2.23 0.6 2.39 1.34 ;
-      RECT 2.23 2.225 2.39 2.94 ;
-      RECT 2.66 2.225 3.85 2.385 ;
-      RECT 3.59 1.18 3.85 1.34 ;
-      RECT 3.64 0.6 3.8 1.34 ;
-      RECT 3.64 2.225 3.8 2.94 ;
-      RECT 4.54 2.225 5.955 2.385 ;
-      RECT 4.98 0.6 5.14 2.045 ;
-      RECT 4.98 2.225 5.14 3.28 ;
+      RECT 0.765 2.225 2.18 2.385 ;
+      RECT 1.245 1.885 6.875 2.045 ;
+      RECT 1.58 0.6 1.74 2.045 ;
+      RECT 1.58 2.225 1.74 3.28 ;
+      RECT 1.92 1.545 6.395 1.705 ;
+      RECT 2.88 1.18 3.14 1.34 ;
+      RECT 2.88 2.225 3.14 2.385 ;
+      RECT 2.93 0.6 3.09 1.365 ;
+      RECT 2.93 2.225 3.09 2.94 ;
+      RECT 3.36 2.225 5.46 2.385 ;
+      RECT 4.09 2.225 4.25 2.99 ;
+      RECT 5.2 1.18 5.46 1.34 ;
+      RECT 5.25 0.6 5.41 1.365 ;
+      RECT 5.25 2.225 5.41 2.995 ;
+      RECT 5.9 0.6 6.06 1.705 ;
+      RECT 5.9 1.885 6.06 3.28 ;
   END
 END su_xnx2_1
 

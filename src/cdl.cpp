@@ -137,7 +137,16 @@ Subckt parse_cdl(const std::string& text, const std::string& source) {
                 else if (key == "l")
                     mos.length = parse_length_nm(value);
                 else if (key == "m" || key == "ng") {
-                    if (value != "1") throw CdlError(key + "=" + value + " is not supported");
+                    std::size_t used = 0;
+                    int count = 0;
+                    try {
+                        count = std::stoi(value, &used);
+                    } catch (const std::exception&) {
+                        used = 0;
+                    }
+                    if (used != value.size() || count < 1 || count > 64)
+                        throw CdlError(key + "=" + value + " is not a whole number from 1 to 64");
+                    (key == "m" ? mos.copies : mos.fingers) = count;
                 } else
                     throw CdlError("unknown parameter " + key);
             } catch (const CdlError& error) {

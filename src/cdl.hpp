@@ -20,9 +20,12 @@ struct Mos {
     std::string name;    // as written, e.g. MT1
     std::string drain, gate, source, bulk;
     std::string model;   // sg13_lv_nmos or sg13_lv_pmos
-    Coord width  = 0;    // nm
+    Coord width  = 0;    // nm, the total over ng fingers, as the kit's CDL writes it
     Coord length = 0;    // nm
+    int fingers  = 1;    // ng
+    int copies   = 1;    // m
     bool pmos() const;
+    Coord total() const { return width * copies; }
 };
 
 struct Subckt {
@@ -34,8 +37,8 @@ struct Subckt {
 };
 
 // one .SUBCKT per file; continuation lines (+) joined; '*' comments except *.PININFO.
-// Unknown device kinds, models other than sg13_lv_*, m or ng other than 1 and unparsed values throw
-// CdlError with file:line.
+// Unknown device kinds, models other than sg13_lv_*, m or ng that are no positive whole number and
+// unparsed values throw CdlError with file:line.
 Subckt read_cdl(const std::string& path);
 Subckt parse_cdl(const std::string& text, const std::string& source);
 

@@ -10,20 +10,15 @@
 #include "cdl.hpp"
 #include "geometry.hpp"
 #include "lef.hpp"
+#include "row.hpp"
 #include "rules.hpp"
 
 namespace sumcell {
 
-struct CellView {
-    std::unique_ptr<Cell> cell;
-    Coord width  = 0;
-    Coord height = 0;
-    std::vector<PinInfo> pins;
-};
-
 std::vector<std::string> recipe_names();
 
 // draws the named cell from its schematic; throws LayoutError for a schematic the recipe cannot place
-CellView build_cell(const std::string& name, const RuleTable& rules, const Subckt& schematic);
+CellView build_cell(const std::string& name, const RuleTable& rules, const Subckt& schematic,
+                    RowReport* report = nullptr);
 
 }  // namespace sumcell

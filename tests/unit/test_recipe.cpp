@@ -1,14 +1,18 @@
 // ==========================================================================
-// test_recipe.cpp  CDL reader and su_xnx2_1 recipe refusals
+// test_recipe.cpp  CDL reader, folding and su_xnx2_1 recipe refusals
 // ==========================================================================
+#include <fstream>
 #include <map>
 #include <regex>
+#include <sstream>
 #include <string>
+#include <vector>
 
 #include "cdl.hpp"
 #include "cells.hpp"
 #include "check.hpp"
 #include "devices.hpp"
+#include "row.hpp"
 #include "rules.hpp"
 
 using namespace sumcell;
@@ -47,9 +51,9 @@ std::string edited(const std::string& pattern, const std::string& replacement) {
     return std::regex_replace(std::string(XNX), std::regex(pattern), replacement);
 }
 
-CellView build(const std::string& text) {
+CellView build(const std::string& text, RowReport* report = nullptr) {
     Subckt schematic = parse_cdl(text, "test.cdl");
-    return build_cell("su_xnx2_1", table(), schematic);
+    return build_cell("su_xnx2_1", table(), schematic, report);
 }
 
 }  // namespace
@@ -87,10 +91,31 @@ TEST(cdl_refuses_garbled_schematics) {
     CHECK_THROWS(CdlError, parse_cdl(edited("MT5 xn_core x_core VDD VDD sg13_lv_pmos", "MT5 xn_core x_core VDD VDD sg13_hv_pmos"),
                                      "test.cdl"),
                  "MT5: model sg13_hv_pmos");
-    CHECK_THROWS(CdlError, parse_cdl(edited("MT6 (.*) m=1", "MT6 $1 m=2"), "test.cdl"), "MT6: m=2");
     CHECK_THROWS(CdlError, parse_cdl(edited("MT6 (.*) w=300.00n", "MT6 $1 w=3oo.00n"), "test.cdl"), "MT6");
     CHECK_THROWS(CdlError, parse_cdl(edited("MT7 ", "MT8 "), "test.cdl"), "MT8 is defined twice");
     CHECK_THROWS(CdlError, parse_cdl(std::string("+ w=1u\n") + XNX, "test.cdl"), "continuation");
+}
+
+// --------------------------------------------------------------------------
+// Fingers
+// --------------------------------------------------------------------------
+
+TEST(finger_widths_add_up_on_the_grid) {
+    CHECK(finger_widths(1120, 2, 5) == std::vector<Coord>({560, 560}));
+    CHECK(finger_widths(1000, 3, 5) == std::vector<Coord>({335, 335, 330}));
+    CHECK(finger_widths(4000, 7, 5) == std::vector<Coord>({575, 575, 570, 570, 570, 570, 570}));
+    CHECK_THROWS(LayoutError, finger_widths(1123, 2, 5), "off-grid");
+    CHECK_THROWS(LayoutError, finger_widths(1000, 0, 5), "off-grid");
+}
+
+TEST(cdl_reads_ng_and_m) {
+    Subckt schematic = parse_cdl(edited("MPX (.*) m=1 (.*) ng=1", "MPX $1 m=2 $2 ng=3"), "test.cdl");
+    CHECK_EQUAL(schematic.device("MPX").fingers, 3);
+    CHECK_EQUAL(schematic.device("MPX").copies, 2);
+    CHECK_EQUAL(schematic.device("MPX").total(), Coord(1400));
+    CHECK_THROWS(CdlError, parse_cdl(edited("MT6 (.*) m=1", "MT6 $1 m=0"), "test.cdl"), "MT6: m=0");
+    CHECK_THROWS(CdlError, parse_cdl(edited("MT6 (.*) ng=1", "MT6 $1 ng=65"), "test.cdl"), "MT6: ng=65");
+    CHECK_THROWS(CdlError, parse_cdl(edited("MT6 (.*) ng=1", "MT6 $1 ng=2x"), "test.cdl"), "MT6: ng=2x");
 }
 
 // --------------------------------------------------------------------------
@@ -98,10 +123,48 @@ TEST(cdl_refuses_garbled_schematics) {
 // --------------------------------------------------------------------------
 
 TEST(recipe_draws_the_test_schematic) {
-    CellView view = build(XNX);
+    RowReport report;
+    CellView view = build(XNX, &report);
     CHECK_EQUAL(view.width, Coord(14 * 480));
     CHECK_EQUAL(view.height, Coord(3780));
     CHECK_EQUAL(view.pins.size(), std::size_t(6));
+    CHECK_EQUAL(view.pins[0].name, std::string("X"));
+    for (const auto& [name, count] : report.fingers) CHECK_EQUAL(count, 1);
+}
+
+// MPX stands at the cell's end beside the top track: one finger up to the room the channel leaves, more
+// just past it
+TEST(recipe_folds_just_past_the_single_finger_band) {
+    RowReport first;
+    build(XNX, &first);
+    Coord room = first.room.at("MPX");
+    CHECK(room > 700);
+    auto with = [&](Coord width) {
+        RowReport report;
+        build(edited("MPX (.*) w=700.00n", "MPX $1 w=" + std::to_string(width) + ".00n"), &report);
+        return report.fingers.at("MPX");
+    };
+    CHECK_EQUAL(with(room), 1);
+    CHECK(with(room + 5) >= 2);
+}
+
+TEST(recipe_folds_into_three_fingers) {
+    RowReport first;
+    build(XNX, &first);
+    Coord width = 2 * first.room.at("MPX") + 10;
+    RowReport report;
+    build(edited("MPX (.*) w=700.00n", "MPX $1 w=" + std::to_string(width) + ".00n"), &report);
+    CHECK_EQUAL(report.fingers.at("MPX"), 3);
+}
+
+TEST(recipe_draws_an_uneven_ng_and_m) {
+    RowReport report;
+    CellView view = build(edited("MPX (.*) w=700.00n l=130.00n ng=1", "MPX $1 w=1000.00n l=130.00n ng=3"), &report);
+    CHECK(report.fingers.at("MPX") >= 3);
+    CHECK(view.width > 0);
+    RowReport copies;
+    build(edited("MPXN (.*) m=1 w=700.00n", "MPXN $1 m=2 w=400.00n"), &copies);
+    CHECK(copies.fingers.at("MPXN") >= 2);
 }
 
 TEST(recipe_refuses_a_device_it_does_not_place) {
@@ -113,18 +176,42 @@ TEST(recipe_refuses_a_missing_device) {
     CHECK_THROWS(CdlError, build(edited("MT5 .*\n", "")), "no device MT5");
 }
 
-TEST(recipe_refuses_a_device_that_does_not_fit) {
-    CHECK_THROWS(LayoutError, build(edited("MT1 (.*) w=700.00n", "MT1 $1 w=1.25u")), "MT1: w=1250n does not fit");
-    CHECK_THROWS(LayoutError, build(edited("MNA1 (.*) w=500.00n", "MNA1 $1 w=970.00n")), "MNA1: w=970n does not fit");
-    CHECK_THROWS(LayoutError, build(edited("MT3 (.*) w=700.00n", "MT3 $1 w=900.00n")), "MT3: w=900n leaves no room");
-    CHECK_THROWS(LayoutError, build(edited("MPA2 (.*) w=520.00n", "MPA2 $1 w=530.00n")), "MPA2: w=530n leaves no room");
-    CHECK_THROWS(LayoutError, build(edited("MT8 (.*) w=300.00n", "MT8 $1 w=145.00n")), "MT8: w=145n is narrower");
+// a refusal names the device that was changed and the rule or room that stops it
+TEST(recipe_refuses_a_resize_naming_the_device) {
+    CHECK_THROWS(LayoutError, build(edited("MT8 (.*) w=300.00n", "MT8 $1 w=145.00n")), "MT8: w=145n");
+    CHECK_THROWS(LayoutError, build(edited("MT8 (.*) w=300.00n", "MT8 $1 w=145.00n")), "rule Act_a");
+    CHECK_THROWS(LayoutError, build(edited("MT1 (.*) w=700.00n", "MT1 $1 w=1123.00n")), "MT1: w=1123n is off");
+    CHECK_THROWS(LayoutError, build(edited("MT1 (.*) w=700.00n", "MT1 $1 w=1123.00n")), "rule grid");
+    CHECK_THROWS(LayoutError, build(edited("MNX (.*) w=600.00n l=130.00n ng=1", "MNX $1 w=600.00n l=130.00n ng=5")),
+                 "MNX: w=600n over ng=5");
+    CHECK_THROWS(LayoutError, build(edited("MT4 (.*) w=500.00n", "MT4 $1 w=60000.00n")), "MT4: w=60000n");
 }
 
-TEST(recipe_refuses_wrong_nets_and_lengths) {
-    CHECK_THROWS(LayoutError, build(edited("MT4 xn_core B ab", "MT4 xn_core B an")), "MT4: the recipe places it between");
+TEST(recipe_refuses_a_gate_net_it_cannot_draw) {
+    CHECK_THROWS(LayoutError, build(edited("MPA1 an A VDD", "MPA1 an Q VDD")), "MPA1: gate net Q connects to nothing else");
+    CHECK_THROWS(LayoutError, build(edited("MNX X xn_core VSS", "MNX X xq VSS")), "MNX: gate net xq");
+}
+
+TEST(recipe_refuses_wrong_rows_lengths_and_bulks) {
     CHECK_THROWS(LayoutError, build(edited("MT6 (.*) l=130.00n", "MT6 $1 l=260.00n")), "MT6: l=260n");
     CHECK_THROWS(LayoutError, build(edited("MT2 x_core B an VSS", "MT2 x_core B an VDD")), "MT2: bulk VDD");
+    CHECK_THROWS(LayoutError, build(edited("MT2 x_core B an VSS sg13_lv_nmos", "MT2 x_core B an VDD sg13_lv_pmos")),
+                 "MT2: a sg13_lv_pmos cannot sit in the NMOS row");
+    CHECK_THROWS(LayoutError, build(edited("MT4 xn_core B ab VSS", "MT4 xn_core B VDD VSS")),
+                 "MT4: diffusion on VDD cannot sit in the NMOS row");
+}
+
+// the rule_cut fault cuts Cnt_a below its rule: the cell must still build, so that the kit's deck judges it
+TEST(recipe_builds_with_a_contact_cut_below_its_rule) {
+    std::ifstream in("rules/sg13g2_rules.tsv");
+    std::stringstream text;
+    text << in.rdbuf();
+    std::string cut = std::regex_replace(text.str(), std::regex("rule\tCnt_a\t0.16\tum"), "rule\tCnt_a\t0.15\tum");
+    CHECK(cut != text.str());
+    std::istringstream stream(cut);
+    RuleTable rules = RuleTable::read(stream, "cut.tsv");
+    CellView view = build_cell("su_xnx2_1", rules, parse_cdl(XNX, "test.cdl"));
+    CHECK_EQUAL(view.width, Coord(14 * 480));
 }
 
 TEST(recipe_places_narrow_feedback_devices) {

@@ -1,0 +1,58 @@
+// ==========================================================================
+// row.hpp  folded device rows and their channel routing
+// ==========================================================================
+#pragma once
+
+#include <map>
+#include <memory>
+#include <string>
+#include <vector>
+
+#include "cdl.hpp"
+#include "devices.hpp"
+#include "lef.hpp"
+#include "rules.hpp"
+
+namespace sumcell {
+
+// one gate position of the recipe: a PMOS and an NMOS device of the schematic, either may be ""
+struct Slot {
+    std::string p;
+    std::string n;
+};
+
+// A row cell as its recipe gives it: the order of the devices and the pins. Everything else (fingers,
+// orientation, shared diffusion, channel tracks, jumpers) follows from the schematic and the rule table.
+struct RowSpec {
+    std::string cell;
+    std::vector<Slot> slots;
+    std::vector<std::string> inputs;   // pins on a channel track
+    std::vector<std::string> outputs;  // pins on the diffusion stubs of their net
+    std::vector<std::string> over;     // gate nets joined in poly above the PMOS row
+};
+
+// choices the builder made, for the datasheet and the tests
+struct RowReport {
+    std::map<std::string, int> fingers;
+    std::map<std::string, Coord> room;  // PMOS devices: the widest single finger that the channel leaves
+    int tracks  = 0;
+    int jumpers = 0;
+    Coord n_limit = 0;  // highest NMOS Activ edge that was allowed
+    Coord width   = 0;
+};
+
+struct CellView {
+    std::unique_ptr<Cell> cell;
+    Coord width  = 0;
+    Coord height = 0;
+    std::vector<PinInfo> pins;
+};
+
+// draws the row; throws LayoutError naming the device and the rule or room that stops it
+CellView build_row(const RuleTable& rules, const Subckt& schematic, const RowSpec& spec,
+                   RowReport* report = nullptr);
+
+// widths of f fingers on the layout grid that add up to total, the larger ones first
+std::vector<Coord> finger_widths(Coord total, int fingers, Coord grid);
+
+}  // namespace sumcell
