@@ -102,9 +102,9 @@ struct Dims {
         p_under_bar  = p_clear + stack_in;
         n_over_bar   = n_clear - stack_in;
 
-        p_poly_bar = p_top + poly_activ;
-        n_poly_bar = n_bottom - poly_activ;
-        over       = height - frame.tie_half - poly_activ - 2 * gate_half;
+        p_poly_bar   = p_top + poly_activ;
+        n_poly_bar   = n_bottom - poly_activ;
+        over         = height - frame.tie_half - poly_activ - 2 * gate_half;
         p_lower      = over - poly_gap - end_cap;
         p_lower_many = over - poly_gap - 2 * gate_half - poly_activ;
         if (p_poly_bar + 2 * gate_half + poly_activ > height - frame.tie_half ||
