@@ -285,6 +285,18 @@ private:
     Coord pad_floor(const Layout& layout, const std::vector<Shape>& shapes, Coord x, const std::string& net) const;
 
     std::pair<Coord, Coord> stack_range(const Layout& layout, std::size_t column, int side) const;
+
+    // calls visit(column index, side, diffusion) for every diffusion that holds a contact stack
+    template <typename Visit>
+    void each_stack(const Layout& layout, Visit visit) const {
+        for (std::size_t i = 0; i < layout.columns.size(); ++i) {
+            if (layout.columns[i].kind != Column::diffusion) continue;
+            for (int side : {P, N}) {
+                const DiffSide& diff = layout.columns[i].diff[side];
+                if (!diff.net.empty() && !diff.bare) visit(i, side, diff);
+            }
+        }
+    }
     Rect stack(const Layout& layout, std::size_t column, int side) const;
     Coord stub_half(const std::string& net) const;
     bool is_output(const std::string& net) const;
@@ -1164,20 +1176,14 @@ std::vector<Shape> Builder::activ(const Layout& layout) const {
         }
         shapes.push_back(Shape{side, Rect(edge[0], finger.y0, edge[1], finger.y1)});
     }
-    for (std::size_t i = 0; i < columns.size(); ++i) {
-        const Column& column = columns[i];
-        if (column.kind != Column::diffusion) continue;
-        for (int side : {P, N}) {
-            const DiffSide& diff = column.diff[side];
-            if (diff.net.empty() || diff.bare) continue;
-            auto [low, high] = stack_range(layout, i, side);
-            bool inside = false;
-            for (int f : {diff.left, diff.right})
-                if (f >= 0 && fingers[f].y0 <= low && fingers[f].y1 >= high) inside = true;
-            if (!inside)
-                shapes.push_back(Shape{side, Rect(column.x - dims_.activ_end, low, column.x + dims_.activ_end, high)});
-        }
-    }
+    each_stack(layout, [&](std::size_t i, int side, const DiffSide& diff) {
+        auto [low, high] = stack_range(layout, i, side);
+        bool inside = false;
+        for (int f : {diff.left, diff.right})
+            if (f >= 0 && fingers[f].y0 <= low && fingers[f].y1 >= high) inside = true;
+        Coord x = columns[i].x;
+        if (!inside) shapes.push_back(Shape{side, Rect(x - dims_.activ_end, low, x + dims_.activ_end, high)});
+    });
     for (const auto& bridge : layout.bridges)
         shapes.push_back(Shape{bridge.side, Rect(columns[bridge.from].x, bridge.y0, columns[bridge.to].x, bridge.y1)});
 
@@ -1787,29 +1793,22 @@ CellView Builder::draw(const Layout& layout) const {
 
     // contact stacks, contact pads of Activ, rail straps and margin bars
     std::map<std::pair<int, int>, std::pair<Coord, Coord>> bars;  // (device, side) to the bar's x range
-    for (std::size_t i = 0; i < columns.size(); ++i) {
-        const Column& column = columns[i];
-        if (column.kind != Column::diffusion) continue;
-        for (int side : {P, N}) {
-            const DiffSide& diff = column.diff[side];
-            if (diff.net.empty() || diff.bare) continue;
-            Rect m = stack(layout, i, side);
-            for (Coord y = m.y0 + dims_.cap_metal; y + dims_.cont <= m.y1 - dims_.cap_metal; y += dims_.cont + dims_.cont_space)
-                c.add(layers_.cont, Rect(m.x0, y, m.x1, y + dims_.cont));
-            metal(m);
-            if (diff.strap) metal(side == P ? Rect(m.x0, m.y0, m.x1, dims_.height) : Rect(m.x0, 0, m.x1, m.y1));
-            if (diff.bar) {
-                metal(side == P ? Rect(m.x0, m.y0, m.x1, dims_.p_bar_top) : Rect(m.x0, dims_.n_bar_bottom, m.x1, m.y1));
-                int owner = -1;
-                for (int f : {diff.left, diff.right})
-                    if (f >= 0 && layout.devices[fingers[f].device].bar) owner = fingers[f].device;
-                auto key  = std::pair{owner, side};
-                auto& range = bars.try_emplace(key, std::pair{m.x0, m.x1}).first->second;
-                range.first  = std::min(range.first, m.x0);
-                range.second = std::max(range.second, m.x1);
-            }
+    each_stack(layout, [&](std::size_t i, int side, const DiffSide& diff) {
+        Rect m = stack(layout, i, side);
+        for (Coord y = m.y0 + dims_.cap_metal; y + dims_.cont <= m.y1 - dims_.cap_metal; y += dims_.cont + dims_.cont_space)
+            c.add(layers_.cont, Rect(m.x0, y, m.x1, y + dims_.cont));
+        metal(m);
+        if (diff.strap) metal(side == P ? Rect(m.x0, m.y0, m.x1, dims_.height) : Rect(m.x0, 0, m.x1, m.y1));
+        if (diff.bar) {
+            metal(side == P ? Rect(m.x0, m.y0, m.x1, dims_.p_bar_top) : Rect(m.x0, dims_.n_bar_bottom, m.x1, m.y1));
+            int owner = -1;
+            for (int f : {diff.left, diff.right})
+                if (f >= 0 && layout.devices[fingers[f].device].bar) owner = fingers[f].device;
+            auto& range  = bars.try_emplace(std::pair{owner, side}, std::pair{m.x0, m.x1}).first->second;
+            range.first  = std::min(range.first, m.x0);
+            range.second = std::max(range.second, m.x1);
         }
-    }
+    });
     for (const auto& [key, range] : bars) {
         if (key.second == P) metal(Rect(range.first, dims_.p_bar_bottom, range.second, dims_.p_bar_top));
         else metal(Rect(range.first, dims_.n_bar_bottom, range.second, dims_.n_bar_top));

@@ -6,7 +6,7 @@ Every cell starts from a hand-written CDL schematic in `cells/`. The generator `
 
 ## 1 Status
 
-The generator, the rule table and su_xnx2_1 are built. The other cells, characterisation, the routed block and the die are not built yet. Every item that is not built or not met is a row of `signoff/pending`, which CI prints. Some widths that the kit allows are still refused or drawn wrongly by the generator; they are listed there too. The design and sizing of su_xnx2_1 are described in `doc/su_xnx2_1.md`.
+The generator, the rule table and su_xnx2_1 are built. The other cells, characterisation, the routed block and the die are not built yet. Every item that is not built or not met is a row of `signoff/pending`, which CI prints. Some widths that the kit allows are still refused by the generator; they are listed there too. The design and sizing of su_xnx2_1 are described in the su_xnx2_1 Design Notes.
 
 ## 2 Tools
 
