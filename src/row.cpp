@@ -24,6 +24,9 @@ namespace {
 
 enum { P = 0, N = 1 };
 
+// a device takes at most this many fingers unless its schematic asks for more
+constexpr int most_fingers = 16;
+
 const char* row_name(int side) { return side == P ? "PMOS" : "NMOS"; }
 std::string nm(Coord value) { return std::to_string(value) + "n"; }
 Coord round_up(Coord value, Coord step) { return (value + step - 1) / step * step; }
@@ -262,6 +265,7 @@ public:
 
     Layout best(RowReport* report);
     std::string blame(const std::string& reason) const;
+    Coord n_limit_of(const Device& device, Coord n_limit) const;
     CellView draw(const Layout& layout) const;
 
 private:
@@ -309,6 +313,7 @@ private:
     const RowSpec& spec_;
     mutable std::map<std::vector<Coord>, std::pair<bool, Layout>> tried_;  // by the NMOS fingers' widths
     mutable bool odd_ = true;  // devices between two others prefer an odd number of fingers
+    mutable std::map<std::string, Coord> own_limit_;  // NMOS devices held below the common limit
 };
 
 // --------------------------------------------------------------------------
@@ -386,7 +391,7 @@ Coord Builder::stub_half(const std::string& net) const { return is_output(net) ?
 bool Builder::fold(Device& device, Coord limit, int exact) const {
     Coord total = device.mos->total();
     for (int pass = device.inside && odd_ && !exact ? 0 : 1; pass < 2; ++pass)
-    for (int count = exact ? exact : device.least; count <= (exact ? exact : 64); ++count) {
+    for (int count = exact ? exact : device.least; count <= (exact ? exact : std::max(device.least, most_fingers)); ++count) {
         if (pass == 0 && count > 1 && count % 2 == 0) continue;
         std::vector<Coord> widths = finger_widths(total, count, dims_.grid);
         if (widths.back() < dims_.activ_min) break;
@@ -409,6 +414,11 @@ bool Builder::fold(Device& device, Coord limit, int exact) const {
     return false;
 }
 
+Coord Builder::n_limit_of(const Device& device, Coord n_limit) const {
+    auto own = own_limit_.find(device.mos->name);
+    return own == own_limit_.end() ? n_limit : std::min(n_limit, own->second);
+}
+
 // The two devices of a slot take the same number of fingers where the smaller one can without contact
 // pads of Activ, so that their gates run through together and an inverter's output lines up in one column
 void Builder::align(Layout& layout, Coord n_limit) const {
@@ -422,7 +432,7 @@ void Builder::align(Layout& layout, Coord n_limit) const {
         Device& fewer = p.widths.size() < n.widths.size() ? p : n;
         if (static_cast<int>(fewer.widths.size()) == count || count < fewer.least) continue;
         Device trial = fewer;
-        Coord limit  = fewer.side == N ? n_limit : dims_.p_bottom_min;
+        Coord limit  = fewer.side == N ? n_limit_of(fewer, n_limit) : dims_.p_bottom_min;
         if (fold(trial, limit, count) && trial.widths.back() >= dims_.contact_room) fewer = trial;
     }
 }
@@ -1486,7 +1496,7 @@ bool Builder::attempt(Coord n_limit, Layout& out) const {
     }
 
     for (auto& device : layout.devices) {
-        Coord limit = device.side == N ? n_limit : dims_.p_bottom_min;
+        Coord limit = device.side == N ? n_limit_of(device, n_limit) : dims_.p_bottom_min;
         if (!fold(device, limit)) {
             out.failure = device.mos->name + ": w=" + nm(device.mos->total()) + " does not fold into the " +
                           row_name(device.side) + " row below " + nm(limit);
@@ -1632,6 +1642,7 @@ bool Builder::route_rows(Layout& layout, Layout& out) const {
             Coord edge_before = device.edge;
             if (!fold(device, limit) || (device.widths == before && device.edge == edge_before)) {
                 if (settled) return true;
+                out         = trial;
                 out.failure = device.mos->name + ": w=" + nm(device.mos->total()) + " leaves no room for the channel " +
                               "(PMOS fingers must stay above " + nm(limit) + ")";
                 return false;
@@ -1702,6 +1713,7 @@ Layout Builder::best(RowReport* report) {
     bool any = false;
     std::string failure, fold_failure;
     Coord chosen_limit = 0;
+    bool routed_any    = false;  // some limit got past folding
     for (int odd = 1; odd >= 0; --odd)
         for (Coord limit = dims_.n_top_max; limit >= dims_.n_bottom + dims_.contact_room; limit -= 20) {
             odd_ = odd;
@@ -1710,6 +1722,7 @@ Layout Builder::best(RowReport* report) {
                 // a device that folds into no row names itself; that says more than a channel that failed
                 bool folds = layout.failure.find("does not fold") != std::string::npos;
                 if (folds && fold_failure.empty()) fold_failure = layout.failure;
+                if (!folds) routed_any = true;
                 if (failure.empty()) failure = layout.failure;
                 continue;
             }
@@ -1723,6 +1736,47 @@ Layout Builder::best(RowReport* report) {
                 any          = true;
             }
         }
+    // No common NMOS limit fits: fold NMOS devices one at a time, each step the one that leaves the lowest
+    // channel, until the row fits or nothing more folds
+    for (int step = 0; step < 6 && !any && routed_any; ++step) {
+        odd_ = true;
+        std::string pick;
+        Coord pick_limit = 0, pick_top = std::numeric_limits<Coord>::max();
+        Layout pick_layout;
+        bool pick_fits = false;
+        for (const auto& mos : schematic_.devices) {
+            if (mos.pmos()) continue;
+            Device probe;
+            probe.mos   = &mos;
+            probe.side  = N;
+            probe.least = mos.fingers * mos.copies;
+            probe.supply_drain  = mos.drain == supply(N);
+            probe.supply_source = mos.source == supply(N);
+            if (!fold(probe, n_limit_of(probe, dims_.n_top_max))) continue;
+            Coord limit = probe.edge + probe.widths.front() - dims_.grid;
+            if (!fold(probe, limit)) continue;
+            auto saved = own_limit_;
+            own_limit_[mos.name] = limit;
+            Layout layout;
+            bool fits = attempt(dims_.n_top_max, layout);
+            Coord top = layout.track_y.empty() ? std::numeric_limits<Coord>::max() - 1 : layout.track_y.back();
+            own_limit_ = saved;
+            if ((fits && (!pick_fits || layout.width < pick_layout.width)) || (!pick_fits && !fits && top < pick_top)) {
+                pick = mos.name;
+                pick_limit  = limit;
+                pick_top    = top;
+                pick_layout = layout;
+                pick_fits   = fits;
+            }
+        }
+        if (pick.empty()) break;
+        own_limit_[pick] = pick_limit;
+        if (pick_fits) {
+            chosen       = pick_layout;
+            chosen_limit = dims_.n_top_max;
+            any          = true;
+        }
+    }
     if (!any) throw LayoutError(blame(failure));
     if (report) {
         std::map<int, Coord> bottom = p_room(chosen);
