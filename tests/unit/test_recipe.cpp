@@ -167,6 +167,18 @@ TEST(recipe_draws_an_uneven_ng_and_m) {
     CHECK(copies.fingers.at("MPXN") >= 2);
 }
 
+// MPA1 sits under the poly that joins B and MT2 in the middle of the NMOS row, where the channel leaves
+// the least room
+TEST(recipe_folds_devices_in_the_middle) {
+    RowReport pmos;
+    build(edited("MPA1 (.*) w=520.00n", "MPA1 $1 w=1120.00n"), &pmos);
+    CHECK(pmos.fingers.at("MPA1") >= 2);
+    CHECK_EQUAL(pmos.width, Coord(16 * 480));
+    RowReport nmos;
+    build(edited("MT2 (.*) w=500.00n", "MT2 $1 w=800.00n"), &nmos);
+    CHECK(nmos.fingers.at("MT2") >= 2);
+}
+
 TEST(recipe_refuses_a_device_it_does_not_place) {
     std::string text = edited("\\.ENDS", "MEXTRA x_core B an VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1\n.ENDS");
     CHECK_THROWS(LayoutError, build(text), "MEXTRA: in the schematic but not placed");
