@@ -68,7 +68,7 @@ signoff: views
 cross: $(PYTHON)
 	$(PYTHON) tests/cross_check.py
 
-# outside the specification: prints its misses, fails only when it cannot run
+# outside the specification: gates the skewed case that the sized cell clears, prints the other misses
 skew:
 	bash tests/skew_probe.sh
 

@@ -1379,6 +1379,8 @@ bool Builder::arrange(Layout& layout, const std::vector<NetSplit>& splits) const
     for (const auto& split : splits)
         if (split.insert) inserts.push_back(split.column);
     std::sort(inserts.rbegin(), inserts.rend());
+    for (const auto& split : splits)
+        if (split.column >= layout.columns.size()) return false;
     for (std::size_t at : inserts) {
         Column jump;
         jump.kind = Column::jump;
@@ -1667,7 +1669,9 @@ bool Builder::route_rows(Layout& layout, Layout& out) const {
             }
             if (!fewer) return true;
         }
+        // the fingers changed, so the columns did too: the cycles are broken afresh
         align(layout, layout.n_limit);
+        splits.clear();
     }
     if (settled) return true;
     out.failure = "the fold of the PMOS row did not settle";

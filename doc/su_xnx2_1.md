@@ -52,7 +52,7 @@ The layouts of sets 3 to 7 were not run. With this generator they are wider than
 
 ## 4 Skewed Corners
 
-The skewed corners lie outside the specification, which sweeps supply at the typical corner only, and `make skew` reports them without gating. The chosen widths clear fs at 25 C and leave three cases missing on the extracted cell.
+The skewed corners lie outside the specification, which sweeps supply at the typical corner only. The chosen widths clear fs at 25 C and leave three cases missing on the extracted cell. `make skew` fails when fs at 25 C misses, so that a resize cannot lose it again, and reports the other three.
 
 The misses have the following causes, taken from waveforms of an extracted layout with MPA1 at 1120 nm and of the schematic runs.
 
