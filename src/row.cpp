@@ -38,6 +38,7 @@ Coord round_up(Coord value, Coord step) { return (value + step - 1) / step * ste
 struct Dims {
     Coord grid, gate_half, cont, cont_half, cont_in, cont_space, cap_metal, metal_half, metal_gap, poly_gap,
         poly_activ, end_cap, pad_half, pad_metal, pin_half, cont_poly_activ, activ_min;
+    Coord pad_reach;  // a gate pad's contact and poly clear Activ by this from the pad's centre
     Coord contacted, narrow, contact_room, activ_end, island, stack_in;
     Coord jumper_gate, jumper_line, jumper_diff, strap_pin_gate, strap_gate, pad_shift;
     Coord height, site, track, n_bottom, p_top, n_top_max, p_bottom_min;
@@ -81,7 +82,7 @@ struct Dims {
         jumper_diff    = pad_metal + metal_gap + metal_half;
         strap_pin_gate = pad_metal + metal_gap + pin_half;
         strap_gate     = pad_metal + metal_gap + metal_half;
-
+        pad_reach      = std::max(pad_half + poly_activ, cont_half + cont_poly_activ);
 
         height       = frame.height;
         site         = frame.site;
@@ -447,6 +448,7 @@ void Builder::build_columns(Layout& layout) const {
     auto& fingers = layout.fingers;
     columns.assign(1, Column{});
     fingers.clear();
+    for (auto& device : devices) device.fingers.clear();
 
     std::map<std::string, int> index;
     for (std::size_t i = 0; i < devices.size(); ++i) index[devices[i].mos->name] = static_cast<int>(i);
@@ -1223,7 +1225,7 @@ std::pair<Coord, Coord> Builder::joined(const Layout& layout, std::size_t column
 
 // least height of a pad centred at x: its contact and poly clear the NMOS Activ, and other nets' joints
 Coord Builder::pad_floor(const Layout& layout, const std::vector<Shape>& shapes, Coord x, const std::string& net) const {
-    Coord reach = std::max(dims_.pad_half + dims_.poly_activ, dims_.cont_half + dims_.cont_poly_activ);
+    Coord reach = dims_.pad_reach;
     Coord least = std::numeric_limits<Coord>::min() / 2;
     for (const auto& shape : shapes)
         if (shape.side == N && shape.rect.x0 < x + reach && shape.rect.x1 > x - reach)
@@ -1327,7 +1329,7 @@ bool Builder::spread_pads(Layout& layout) const {
 std::map<int, Coord> Builder::p_room(const Layout& layout) const {
     const auto& columns = layout.columns;
     std::vector<Shape> shapes = activ(layout);
-    Coord reach = std::max(dims_.pad_half + dims_.poly_activ, dims_.cont_half + dims_.cont_poly_activ);
+    Coord reach = dims_.pad_reach;
     std::map<int, Coord> bottom;
     for (std::size_t i = 0; i < layout.fingers.size(); ++i) {
         const Finger& finger = layout.fingers[i];
@@ -1544,13 +1546,10 @@ bool Builder::route_rows(Layout& layout, Layout& out) const {
                 out.failure = "no channel route: " + trial.failure;
                 return false;
             }
+            // the failed arrangement is left in trial: its track order names the nets of the cycle
             std::set<std::string> stuck_nets;
-            {
-                Layout look = layout;
-                if (arrange(look, splits) || look.parts.empty()) stuck_nets.clear();
-                std::vector<std::string> cycle;
-                if (!look.parts.empty() && !assign_tracks(look, &cycle)) stuck_nets.insert(cycle.begin(), cycle.end());
-            }
+            std::vector<std::string> cycle;
+            if (!trial.parts.empty() && !assign_tracks(trial, &cycle)) stuck_nets.insert(cycle.begin(), cycle.end());
             Layout probe = layout;
             build_columns(probe);
             build_groups(probe, 0);
@@ -1715,7 +1714,7 @@ std::string Builder::blame(const std::string& reason) const {
 Layout Builder::best(RowReport* report) {
     Layout chosen;
     bool any = false;
-    std::string failure, fold_failure;
+    std::string failure;
     Coord chosen_limit = 0;
     bool routed_any    = false;  // some limit got past folding
     for (int odd = 1; odd >= 0; --odd)
@@ -1723,10 +1722,8 @@ Layout Builder::best(RowReport* report) {
             odd_ = odd;
             Layout layout;
             if (!attempt(limit, layout)) {
-                // a device that folds into no row names itself; that says more than a channel that failed
-                bool folds = layout.failure.find("does not fold") != std::string::npos;
-                if (folds && fold_failure.empty()) fold_failure = layout.failure;
-                if (!folds) routed_any = true;
+                // a limit where every device folded but the channel failed lets the NMOS devices fold one by one below
+                if (layout.failure.find("does not fold") == std::string::npos) routed_any = true;
                 if (failure.empty()) failure = layout.failure;
                 continue;
             }
