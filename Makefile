@@ -9,6 +9,7 @@ VENV       ?= build/venv
 PYTHON     := $(VENV)/bin/python
 
 CELLS       := su_xnx2_1
+CORNERS     := typ_1p20V_25C slow_1p08V_125C
 HEADERS     := $(wildcard src/*.hpp)
 LIB_SOURCES := $(filter-out src/main.cpp,$(wildcard src/*.cpp))
 
@@ -16,9 +17,9 @@ export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS := 1
 
-.PHONY: all views update-views venv test unit readback area signoff cross skew clean
+.PHONY: all views extract char update-views datasheet datasheet-check venv test unit readback area signoff cross skew clean
 
-all: views
+all: views char
 
 # --------------------------------------------------------------------------
 # Generator and views
@@ -35,9 +36,38 @@ build/bin/unit_tests: $(LIB_SOURCES) $(HEADERS) $(wildcard tests/unit/*.cpp test
 views: build/bin/sumcell rules/sg13g2_rules.tsv $(CELLS:%=cells/%.cdl)
 	build/bin/sumcell build --rules rules/sg13g2_rules.tsv --cells cells --out build $(CELLS)
 
-# committed LEF after a change to a recipe or a schematic
-update-views: views
+# --------------------------------------------------------------------------
+# Characterisation
+# --------------------------------------------------------------------------
+
+# the netlists that signoff simulates
+extract: views
+	signoff extract signoff/sumcell.toml $(CELLS)
+
+char: extract
+	build/bin/sumcell char --limits signoff/sumcell.limits.toml --extracted build/extracted --lef build/lef \
+		--out build $(CELLS)
+
+# committed views after a change to a recipe, a schematic or the characteriser
+update-views: views char
 	cp $(CELLS:%=build/lef/%.lef) lef/
+	cp $(CORNERS:%=build/lib/sumcell_%.lib) lib/
+	cp $(CELLS:%=build/verilog/%.v) verilog/
+
+# --------------------------------------------------------------------------
+# Datasheets
+# --------------------------------------------------------------------------
+
+# from the committed Liberty files and the bench results of the last signoff run
+datasheet: build/bin/sumcell
+	for cell in $(CELLS); do build/bin/sumcell datasheet $$cell || exit 1; done
+
+# the committed datasheets against those written from this run's Liberty and bench results
+datasheet-check: build/bin/sumcell
+	for cell in $(CELLS); do \
+		build/bin/sumcell datasheet --out build/datasheets/$$cell.md $$cell && \
+		diff -u doc/datasheets/$$cell.md build/datasheets/$$cell.md || exit 1; \
+	done
 
 # --------------------------------------------------------------------------
 # Tests
@@ -64,9 +94,11 @@ area: views $(PYTHON)
 signoff: views
 	signoff run signoff/sumcell.toml
 
-# second simulation of the bench figures signoff reported
+# second simulation and hand calculation of the bench figures signoff reported
 cross: $(PYTHON)
 	$(PYTHON) tests/cross_check.py
+	$(PYTHON) tests/hand_power.py
+	$(PYTHON) tests/sta_check.py
 
 # outside the specification: gates the skewed case that the sized cell clears, prints the other misses
 skew:
@@ -78,7 +110,7 @@ stage = @start=$$(date +%s); $(MAKE) --no-print-directory $(1) || exit 1; \
 
 test:
 	$(call stage,unit readback area,unit and read-back tests)
-	$(call stage,signoff cross,sign-off)
+	$(call stage,signoff cross datasheet-check,sign-off)
 	$(call stage,skew,skewed corners probe)
 
 clean:

@@ -44,8 +44,9 @@ The findings of the first review are listed in the following table.
        stage for all ten cells. The die's own signoff runs outside CI.
      - ``.ci/run`` printing each stage's minutes, measured again on two cores
        whenever cells are added.
-     - Stage timing built in ``.ci/run``. Grids and die signoff not built yet
-       (``plan:stage:characterisation``, ``plan:run:die_signoff``).
+     - Built for su_xnx2_1: 5 by 5 grids with points added at bends and the
+       characterisation stage timed in ``.ci/run``. Die signoff not built yet
+       (``plan:run:die_signoff``).
    * - DR-2
      - high
      - A VDD_CAM pad made from sg13g2_IOPadVdd joins the core VDD ring. The
@@ -107,8 +108,9 @@ The findings of the first review are listed in the following table.
      - Output inverters drive X and XN from the core nodes. The DC level rows
        probe x_core and xn_core.
      - The arcs check, and xnx_levels on the extracted cell.
-     - Fix built in su_xnx2_1 and probed by xnx_levels. Arcs check not built
-       yet (``sumcell:arcs``).
+     - Built. Fix in su_xnx2_1, probed by xnx_levels. The arcs check passes
+       on the characterised Liberty of both corners, and it also simulates
+       each output with the other output's load changed.
    * - DR-9
      - medium
      - An NMOS at L 0.26 um is stronger at 0.6 V than one at L 0.13 um.

@@ -1,6 +1,9 @@
 // ==========================================================================
 // main.cpp  sumcell command line
 // ==========================================================================
+#include <algorithm>
+#include <chrono>
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
@@ -10,9 +13,13 @@
 
 #include "cdl.hpp"
 #include "cells.hpp"
+#include "char.hpp"
+#include "datasheet.hpp"
 #include "devices.hpp"
 #include "gds.hpp"
 #include "lef.hpp"
+#include "liberty.hpp"
+#include "logic.hpp"
 #include "rules.hpp"
 
 namespace fs = std::filesystem;
@@ -22,6 +29,10 @@ namespace {
 
 int usage() {
     std::cerr << "usage: sumcell build [--rules FILE] [--cells DIR] [--out DIR] [CELL ...]\n"
+                 "       sumcell char [--limits FILE] [--functions FILE] [--cells DIR] [--extracted DIR]\n"
+                 "                    [--lef DIR] [--out DIR] [--jobs N] [--corner NAME] CELL ...\n"
+                 "       sumcell datasheet [--typical FILE] [--slow FILE] [--cells DIR] [--signoff DIR]\n"
+                 "                         [--notes FILE] [--out FILE] CELL\n"
                  "       sumcell cells\n";
     return 2;
 }
@@ -68,6 +79,198 @@ int build(const std::vector<std::string>& args) {
     return 0;
 }
 
+// --------------------------------------------------------------------------
+// Characterisation
+// --------------------------------------------------------------------------
+
+std::vector<std::string> subckt_ports(const std::string& path, const std::string& cell) {
+    std::ifstream in(path);
+    if (!in) throw CharError(path + ": no extracted netlist; run signoff extract first");
+    std::string line;
+    while (std::getline(in, line)) {
+        std::istringstream fields(line);
+        std::string keyword, name;
+        fields >> keyword >> name;
+        for (char& c : keyword) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+        if (keyword != ".subckt" || name != cell) continue;
+        std::vector<std::string> ports;
+        std::string port;
+        while (fields >> port) ports.push_back(port);
+        return ports;
+    }
+    throw CharError(path + ": no .subckt " + cell);
+}
+
+double lef_area(const std::string& path, const std::string& cell) {
+    std::ifstream in(path);
+    if (!in) throw CharError(path + ": no LEF");
+    std::string line;
+    while (std::getline(in, line)) {
+        std::istringstream fields(line);
+        std::string keyword, by, end;
+        double width = 0, height = 0;
+        fields >> keyword;
+        if (keyword != "SIZE") continue;
+        if (!(fields >> width >> by >> height >> end) || by != "BY" || end != ";" || width <= 0 || height <= 0)
+            throw CharError(path + ": unparsed SIZE line: " + line);
+        return width * height;
+    }
+    throw CharError(path + ": no SIZE of " + cell);
+}
+
+CellSource char_source(const std::string& name, const std::string& cells_dir, const std::string& functions,
+                       const std::string& extracted, const std::string& lef_dir) {
+    const Subckt schematic = read_cdl(cells_dir + "/" + name + ".cdl");
+    CellSource cell;
+    cell.name = name;
+    std::vector<std::string> outputs;
+    for (const std::string& port : schematic.ports) {
+        if (port == "VDD" || port == "VSS") continue;
+        const auto kind = schematic.pin_kinds.find(port);
+        if (kind == schematic.pin_kinds.end()) throw CharError(name + ": no *.PININFO kind of " + port);
+        if (kind->second == "I") {
+            cell.function.inputs.push_back(port);
+        } else if (kind->second == "O") {
+            outputs.push_back(port);
+        } else {
+            throw CharError(name + ": pin " + port + " of kind " + kind->second + " is not characterised");
+        }
+        cell.signal_ports.push_back(port);
+    }
+    cell.function = read_function(functions, name, cell.function.inputs, outputs);
+    cell.netlist = fs::absolute(extracted + "/" + name + ".spice").string();
+    cell.ports = subckt_ports(cell.netlist, name);
+    std::vector<std::string> wanted = schematic.ports;
+    std::vector<std::string> found = cell.ports;
+    std::sort(wanted.begin(), wanted.end());
+    std::sort(found.begin(), found.end());
+    if (wanted != found) throw CharError(cell.netlist + ": the ports of " + name + " differ from the schematic's");
+    cell.area = lef_area(lef_dir + "/" + name + ".lef", name);
+    return cell;
+}
+
+int characterise_cells(const std::vector<std::string>& args) {
+    std::string limits    = "signoff/sumcell.limits.toml";
+    std::string functions = "cells/functions.tsv";
+    std::string cells_dir = "cells";
+    std::string extracted = "build/extracted";
+    std::string lef_dir   = "lef";
+    std::string out_dir   = "build";
+    std::vector<std::string> only;
+    std::vector<std::string> names;
+    CharOptions options;
+    options.workers = available_cores();
+    if (const char* root = std::getenv("PDK_ROOT")) options.pdk_root = root;
+
+    for (std::size_t i = 0; i < args.size(); ++i) {
+        const std::string& flag = args[i];
+        const bool valued = flag == "--limits" || flag == "--functions" || flag == "--cells" ||
+                            flag == "--extracted" || flag == "--lef" || flag == "--out" || flag == "--jobs" ||
+                            flag == "--corner";
+        if (valued && i + 1 < args.size()) {
+            const std::string& value = args[++i];
+            if (flag == "--limits") limits = value;
+            if (flag == "--functions") functions = value;
+            if (flag == "--cells") cells_dir = value;
+            if (flag == "--extracted") extracted = value;
+            if (flag == "--lef") lef_dir = value;
+            if (flag == "--out") out_dir = value;
+            if (flag == "--corner") only.push_back(value);
+            if (flag == "--jobs") {
+                try {
+                    options.workers = std::stoi(value);
+                } catch (const std::exception&) {
+                    options.workers = 0;
+                }
+                if (options.workers < 1) return usage();
+            }
+        } else if (!flag.empty() && flag[0] == '-') {
+            return usage();
+        } else {
+            names.push_back(flag);
+        }
+    }
+    if (names.empty()) return usage();
+
+    std::vector<Corner> corners;
+    for (const Corner& corner : read_corners(limits)) {
+        if (only.empty() || std::find(only.begin(), only.end(), corner.name) != only.end()) corners.push_back(corner);
+    }
+    if (corners.empty()) throw CharError(limits + ": none of the named corners");
+
+    std::vector<CellSource> cells;
+    for (const std::string& name : names) cells.push_back(char_source(name, cells_dir, functions, extracted, lef_dir));
+
+    // stale views go first, so that a failed run leaves none behind
+    for (const Corner& corner : corners) fs::remove(fs::path(out_dir) / "lib" / ("sumcell_" + corner.name + ".lib"));
+    for (const std::string& name : names) fs::remove(fs::path(out_dir) / "verilog" / (name + ".v"));
+
+    options.run_folder = (fs::path(out_dir) / "char").string();
+    const auto start = std::chrono::steady_clock::now();
+    const std::vector<CellResult> results = characterise(cells, corners, options);
+    const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+
+    int transients = 0;
+    for (const Corner& corner : corners) {
+        std::vector<CellResult> of_corner;
+        for (const CellResult& result : results) {
+            if (result.corner.name != corner.name) continue;
+            of_corner.push_back(result);
+            transients += result.transients;
+        }
+        const std::string library = "sumcell_" + corner.name;
+        std::ostringstream text;
+        write_liberty(text, library, corner, of_corner);
+        write_file(fs::path(out_dir) / "lib" / (library + ".lib"), text.str());
+        if (corner.process != "tt") continue;
+        for (const CellResult& result : of_corner) {
+            std::ostringstream verilog;
+            write_verilog(verilog, result, "model of " + result.cell + ", written by sumcell char");
+            write_file(fs::path(out_dir) / "verilog" / (result.cell + ".v"), verilog.str());
+        }
+    }
+    std::cout << "sumcell char: " << names.size() << " cells, " << corners.size() << " corners, " << transients
+              << " transients, " << options.workers << " workers, " << static_cast<int>(seconds + 0.5) << " s\n";
+    return 0;
+}
+
+// --------------------------------------------------------------------------
+// Datasheet
+// --------------------------------------------------------------------------
+
+int datasheet(const std::vector<std::string>& args) {
+    DatasheetPaths paths;
+    std::string out_path;
+    std::vector<std::string> names;
+    for (std::size_t i = 0; i < args.size(); ++i) {
+        const std::string& flag = args[i];
+        const bool valued = flag == "--typical" || flag == "--slow" || flag == "--cells" || flag == "--signoff" ||
+                            flag == "--notes" || flag == "--out";
+        if (valued && i + 1 < args.size()) {
+            const std::string& value = args[++i];
+            if (flag == "--typical") paths.typical = value;
+            if (flag == "--slow") paths.slow = value;
+            if (flag == "--cells") paths.cells = value;
+            if (flag == "--signoff") paths.signoff = value;
+            if (flag == "--notes") paths.notes = value;
+            if (flag == "--out") out_path = value;
+        } else if (!flag.empty() && flag[0] == '-') {
+            return usage();
+        } else {
+            names.push_back(flag);
+        }
+    }
+    if (names.size() != 1) return usage();
+    if (out_path.empty()) out_path = "doc/datasheets/" + names[0] + ".md";
+
+    // the page is written whole or not at all
+    std::ostringstream text;
+    write_datasheet(text, read_datasheet_inputs(names[0], paths));
+    write_file(out_path, text.str());
+    std::cout << "sumcell datasheet: " << out_path << "\n";
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -75,6 +278,8 @@ int main(int argc, char** argv) {
     if (args.empty()) return usage();
     try {
         if (args[0] == "build") return build({args.begin() + 1, args.end()});
+        if (args[0] == "char") return characterise_cells({args.begin() + 1, args.end()});
+        if (args[0] == "datasheet") return datasheet({args.begin() + 1, args.end()});
         if (args[0] == "cells") {
             for (const auto& name : recipe_names()) std::cout << name << "\n";
             return 0;

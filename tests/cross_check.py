@@ -26,6 +26,17 @@ GRID = STEP / 2000
 SWEEP_CORNER = "typ_1p20V_25C"
 SWEEP_VDD = 1.2
 
+# circuits of the sweep and kit benches: roles a, b, x, xn to nodes, then supply node and source
+SWEEP_NODES = ({"a": "a", "b": "b", "x": "x", "xn": "xn"}, "vdd", "VDD")
+PAPER_NODES = ({"a": "pa", "b": "pb", "x": "px", "xn": "pxn"}, "vddp", "VDDP")
+KIT_CIRCUITS = {
+    "xnx":  ({"a": "a", "b": "b", "x": "x", "xn": "xn"}, "vxnx", "VXNX"),
+    "xor":  ({"a": "xor_a", "b": "xor_b", "x": "xor_x"}, "vxor", "VXOR"),
+    "xnor": ({"a": "xnor_a", "b": "xnor_b", "xn": "xnor_y"}, "vxnor", "VXNOR"),
+}
+KIT_CORNER = "typ_1p20V_25C"
+KIT_VDD = 1.2
+
 # level bench instances, one per input pair
 LEVEL_CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 LEVEL_INSTANCES = ("x00", "x01", "x10", "x11")
@@ -196,6 +207,21 @@ def printed(output, names, where):
     return {name: number(found[name], f"{where}: {name}") for name in names}
 
 
+def logged_figures(folder, names):
+    # Figures that no spec row holds are read from the run's own log, where
+    # each must be printed exactly once.
+    log = Path(folder) / "run.log"
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as error:
+        raise CrossError(f"{log}: {error}")
+    lines = re.findall(r"^\s*(\w+)\s*=\s*(\S+)", text, re.M)
+    twice = sorted({name for name, _ in lines if name in names and sum(found == name for found, _ in lines) > 1})
+    if twice:
+        raise CrossError(f"{log}: {', '.join(twice)} printed more than once")
+    return printed(text, names, log)
+
+
 def operating_point(output, where):
     values = {}
     lines = output.splitlines()
@@ -222,41 +248,76 @@ def transitions():
             yield k, "ab"[changed[0]], rising, odd
 
 
+def supply_param(folder, vdd):
+    if not re.search(rf"^\.param\s+vdd\s*=\s*{vdd:g}\s*$", (Path(folder) / "run.sp").read_text(), re.M):
+        raise CrossError(f"{folder}/run.sp: no .param vdd={vdd:g}")
+
+
 def sweep_run(signoff):
     return Path(signoff) / "spec" / "xnx_sweep" / f"{SWEEP_CORNER}_vdd_{SWEEP_VDD:g}"
 
 
-def sweep_measures(vdd):
+def transient():
+    return f".tran {GRID:.6e} {len(PAIRS) * STEP:.6e}"
+
+
+def circuit_measures(vdd, circuit, prefix=""):
+    nodes, supply, source = circuit
     half = vdd / 2
-    finish = len(PAIRS) * STEP
-    lines = [f".tran {GRID:.6e} {finish:.6e}"]
+    lines = []
 
     # levels at the end of each step
     for k in range(len(PAIRS)):
-        for node in ("a", "b", "x", "xn"):
-            lines.append(f".meas tran end_{node}_{k} FIND v({node}) AT={(k + 1) * STEP - GRID:.6e}")
+        for role in ("a", "b", "x", "xn"):
+            if role in nodes:
+                at = (k + 1) * STEP - GRID
+                lines.append(f".meas tran {prefix}end_{role}_{k} FIND v({nodes[role]}) AT={at:.6e}")
 
     # 50 % crossings after each single-input transition
-    for k, source, rising, odd in transitions():
-        trigger = f"TRIG v({source}) VAL={half:.6g} {'RISE' if rising else 'FALL'}=1 TD={k * STEP:.6e}"
-        for output, high in (("x", odd), ("xn", not odd)):
-            target = f"TARG v({output}) VAL={half:.6g} {'RISE' if high else 'FALL'}=1 TD={k * STEP:.6e}"
-            lines.append(f".meas tran delay_{output}_{k} {trigger} {target}")
+    for k, pin, rising, odd in transitions():
+        trigger = f"TRIG v({nodes[pin]}) VAL={half:.6g} {'RISE' if rising else 'FALL'}=1 TD={k * STEP:.6e}"
+        for role, high in (("x", odd), ("xn", not odd)):
+            if role in nodes:
+                target = f"TARG v({nodes[role]}) VAL={half:.6g} {'RISE' if high else 'FALL'}=1 TD={k * STEP:.6e}"
+                lines.append(f".meas tran {prefix}delay_{role}_{k} {trigger} {target}")
 
     # supply power over the twelve transitions, without the settling step
-    lines.append(f".meas tran power AVG par('-v(vdd)*i(VDD)') FROM={STEP:.6e} TO={finish:.6e}")
+    lines.append(f".meas tran {prefix}power AVG par('-v({supply})*i({source})') "
+                 f"FROM={STEP:.6e} TO={len(PAIRS) * STEP:.6e}")
     return lines
 
 
-def sweep_misses(levels, vdd):
+def sweep_measures(vdd):
+    return [transient()] + circuit_measures(vdd, SWEEP_NODES)
+
+
+def measure_names(lines):
+    return [line.split()[2] for line in lines if line.startswith(".meas")]
+
+
+def worst_delay(results, prefix=""):
+    delays = [value for name, value in results.items() if re.fullmatch(rf"{re.escape(prefix)}delay_xn?_\d+", name)]
+    if not delays:
+        raise CrossError(f"no delay measured for {prefix or 'the cell'}")
+    return max(delays)
+
+
+def sweep_misses(levels, vdd, prefix="", outputs=("x", "xn")):
+    def end(role, k):
+        if f"{prefix}end_{role}_{k}" not in levels:
+            raise CrossError(f"no level {prefix}end_{role}_{k}")
+        return levels[f"{prefix}end_{role}_{k}"]
+
     misses = 0
     for k, pair in enumerate(PAIRS):
         for node, level in zip("ab", pair):
-            if abs(levels[f"end_{node}_{k}"] - int(level) * vdd) > 0.1 * vdd:
-                raise CrossError(f"input {node} at the end of step {k} is not the sequence's {level}")
+            if abs(end(node, k) - int(level) * vdd) > 0.1 * vdd:
+                raise CrossError(f"input {prefix}{node} at the end of step {k} is not the sequence's {level}")
         odd = pair.count("1") == 1
-        misses += abs(levels[f"end_x_{k}"] - odd * vdd) > 0.1 * vdd
-        misses += abs(levels[f"end_xn_{k}"] - (not odd) * vdd) > 0.1 * vdd
+        if "x" in outputs:
+            misses += abs(end("x", k) - odd * vdd) > 0.1 * vdd
+        if "xn" in outputs:
+            misses += abs(end("xn", k) - (not odd) * vdd) > 0.1 * vdd
     return misses
 
 
@@ -265,16 +326,14 @@ def check_sweep(signoff, scratch):
     bench = {name: bench_figure(signoff, f"xnx_sweep.{name}", where)
              for name in ("errors", "delay_ps", "power_uw", "pdp_fj")}
     folder = scratch_copy(sweep_run(signoff), Path(scratch) / "sweep")
-    if not re.search(rf"^\.param\s+vdd\s*=\s*{SWEEP_VDD:g}\s*$", (folder / "run.sp").read_text(), re.M):
-        raise CrossError(f"{folder}/run.sp: no .param vdd={SWEEP_VDD:g}")
+    supply_param(folder, SWEEP_VDD)
 
     lines = sweep_measures(SWEEP_VDD)
     replace_control(folder, lines)
-    names = [line.split()[2] for line in lines if line.startswith(".meas")]
-    results = printed(ngspice(folder), names, folder / "run.sp")
+    results = printed(ngspice(folder), measure_names(lines), folder / "run.sp")
 
     delays = [value for name, value in results.items() if name.startswith("delay_")]
-    delay_ps = 1e12 * max(delays)
+    delay_ps = 1e12 * worst_delay(results)
     power_uw = 1e6 * results["power"]
     misses = sweep_misses(results, SWEEP_VDD)
     print(f"xnx_sweep {where}: {len(delays)} delays over {len(delays) // 2} single-input transitions")
@@ -301,6 +360,107 @@ def check_sweep_fixtures(signoff, scratch):
                                  relative=0.02))
         else:
             agree.append(compare(f"xnx_sweep.errors {name}", results["errors"], STUCK_ERRORS, absolute=0))
+    return all(agree)
+
+
+def check_paper(signoff, scratch):
+    where = f"{SWEEP_CORNER} vdd={SWEEP_VDD:g}"
+    source = sweep_run(signoff)
+    bench = logged_figures(source, ["paper_errors", "paper_delay_ps", "paper_power_uw", "paper_pdp_fj"])
+    folder = scratch_copy(source, Path(scratch) / "paper")
+    supply_param(folder, SWEEP_VDD)
+
+    lines = [transient()] + circuit_measures(SWEEP_VDD, PAPER_NODES, "paper_")
+    replace_control(folder, lines)
+    results = printed(ngspice(folder), measure_names(lines), folder / "run.sp")
+
+    delay_ps = 1e12 * worst_delay(results, "paper_")
+    power_uw = 1e6 * results["paper_power"]
+    misses = sweep_misses(results, SWEEP_VDD, "paper_")
+    return all([
+        compare(f"xnx_sweep.paper_errors {where} end levels", bench["paper_errors"], misses, absolute=0),
+        compare(f"xnx_sweep.paper_delay_ps {where}", bench["paper_delay_ps"], delay_ps, relative=0.03),
+        compare(f"xnx_sweep.paper_power_uw {where}", bench["paper_power_uw"], power_uw, relative=0.03),
+        compare(f"xnx_sweep.paper_pdp_fj {where} delay*power", bench["paper_pdp_fj"],
+                bench["paper_delay_ps"] * bench["paper_power_uw"] * 1e-3, relative=0.005),
+    ])
+
+
+# --------------------------------------------------------------------------
+# Kit comparison bench
+# --------------------------------------------------------------------------
+
+def kit_ratios(delays, energies):
+    slower = max(delays["xor"], delays["xnor"])
+    pair = energies["xor"] + energies["xnor"]
+    if slower <= 0 or pair <= 0:
+        raise CrossError(f"kit delay {slower:g} or kit energy {pair:g} is not positive")
+    return delays["xnx"] / slower, energies["xnx"] / pair
+
+
+def kit_run(signoff):
+    return Path(signoff) / "spec" / "kit_compare" / KIT_CORNER
+
+
+def check_kit(signoff, scratch):
+    where = KIT_CORNER
+    ratios = {name: bench_figure(signoff, f"kit_compare.xnx_{name}_ratio", where) for name in ("delay", "energy")}
+    source = kit_run(signoff)
+    bench = logged_figures(source, [f"{cell}_{name}" for cell in KIT_CIRCUITS
+                                    for name in ("errors", "delay_ps", "energy_fj")])
+    folder = scratch_copy(source, Path(scratch) / "kit")
+    supply_param(folder, KIT_VDD)
+
+    lines = [transient()]
+    for cell, circuit in KIT_CIRCUITS.items():
+        lines += circuit_measures(KIT_VDD, circuit, f"{cell}_")
+    replace_control(folder, lines)
+    results = printed(ngspice(folder), measure_names(lines), folder / "run.sp")
+
+    # energy over the twelve transitions, without the settling step
+    span = (len(PAIRS) - 1) * STEP
+    delays = {cell: worst_delay(results, f"{cell}_") for cell in KIT_CIRCUITS}
+    energies = {cell: results[f"{cell}_power"] * span for cell in KIT_CIRCUITS}
+    delay_ratio, energy_ratio = kit_ratios(delays, energies)
+    logged_ratios = kit_ratios({cell: bench[f"{cell}_delay_ps"] for cell in KIT_CIRCUITS},
+                               {cell: bench[f"{cell}_energy_fj"] for cell in KIT_CIRCUITS})
+    print(f"kit_compare {where}: slower kit cell {max(('xor', 'xnor'), key=delays.get)}")
+
+    agree = []
+    for cell, (nodes, _, _) in KIT_CIRCUITS.items():
+        misses = sweep_misses(results, KIT_VDD, f"{cell}_", [role for role in ("x", "xn") if role in nodes])
+        agree += [
+            compare(f"kit_compare.{cell}_errors {where}", bench[f"{cell}_errors"], 0, absolute=0),
+            compare(f"kit_compare.{cell}_errors {where} end levels", bench[f"{cell}_errors"], misses, absolute=0),
+            compare(f"kit_compare.{cell}_delay_ps {where}", bench[f"{cell}_delay_ps"], 1e12 * delays[cell],
+                    relative=0.03),
+            compare(f"kit_compare.{cell}_energy_fj {where}", bench[f"{cell}_energy_fj"], 1e15 * energies[cell],
+                    relative=0.03),
+        ]
+    return all(agree + [
+        compare(f"kit_compare.xnx_delay_ratio {where}", ratios["delay"], delay_ratio, relative=0.03),
+        compare(f"kit_compare.xnx_energy_ratio {where}", ratios["energy"], energy_ratio, relative=0.03),
+        compare(f"kit_compare.xnx_delay_ratio {where} from the log", ratios["delay"], logged_ratios[0],
+                relative=0.005),
+        compare(f"kit_compare.xnx_energy_ratio {where} from the log", ratios["energy"], logged_ratios[1],
+                relative=0.005),
+    ])
+
+
+def check_kit_fixtures(signoff, scratch):
+    source = kit_run(signoff)
+    agree = [same_control(ROOT / "benches" / "kit_compare.sp", source / "run.sp")]
+    for name, fixture in (("kit_fixture", "cross_sweep_fixture.sp"), ("kit_stuck", "cross_sweep_stuck.sp")):
+        folder = scratch_copy(source, Path(scratch) / name)
+        replace_cell(folder, ROOT / "tests" / "cases" / fixture)
+        results = printed(ngspice(folder), ["xnx_errors", "xnx_delay_ps"], folder / "run.sp")
+        if name == "kit_fixture":
+            agree.append(compare(f"kit_compare.xnx_errors {name}", results["xnx_errors"], 0, absolute=0))
+            agree.append(compare(f"kit_compare.xnx_delay_ps {name}", results["xnx_delay_ps"],
+                                 SWEEP_FIXTURE_DELAY_PS, relative=0.02))
+        else:
+            agree.append(compare(f"kit_compare.xnx_errors {name}", results["xnx_errors"], STUCK_ERRORS,
+                                 absolute=0))
     return all(agree)
 
 
@@ -351,7 +511,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         results = [check(args.signoff, args.scratch)
-                   for check in (check_sweep, check_sweep_fixtures, check_levels, check_levels_fixture)]
+                   for check in (check_sweep, check_sweep_fixtures, check_paper, check_kit, check_kit_fixtures,
+                                 check_levels, check_levels_fixture)]
     except (CrossError, OSError) as error:
         print(f"cross: {error}", file=sys.stderr)
         return 2

@@ -178,3 +178,131 @@ def test_end_levels_count_misses():
     assert cross_check.sweep_misses(stuck, vdd) == cross_check.STUCK_ERRORS == 6
     with pytest.raises(CrossError, match="input a"):
         cross_check.sweep_misses(dict(levels, end_a_3=0.0), vdd)
+
+
+# --------------------------------------------------------------------------
+# Run logs
+# --------------------------------------------------------------------------
+
+LOG = """Circuit: * run at tt, 1.2 v, 25 c
+xor_a                              8.18673e-08
+paper_errors = 0
+paper_delay_ps = 187.049
+"""
+
+
+def test_logged_figures(tmp_path):
+    (tmp_path / "run.log").write_text(LOG)
+    assert cross_check.logged_figures(tmp_path, ["paper_errors", "paper_delay_ps"]) == {"paper_errors": 0,
+                                                                                         "paper_delay_ps": 187.049}
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(CrossError, match="run.log"):
+        cross_check.logged_figures(tmp_path, ["paper_delay_ps"])
+
+
+def test_log_without_figure_fails(tmp_path):
+    (tmp_path / "run.log").write_text(LOG)
+    with pytest.raises(CrossError, match="no result for paper_power_uw"):
+        cross_check.logged_figures(tmp_path, ["paper_delay_ps", "paper_power_uw"])
+
+
+def test_garbled_log_figure_fails(tmp_path):
+    (tmp_path / "run.log").write_text(LOG.replace("187.049", "187.0.49"))
+    with pytest.raises(CrossError, match="not a number"):
+        cross_check.logged_figures(tmp_path, ["paper_delay_ps"])
+
+
+def test_figure_logged_twice_fails(tmp_path):
+    (tmp_path / "run.log").write_text(LOG + "paper_delay_ps = 201.3\n")
+    with pytest.raises(CrossError, match="more than once"):
+        cross_check.logged_figures(tmp_path, ["paper_delay_ps"])
+
+
+# --------------------------------------------------------------------------
+# Measures
+# --------------------------------------------------------------------------
+
+def test_sweep_measures_cover_both_outputs():
+    lines = cross_check.sweep_measures(1.2)
+    names = cross_check.measure_names(lines)
+    assert lines[0].startswith(".tran")
+    assert len(names) == len(set(names)) == 4 * len(cross_check.PAIRS) + 2 * 8 + 1
+    assert "power" in names and "delay_xn_1" in names
+    assert "par('-v(vdd)*i(VDD)')" in lines[-1]
+
+
+@pytest.mark.parametrize("cell, role, absent", [("xor", "x", "xn"), ("xnor", "xn", "x")])
+def test_single_output_measures(cell, role, absent):
+    nodes, supply, source = cross_check.KIT_CIRCUITS[cell]
+    lines = cross_check.circuit_measures(1.2, cross_check.KIT_CIRCUITS[cell], f"{cell}_")
+    names = cross_check.measure_names(lines)
+    assert len([name for name in names if name.startswith(f"{cell}_delay_{role}_")]) == 8
+    assert not [name for name in names if name.startswith(f"{cell}_delay_{absent}_")]
+    assert not [name for name in names if name.startswith(f"{cell}_end_{absent}_")]
+    delays = [line for line in lines if f" {cell}_delay_" in line]
+    assert all(f"TARG v({nodes[role]})" in line for line in delays)
+    assert all(f"TRIG v({nodes['a']})" in line or f"TRIG v({nodes['b']})" in line for line in delays)
+    assert f"par('-v({supply})*i({source})')" in lines[-1]
+
+
+def test_measures_time_the_output_edge():
+    lines = cross_check.circuit_measures(1.2, cross_check.KIT_CIRCUITS["xor"], "xor_")
+    first = next(line for line in lines if " xor_delay_x_1 " in line)
+    assert "TRIG v(xor_b) VAL=0.6 RISE=1" in first and "TARG v(xor_x) VAL=0.6 RISE=1" in first
+    lines = cross_check.circuit_measures(1.2, cross_check.KIT_CIRCUITS["xnor"], "xnor_")
+    first = next(line for line in lines if " xnor_delay_xn_1 " in line)
+    assert "TRIG v(xnor_b) VAL=0.6 RISE=1" in first and "TARG v(xnor_y) VAL=0.6 FALL=1" in first
+
+
+# --------------------------------------------------------------------------
+# Kit comparison
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("xor, xnor", [(100e-12, 80e-12), (80e-12, 100e-12)])
+def test_kit_delay_ratio_takes_slower_kit_cell(xor, xnor):
+    energies = {"xnx": 3.0, "xor": 1.0, "xnor": 2.0}
+    delay_ratio, energy_ratio = cross_check.kit_ratios({"xnx": 300e-12, "xor": xor, "xnor": xnor}, energies)
+    assert delay_ratio == pytest.approx(3.0)
+    assert energy_ratio == pytest.approx(1.0)
+
+
+def test_faster_kit_cell_is_a_mismatch():
+    slower, _ = cross_check.kit_ratios({"xnx": 300.0, "xor": 100.0, "xnor": 90.0}, {"xnx": 1, "xor": 1, "xnor": 1})
+    assert not cross_check.compare("ratio", 300.0 / 90.0, slower, relative=0.03)
+    assert not cross_check.compare("ratio", 2 * slower, slower, relative=0.03)
+
+
+@pytest.mark.parametrize("delays, energies", [
+    ({"xnx": 3.0, "xor": 0.0, "xnor": 0.0}, {"xnx": 3.0, "xor": 1.0, "xnor": 2.0}),
+    ({"xnx": 3.0, "xor": 1.0, "xnor": -2.0}, {"xnx": 3.0, "xor": -1.0, "xnor": 1.0}),
+])
+def test_non_positive_kit_figures_fail(delays, energies):
+    with pytest.raises(CrossError, match="not positive"):
+        cross_check.kit_ratios(delays, energies)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_delay_takes_greatest_of_its_own(order):
+    results = dict(list({"xor_delay_x_1": 1e-10, "xor_delay_x_3": 2e-10, "xor_power": 5e-6,
+                         "xnor_delay_xn_1": 5e-10, "delay_x_1": 4e-10, "paper_delay_x_1": 6e-10}.items())[::order])
+    assert cross_check.worst_delay(results, "xor_") == 2e-10
+    assert cross_check.worst_delay(results, "xnor_") == 5e-10
+    assert cross_check.worst_delay(results) == 4e-10
+
+
+def test_no_delay_fails():
+    with pytest.raises(CrossError, match="no delay"):
+        cross_check.worst_delay({"xor_power": 5e-6, "xnor_delay_xn_1": 5e-10}, "xor_")
+
+
+def test_single_output_misses():
+    vdd = 1.2
+    levels = {}
+    for k, pair in enumerate(cross_check.PAIRS):
+        levels.update({f"xnor_end_a_{k}": int(pair[0]) * vdd, f"xnor_end_b_{k}": int(pair[1]) * vdd,
+                       f"xnor_end_xn_{k}": vdd})
+    assert cross_check.sweep_misses(levels, vdd, "xnor_", ["xn"]) == cross_check.STUCK_ERRORS
+    with pytest.raises(CrossError, match="no level xnor_end_x_0"):
+        cross_check.sweep_misses(levels, vdd, "xnor_", ["x", "xn"])

@@ -1,0 +1,235 @@
+* kit_compare  su_xnx2_1 against sg13g2_xor2_1 and sg13g2_xnor2_1
+
+* ==========================================================================
+* kit_compare.sp  delay and energy of su_xnx2_1 against the kit pair
+* ==========================================================================
+
+* step length and edge of the ideal sources
+.param tstep = 10n
+.param tedge = 20p
+.csparam tstep = {tstep}
+
+* --------------------------------------------------------------------------
+* Sources
+* --------------------------------------------------------------------------
+
+* one supply for each cell, drivers on their own supply
+VXNX   vxnx   0  {vdd}
+VXOR   vxor   0  {vdd}
+VXNOR  vxnor  0  {vdd}
+VDRV   vdrv   0  {vdd}
+VSS    vss    0  0
+
+* input pairs 00 01 00 10 00 11 01 10 01 11 10 11 00, as in xnx_sweep
+VA  ain  0  pwl(0 0
++  {3*tstep}  0  {3*tstep+tedge}  {vdd}
++  {4*tstep}  {vdd}  {4*tstep+tedge}  0
++  {5*tstep}  0  {5*tstep+tedge}  {vdd}
++  {6*tstep}  {vdd}  {6*tstep+tedge}  0
++  {7*tstep}  0  {7*tstep+tedge}  {vdd}
++  {8*tstep}  {vdd}  {8*tstep+tedge}  0
++  {9*tstep}  0  {9*tstep+tedge}  {vdd}
++  {12*tstep}  {vdd}  {12*tstep+tedge}  0)
+VB  bin  0  pwl(0 0
++  {1*tstep}  0  {1*tstep+tedge}  {vdd}
++  {2*tstep}  {vdd}  {2*tstep+tedge}  0
++  {5*tstep}  0  {5*tstep+tedge}  {vdd}
++  {7*tstep}  {vdd}  {7*tstep+tedge}  0
++  {8*tstep}  0  {8*tstep+tedge}  {vdd}
++  {10*tstep}  {vdd}  {10*tstep+tedge}  0
++  {11*tstep}  0  {11*tstep+tedge}  {vdd}
++  {12*tstep}  {vdd}  {12*tstep+tedge}  0)
+
+* --------------------------------------------------------------------------
+* Circuits
+* --------------------------------------------------------------------------
+
+* su_xnx2_1
+XDRVA    a       ain  vdrv  vss  sg13g2_buf_1
+XDRVB    b       bin  vdrv  vss  sg13g2_buf_1
+XDUT     x  xn  a  b  vxnx  vss  su_xnx2_1
+CX       x       vss  2.1f
+CXN      xn      vss  2.1f
+
+* sg13g2_xor2_1
+XDRVXA   xor_a   ain  vdrv  vss  sg13g2_buf_1
+XDRVXB   xor_b   bin  vdrv  vss  sg13g2_buf_1
+XXOR     xor_x   xor_a  xor_b  vxor  vss  sg13g2_xor2_1
+CXOR     xor_x   vss  2.1f
+
+* sg13g2_xnor2_1
+XDRVNA   xnor_a  ain  vdrv  vss  sg13g2_buf_1
+XDRVNB   xnor_b  bin  vdrv  vss  sg13g2_buf_1
+XXNOR    xnor_y  xnor_a  xnor_b  vxnor  vss  sg13g2_xnor2_1
+CXNOR    xnor_y  vss  2.1f
+
+.control
+save v(vxnx) v(a) v(b) v(x) v(xn) i(VXNX)
+save v(xor_a) v(xor_b) v(xor_x) i(VXOR)
+save v(xnor_a) v(xnor_b) v(xnor_y) i(VXNOR)
+
+* uniform grid of 2000 points per step, for sampling by index
+let points = 2000
+let grid   = tstep / points
+let finish = 13 * tstep
+tran $&grid $&finish
+linearize
+
+compose seqa values 0 0 0 1 0 1 0 1 0 1 1 1 0
+compose seqb values 0 1 0 0 0 1 1 0 1 1 0 1 0
+let supply = v(vxnx)[0]
+let half   = supply / 2
+
+* each cell in turn, with the outputs it has
+* A single-output cell fills the other output's place with its own, which
+* the flags keep out of every figure.
+let c = 0
+while c lt 3
+  if c eq 0
+    let in_a   = v(a)
+    let in_b   = v(b)
+    let out_x  = v(x)
+    let out_xn = v(xn)
+    let has_x  = 1
+    let has_xn = 1
+  end
+  if c eq 1
+    let in_a   = v(xor_a)
+    let in_b   = v(xor_b)
+    let out_x  = v(xor_x)
+    let out_xn = v(xor_x)
+    let has_x  = 1
+    let has_xn = 0
+  end
+  if c eq 2
+    let in_a   = v(xnor_a)
+    let in_b   = v(xnor_b)
+    let out_x  = v(xnor_y)
+    let out_xn = v(xnor_y)
+    let has_x  = 0
+    let has_xn = 1
+  end
+
+  * levels at the end of each step
+  let misses = 0
+  let k = 0
+  while k lt 13
+    let last = (k + 1) * points - 1
+    let want = seqa[k] + seqb[k] - 2 * seqa[k] * seqb[k]
+    let miss_x  = abs(out_x[last] - want * supply) / supply
+    let miss_xn = abs(out_xn[last] - (1 - want) * supply) / supply
+    let misses = misses + has_x * (miss_x gt 0.1) + has_xn * (miss_xn gt 0.1)
+    let k = k + 1
+  end
+
+  * 50 % crossings after each single-input transition
+  * A crossing is found by counting the samples still on the old side, so
+  * it holds for monotonic edges. An output that never crosses is timed at
+  * the end of its step and is counted among the misses above.
+  let worst = 0
+  let k = 1
+  while k lt 13
+    let change_a = abs(seqa[k] - seqa[k - 1])
+    let change_b = abs(seqb[k] - seqb[k - 1])
+    if (change_a + change_b) eq 1
+      let first = k * points
+      let final = first + points - 1
+      let old_in = change_a * seqa[k - 1] + change_b * seqb[k - 1]
+      let old_x  = seqa[k - 1] + seqb[k - 1] - 2 * seqa[k - 1] * seqb[k - 1]
+
+      let wave = change_a * in_a[first, final] + change_b * in_b[first, final]
+      let above = wave gt half
+      let count = floor(0.5 + points * mean(above * old_in + (1 - above) * (1 - old_in)))
+      let time_in = grid * (first + count - 1 + (half - wave[count - 1]) / (wave[count] - wave[count - 1]))
+
+      let wave = out_x[first, final]
+      let above = wave gt half
+      let count = floor(0.5 + points * mean(above * old_x + (1 - above) * (1 - old_x)))
+      if count lt 1
+        let count = 1
+      end
+      if count lt points
+        let time_x = grid * (first + count - 1)
+        let rise = wave[count] - wave[count - 1]
+        if rise ne 0
+          let time_x = time_x + grid * (half - wave[count - 1]) / rise
+        end
+      else
+        let time_x = grid * final
+      end
+
+      let wave = out_xn[first, final]
+      let above = wave gt half
+      let count = floor(0.5 + points * mean(above * (1 - old_x) + (1 - above) * old_x))
+      if count lt 1
+        let count = 1
+      end
+      if count lt points
+        let time_xn = grid * (first + count - 1)
+        let rise = wave[count] - wave[count - 1]
+        if rise ne 0
+          let time_xn = time_xn + grid * (half - wave[count - 1]) / rise
+        end
+      else
+        let time_xn = grid * final
+      end
+
+      if has_x * ((time_x - time_in) gt worst)
+        let worst = time_x - time_in
+      end
+      if has_xn * ((time_xn - time_in) gt worst)
+        let worst = time_xn - time_in
+      end
+    end
+    let k = k + 1
+  end
+
+  if c eq 0
+    let xnx_errors = misses
+    let xnx_delay  = worst
+  end
+  if c eq 1
+    let xor_errors = misses
+    let xor_delay  = worst
+  end
+  if c eq 2
+    let xnor_errors = misses
+    let xnor_delay  = worst
+  end
+  let c = c + 1
+end
+
+* each cell's supply alone, over the twelve transitions
+let span        = 12 * tstep
+let xnx_energy  = -supply * mean(i(VXNX)[points, 13 * points - 1]) * span
+let xor_energy  = -supply * mean(i(VXOR)[points, 13 * points - 1]) * span
+let xnor_energy = -supply * mean(i(VXNOR)[points, 13 * points - 1]) * span
+
+* against the slower kit cell, and against the pair's energy
+let kit_delay = xor_delay
+if xnor_delay gt kit_delay
+  let kit_delay = xnor_delay
+end
+let xnx_delay_ratio  = xnx_delay / kit_delay
+let xnx_energy_ratio = xnx_energy / (xor_energy + xnor_energy)
+
+let xnx_delay_ps  = xnx_delay * 1e12
+let xor_delay_ps  = xor_delay * 1e12
+let xnor_delay_ps = xnor_delay * 1e12
+let xnx_energy_fj  = xnx_energy * 1e15
+let xor_energy_fj  = xor_energy * 1e15
+let xnor_energy_fj = xnor_energy * 1e15
+echo "xnx_errors = $&xnx_errors"
+echo "xor_errors = $&xor_errors"
+echo "xnor_errors = $&xnor_errors"
+echo "xnx_delay_ps = $&xnx_delay_ps"
+echo "xor_delay_ps = $&xor_delay_ps"
+echo "xnor_delay_ps = $&xnor_delay_ps"
+echo "xnx_energy_fj = $&xnx_energy_fj"
+echo "xor_energy_fj = $&xor_energy_fj"
+echo "xnor_energy_fj = $&xnor_energy_fj"
+echo "xnx_delay_ratio = $&xnx_delay_ratio"
+echo "xnx_energy_ratio = $&xnx_energy_ratio"
+.endc
+
+.end

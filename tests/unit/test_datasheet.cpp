@@ -1,0 +1,464 @@
+// ==========================================================================
+// test_datasheet.cpp  unit tests of the datasheet and its readers
+// ==========================================================================
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "char.hpp"
+#include "check.hpp"
+#include "datasheet.hpp"
+#include "liberty.hpp"
+#include "logic.hpp"
+
+namespace fs = std::filesystem;
+using namespace sumcell;
+
+namespace {
+
+const std::string FIXTURE = "tests/cases/datasheet_signoff";
+
+bool near(double actual, double expected) {
+    return std::abs(actual - expected) <= 1e-9 * std::max(1.0, std::abs(expected));
+}
+
+// --------------------------------------------------------------------------
+// Liberty written by the characteriser's own writer
+// --------------------------------------------------------------------------
+
+Table filled(double base) {
+    const Grid grid = base_grid();
+    Table table;
+    table.index_1 = grid.slews;
+    table.index_2 = grid.loads;
+    for (std::size_t i = 0; i < grid.slews.size(); ++i) {
+        std::vector<double> row;
+        for (std::size_t j = 0; j < grid.loads.size(); ++j) row.push_back(base + 0.1 * i + 0.01 * j);
+        table.values.push_back(row);
+    }
+    return table;
+}
+
+// every arc slower than the one before it, so that the last arc is the worst
+CellResult synthetic_cell() {
+    CellResult cell;
+    cell.cell = "su_test";
+    cell.corner = Corner{"typ_test", "tt", 1.2, 25};
+    cell.area = 12.5;
+    cell.ports = {"X", "XN", "A", "B"};
+    cell.function = parse_function("cell\tpin\tfunction\nsu_test\tX\tA^B\nsu_test\tXN\t!(A^B)\n", "test.tsv",
+                                   "su_test", {"A", "B"}, {"X", "XN"});
+    double base = 0.1;
+    for (const Arc& arc : sensitised_arcs(cell.function)) {
+        ArcTables tables;
+        tables.arc = arc;
+        tables.cell_rise = filled(base);
+        tables.cell_fall = filled(base + 0.05);
+        tables.rise_transition = filled(base / 2);
+        tables.fall_transition = filled(base / 3);
+        tables.rise_power = filled(base / 10);
+        tables.fall_power = filled(base / 20);
+        cell.arcs.push_back(tables);
+        base += 0.1;
+    }
+    cell.capacitance = {{"A", {0.003, 0.005}}, {"B", {0.002, 0.002}}};
+    int k = 1;
+    for (const Assignment& state : input_states({"A", "B"})) cell.leakage.push_back(Leakage{state, 1e-10 * k++});
+    return cell;
+}
+
+std::string synthetic_liberty() {
+    const CellResult cell = synthetic_cell();
+    std::ostringstream out;
+    write_liberty(out, "sumcell_typ_test", cell.corner, {cell});
+    return out.str();
+}
+
+std::string replaced(std::string text, const std::string& from, const std::string& to) {
+    const auto at = text.find(from);
+    if (at == std::string::npos) throw std::runtime_error("test text lacks " + from);
+    return text.replace(at, from.size(), to);
+}
+
+const LibertyArc& arc_of(const LibertyCell& cell, const std::string& pin, const std::string& related,
+                         const std::string& when) {
+    for (const LibertyArc& arc : cell.arcs)
+        if (arc.pin == pin && arc.related_pin == related && arc.when == when) return arc;
+    throw std::runtime_error("no arc " + related + " to " + pin + " when " + when);
+}
+
+// one arc with single-point tables, for picks in both orders
+LibertyArc point_arc(const std::string& pin, double rise, double fall, double rise_slew, double fall_slew) {
+    auto single = [](double value) {
+        Table table;
+        table.index_1 = {SPECIFY_SLEW};
+        table.index_2 = {SPECIFY_LOAD};
+        table.values = {{value}};
+        return table;
+    };
+    LibertyArc arc;
+    arc.pin = pin;
+    arc.related_pin = "A";
+    arc.cell_rise = single(rise);
+    arc.cell_fall = single(fall);
+    arc.rise_transition = single(rise_slew);
+    arc.fall_transition = single(fall_slew);
+    arc.rise_power = single(0.01);
+    arc.fall_power = single(0.02);
+    return arc;
+}
+
+// --------------------------------------------------------------------------
+// Bench fixture on a scratch copy
+// --------------------------------------------------------------------------
+
+struct Scratch {
+    fs::path folder;
+    DatasheetPaths paths;
+
+    explicit Scratch(const std::string& name) {
+        folder = fs::temp_directory_path() / ("sumcell_datasheet_" + name);
+        fs::remove_all(folder);
+        fs::create_directories(folder);
+        fs::copy(FIXTURE, folder / "signoff", fs::copy_options::recursive);
+        paths.signoff = (folder / "signoff").string();
+        paths.notes = "doc/datasheets/su_xnx2_1.notes";
+    }
+
+    fs::path spec(const std::string& relative) const { return folder / "signoff" / "spec" / relative; }
+
+    void edit(const fs::path& path, const std::string& from, const std::string& to) const {
+        std::ifstream in(path);
+        std::stringstream text;
+        text << in.rdbuf();
+        std::ofstream(path) << replaced(text.str(), from, to);
+    }
+};
+
+std::string page(const DatasheetInputs& inputs) {
+    std::ostringstream out;
+    write_datasheet(out, inputs);
+    return out.str();
+}
+
+const std::string NOTES =
+    "title\tTest gate\n"
+    "design\tA test gate.\n"
+    "group\tMN1 MP1\tinverter\n"
+    "reason\tSized for the test.\n"
+    "article_load_ff\t2.1\n"
+    "table5\tEX-OR\t1.8\t232.62\t2.82\t0.6561\n"
+    "table5_note\tRead by its labels.\n";
+
+}  // namespace
+
+// --------------------------------------------------------------------------
+// Liberty reader
+// --------------------------------------------------------------------------
+
+TEST(liberty_reads_what_the_characteriser_writes) {
+    const LibertyLibrary library = parse_liberty(synthetic_liberty(), "synthetic.lib");
+    CHECK_EQUAL(library.name, "sumcell_typ_test");
+    CHECK(near(library.voltage, 1.2));
+    CHECK(near(library.delay_pct, 50));
+    CHECK(near(library.slew_low_pct, 20));
+    CHECK(near(library.slew_high_pct, 80));
+    CHECK(library.slews == base_grid().slews);
+
+    const LibertyCell& cell = library.cell("su_test");
+    CHECK(near(cell.area, 12.5));
+    CHECK_EQUAL(cell.leakage.size(), std::size_t(4));
+    CHECK_EQUAL(cell.leakage.front().first, "!A&!B");
+    CHECK(near(cell.leakage.front().second, 100));
+    CHECK(near(cell.leakage.back().second, 400));
+    CHECK(near(cell.leakage_mean, 250));
+    CHECK_EQUAL(cell.pins.size(), std::size_t(4));
+    CHECK_EQUAL(cell.pins[0].function, "(A^B)");
+    CHECK(near(cell.pins[2].capacitance, 0.004));
+    CHECK_EQUAL(cell.arcs.size(), std::size_t(8));
+
+    const LibertyArc& arc = arc_of(cell, "XN", "B", "A");
+    CHECK(arc.positive);
+    CHECK(near(arc.cell_rise.at(SPECIFY_SLEW, SPECIFY_LOAD), arc.cell_fall.at(SPECIFY_SLEW, SPECIFY_LOAD) - 0.05));
+    CHECK(!arc_of(cell, "XN", "A", "!B").positive);
+}
+
+TEST(liberty_reads_the_committed_files) {
+    for (const std::string path : {"lib/sumcell_typ_1p20V_25C.lib", "lib/sumcell_slow_1p08V_125C.lib"}) {
+        const LibertyLibrary library = read_liberty(path);
+        const LibertyCell& cell = library.cell("su_xnx2_1");
+        CHECK(near(cell.area, 29.0304));
+        CHECK_EQUAL(cell.arcs.size(), std::size_t(8));
+        CHECK_EQUAL(cell.leakage.size(), std::size_t(4));
+    }
+    const LibertyLibrary typical = read_liberty("lib/sumcell_typ_1p20V_25C.lib");
+    const LibertyArc& arc = arc_of(typical.cell("su_xnx2_1"), "X", "A", "!B");
+    CHECK(near(arc.cell_rise.at(SPECIFY_SLEW, SPECIFY_LOAD), 0.465942));
+}
+
+TEST(liberty_missing_file_fails) {
+    CHECK_THROWS(DatasheetError, read_liberty(FIXTURE + "/none.lib"), "cannot open");
+}
+
+TEST(liberty_garbled_values_fail) {
+    const std::string text = synthetic_liberty();
+    CHECK_THROWS(DatasheetError, parse_liberty(replaced(text, "area : 12.5;", "area : 12.5x;"), "a.lib"),
+                 "'12.5x' is not a number");
+    CHECK_THROWS(DatasheetError, parse_liberty(replaced(text, "\"0.1, 0.11, ", "\"0.1, 0.1q, "), "a.lib"),
+                 "'0.1q' is not a number");
+    CHECK_THROWS(DatasheetError, parse_liberty(replaced(text, "\"0.1, 0.11, ", "\"0.1, , "), "a.lib"),
+                 "is not a number");
+    CHECK_THROWS(DatasheetError, parse_liberty(replaced(text, "\"0.1, 0.11, ", "\"0.1, "), "a.lib"),
+                 "a row of 4 values for 5 loads");
+    CHECK_THROWS(DatasheetError, parse_liberty(replaced(text, "time_unit : \"1ns\"", "time_unit : \"1ps\""), "a.lib"),
+                 "time_unit is 1ps");
+    CHECK_THROWS(DatasheetError, parse_liberty(replaced(text, "value : 100;", "value : 100"), "a.lib"),
+                 "expected ';'");
+    CHECK_THROWS(DatasheetError, parse_liberty(replaced(text, "\n    cell_leakage_power", "\n    leakage_total"), "a.lib"),
+                 "has no cell_leakage_power");
+}
+
+TEST(liberty_energy_needs_its_timing_group) {
+    const std::string text = synthetic_liberty();
+    CHECK_THROWS(DatasheetError,
+                 parse_liberty(replaced(text, "internal_power () {\n        related_pin : \"A\"",
+                                        "internal_power () {\n        related_pin : \"C\""),
+                               "a.lib"),
+                 "matches 0 timing groups");
+}
+
+// --------------------------------------------------------------------------
+// Selections
+// --------------------------------------------------------------------------
+
+TEST(worst_delay_and_greatest_transition_in_both_orders) {
+    LibertyCell cell = parse_liberty(synthetic_liberty(), "synthetic.lib").cell("su_test");
+    const ArcEdge worst = worst_delay(cell, SPECIFY_SLEW, SPECIFY_LOAD);
+    CHECK_EQUAL(worst.arc, cell.arcs.size() - 1);
+    CHECK(!worst.rising);
+    const ArcEdge widest = greatest_transition(cell, SPECIFY_SLEW, SPECIFY_LOAD);
+    CHECK_EQUAL(widest.arc, cell.arcs.size() - 1);
+    CHECK(widest.rising);
+
+    std::reverse(cell.arcs.begin(), cell.arcs.end());
+    CHECK_EQUAL(worst_delay(cell, SPECIFY_SLEW, SPECIFY_LOAD).arc, std::size_t(0));
+    CHECK(near(worst_delay(cell, SPECIFY_SLEW, SPECIFY_LOAD).delay, worst.delay));
+    CHECK_EQUAL(greatest_transition(cell, SPECIFY_SLEW, SPECIFY_LOAD).arc, std::size_t(0));
+
+    LibertyCell pair;
+    pair.name = "pair";
+    pair.arcs = {point_arc("X", 0.2, 0.1, 0.05, 0.30), point_arc("XN", 0.1, 0.3, 0.20, 0.04)};
+    CHECK_EQUAL(worst_delay(pair, SPECIFY_SLEW, SPECIFY_LOAD).arc, std::size_t(1));
+    CHECK(near(worst_delay(pair, SPECIFY_SLEW, SPECIFY_LOAD).transition, 0.04));
+    CHECK_EQUAL(greatest_transition(pair, SPECIFY_SLEW, SPECIFY_LOAD).arc, std::size_t(0));
+    std::swap(pair.arcs[0], pair.arcs[1]);
+    CHECK_EQUAL(worst_delay(pair, SPECIFY_SLEW, SPECIFY_LOAD).arc, std::size_t(0));
+    CHECK_EQUAL(greatest_transition(pair, SPECIFY_SLEW, SPECIFY_LOAD).arc, std::size_t(1));
+}
+
+TEST(selection_off_the_grid_fails) {
+    const LibertyCell cell = parse_liberty(synthetic_liberty(), "synthetic.lib").cell("su_test");
+    CHECK_THROWS(DatasheetError, worst_delay(cell, 0.05, SPECIFY_LOAD), "no table entry");
+}
+
+TEST(input_events_sum_the_outputs_of_one_edge) {
+    const LibertyCell cell = parse_liberty(synthetic_liberty(), "synthetic.lib").cell("su_test");
+    const std::vector<InputEvent> events = input_events(cell, SPECIFY_SLEW, SPECIFY_LOAD);
+    CHECK_EQUAL(events.size(), std::size_t(8));
+    const auto rise = std::find_if(events.begin(), events.end(), [](const InputEvent& event) {
+        return event.input == "A" && event.when == "!B" && event.rising;
+    });
+    CHECK(rise != events.end());
+    // A rising with B low raises X (positive arc) and lowers XN (negative arc)
+    const double expected = arc_of(cell, "X", "A", "!B").rise_power.at(SPECIFY_SLEW, SPECIFY_LOAD) +
+                            arc_of(cell, "XN", "A", "!B").fall_power.at(SPECIFY_SLEW, SPECIFY_LOAD);
+    CHECK(near(rise->energy, expected));
+}
+
+TEST(greatest_energy_in_both_orders) {
+    std::vector<InputEvent> events = {{"A", "!B", true, 0.02}, {"B", "A", false, 0.03}};
+    CHECK_EQUAL(greatest_energy(events), std::size_t(1));
+    std::swap(events[0], events[1]);
+    CHECK_EQUAL(greatest_energy(events), std::size_t(0));
+    CHECK_THROWS(DatasheetError, greatest_energy({}), "no input events");
+}
+
+TEST(greatest_and_least_values_in_both_orders) {
+    std::vector<std::pair<std::string, double>> values = {{"typ", 0.5}, {"slow", 1.5}};
+    CHECK_EQUAL(greatest_value(values), std::size_t(1));
+    CHECK_EQUAL(least_value(values), std::size_t(0));
+    std::swap(values[0], values[1]);
+    CHECK_EQUAL(greatest_value(values), std::size_t(0));
+    CHECK_EQUAL(least_value(values), std::size_t(1));
+    CHECK_THROWS(DatasheetError, greatest_value({}), "no values");
+}
+
+TEST(slower_kit_cell_in_both_orders) {
+    const std::map<std::string, double> raw = {{"xor_delay_ps", 100}, {"xnor_delay_ps", 120}};
+    CHECK(near(slower_kit_delay(raw, {"xor_delay_ps", "xnor_delay_ps"}), 120));
+    CHECK(near(slower_kit_delay(raw, {"xnor_delay_ps", "xor_delay_ps"}), 120));
+    const std::map<std::string, double> swapped = {{"xor_delay_ps", 120}, {"xnor_delay_ps", 100}};
+    CHECK(near(slower_kit_delay(swapped, {"xor_delay_ps", "xnor_delay_ps"}), 120));
+    CHECK_THROWS(DatasheetError, slower_kit_delay(raw, {"and_delay_ps"}), "no kit figure and_delay_ps");
+}
+
+TEST(when_reads_as_levels) {
+    CHECK_EQUAL(describe_when("!B"), "B low");
+    CHECK_EQUAL(describe_when("A&!CI"), "A high, CI low");
+    CHECK_EQUAL(describe_when("A|B"), "A|B");
+}
+
+// --------------------------------------------------------------------------
+// Bench results
+// --------------------------------------------------------------------------
+
+TEST(spec_values_by_row_and_point) {
+    const std::string text = "row,where,value,unit,netlist\nr,typ vdd=0.6,1.5,ps,layout\nr,typ vdd=1.2,2,ps,layout\n"
+                             "r,typ vdd=1.2,3,ps,layout\n";
+    const std::vector<SpecValue> values = parse_spec_values(text, "v.csv");
+    CHECK(near(spec_value(values, "r", "typ vdd=0.6", "v.csv"), 1.5));
+    CHECK_THROWS(DatasheetError, spec_value(values, "r", "typ vdd=1.2", "v.csv"), "two values");
+    CHECK_THROWS(DatasheetError, spec_value(values, "r", "typ vdd=0.7", "v.csv"), "no value of row r at typ vdd=0.7");
+    CHECK_THROWS(DatasheetError, spec_points(values, "s", "v.csv"), "no value of row s");
+    CHECK_THROWS(DatasheetError, parse_spec_values("row,where,value,unit\nr,typ,1.5x,ps\n", "v.csv"),
+                 "v.csv:2: value: '1.5x' is not a number");
+    CHECK_THROWS(DatasheetError, parse_spec_values("row,where,unit\nr,typ,ps\n", "v.csv"), "no column value");
+    CHECK_THROWS(DatasheetError, parse_spec_values("row,where,value,unit\nr,typ,1\n", "v.csv"), "3 fields for 4");
+    CHECK_EQUAL(point_supply("typ_1p20V_25C vdd=1.0"), "1.0");
+    CHECK_EQUAL(point_folder("typ_1p20V_25C vdd=1.0"), "typ_1p20V_25C_vdd_1.0");
+    CHECK_THROWS(DatasheetError, point_supply("typ_1p20V_25C"), "names no supply");
+}
+
+TEST(bench_log_needs_each_figure_once) {
+    const std::string log = "Doing analysis at TEMP = 25.0\npaper_delay_ps = 187.0\npaper_errors = 0\n";
+    const auto figures = parse_bench_log(log, "run.log", {"paper_delay_ps", "paper_errors"});
+    CHECK(near(figures.at("paper_delay_ps"), 187));
+    CHECK_THROWS(DatasheetError, parse_bench_log(log, "run.log", {"paper_power_uw"}),
+                 "no line 'paper_power_uw = number'");
+    CHECK_THROWS(DatasheetError, parse_bench_log(log + "paper_errors = 1\n", "run.log", {"paper_errors"}),
+                 "run.log:4: paper_errors printed a second time");
+    CHECK_THROWS(DatasheetError, parse_bench_log("paper_errors = 1.2.3\n", "run.log", {"paper_errors"}),
+                 "is not a number");
+}
+
+// --------------------------------------------------------------------------
+// Notes
+// --------------------------------------------------------------------------
+
+TEST(notes_need_every_record_and_a_consistent_table) {
+    const DatasheetNotes notes = parse_notes(NOTES, "n.notes");
+    CHECK_EQUAL(notes.groups.size(), std::size_t(1));
+    CHECK_EQUAL(notes.groups[0].devices.size(), std::size_t(2));
+    CHECK_EQUAL(notes.article[0].delay_ps, "232.62");
+    CHECK_THROWS(DatasheetError, parse_notes(replaced(NOTES, "reason\tSized for the test.\n", ""), "n.notes"),
+                 "no reason record");
+    CHECK_THROWS(DatasheetError, parse_notes(replaced(NOTES, "0.6561", "0.7561"), "n.notes"),
+                 "PDP 0.7561 fJ is not delay 232.62 ps times power 2.82 uW");
+    CHECK_THROWS(DatasheetError, parse_notes(replaced(NOTES, "\t2.82\t", "\t2.82x\t"), "n.notes"),
+                 "'2.82x' is not a number");
+    CHECK_THROWS(DatasheetError, parse_notes(replaced(NOTES, "group\tMN1 MP1\tinverter", "group\tMN1 MP1"), "n.notes"),
+                 "group takes 2 tab-separated fields, found 1");
+    CHECK_THROWS(DatasheetError, parse_notes(NOTES + "remark\tx\n", "n.notes"), "unknown record remark");
+    CHECK_THROWS(DatasheetError, read_notes(FIXTURE + "/none.notes"), "cannot open");
+}
+
+// --------------------------------------------------------------------------
+// Datasheet
+// --------------------------------------------------------------------------
+
+TEST(datasheet_prints_the_fixture_figures) {
+    const Scratch scratch("page");
+    const DatasheetInputs inputs = read_datasheet_inputs("su_xnx2_1", scratch.paths);
+    CHECK_EQUAL(inputs.sweep.size(), std::size_t(2));
+    CHECK_EQUAL(inputs.sweep.front().supply, "0.6");
+    CHECK(near(inputs.sweep.front().paper_errors, 4));
+
+    const std::string text = page(inputs);
+    CHECK(text.rfind("<!-- Generated by sumcell datasheet su_xnx2_1", 0) == 0);
+    CHECK(text.find("Do not edit by hand.") < text.find('\n'));
+    CHECK(text.find("| 0.6 | 4000 | 0.5 | 2 | 2 | 3000 | 0.25 | 0.75 | 4 |") != std::string::npos);
+    CHECK(text.find("| 0.6 | 4000") < text.find("| 1.2 | 300 | 2 | 0.6 | 0 | 200 | 0.5 | 0.1 | 0 |"));
+    CHECK(text.find("| 1.2 | 300 | 2 | 0.6 | 0 | 200 | 0.5 | 0.1 | 0 |") != std::string::npos);
+    CHECK(text.find("| typ_1p20V_25C | 300 | 100 | 120 | 2.5 | 200 | 50 | 50 | 2 |") != std::string::npos);
+    CHECK(text.find("level errors for sg13g2_xnor2_1 at typ_1p20V_25C") != std::string::npos);
+    CHECK(text.find("highest low level of the core nodes is 1.5 % of VDD (at slow_1p08V_125C)") != std::string::npos);
+    CHECK(text.find("lowest high level is 97 % of VDD (at typ_1p20V_25C)") != std::string::npos);
+    CHECK(text.find("| EX-NOR | 1.8 | 199.86 | 2.82 | 0.5637 |") != std::string::npos);
+    CHECK(text.find("| typ_1p20V_25C | 0.0966 | 0.0234 | A to X rise, B low | 0.4659 |") != std::string::npos);
+    CHECK(text.find("| MPA1, MNA1 | input inverter, A to an | 1120 | 500 |") != std::string::npos);
+}
+
+TEST(datasheet_missing_inputs_fail) {
+    {
+        Scratch scratch("no_log");
+        fs::remove(scratch.spec("kit_compare/typ_1p20V_25C/run.log"));
+        CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_xnx2_1", scratch.paths), "run.log: cannot open");
+    }
+    {
+        Scratch scratch("no_table");
+        fs::remove(scratch.spec("values.csv"));
+        CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_xnx2_1", scratch.paths),
+                     "values.csv: cannot open; run signoff run");
+    }
+    {
+        Scratch scratch("no_library");
+        scratch.paths.slow = (scratch.folder / "none.lib").string();
+        CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_xnx2_1", scratch.paths), "none.lib: cannot open");
+    }
+    {
+        Scratch scratch("no_notes");
+        scratch.paths.notes = (scratch.folder / "none.notes").string();
+        CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_xnx2_1", scratch.paths), "none.notes: cannot open");
+    }
+    CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_fa_1", DatasheetPaths{}), "no bench rows");
+}
+
+TEST(datasheet_missing_bench_figures_fail) {
+    {
+        Scratch scratch("no_paper_delay");
+        scratch.edit(scratch.spec("xnx_sweep/typ_1p20V_25C_vdd_0.6/run.log"), "paper_delay_ps = 3000\n", "");
+        CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_xnx2_1", scratch.paths),
+                     "no line 'paper_delay_ps = number'");
+    }
+    {
+        Scratch scratch("no_row");
+        scratch.edit(scratch.spec("values.csv"), "xnx_sweep_pdp,typ_1p20V_25C vdd=0.6,2,fJ,layout\n", "");
+        CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_xnx2_1", scratch.paths),
+                     "no value of row xnx_sweep_pdp at typ_1p20V_25C vdd=0.6");
+    }
+    {
+        Scratch scratch("no_energy");
+        scratch.edit(scratch.spec("kit_compare/typ_1p20V_25C/run.log"), "xor_energy_fj = 50\n", "");
+        CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_xnx2_1", scratch.paths),
+                     "no line 'xor_energy_fj = number'");
+    }
+    {
+        Scratch scratch("garbled_value");
+        scratch.edit(scratch.spec("values.csv"), "xnx_kit_energy,typ_1p20V_25C,2,", "xnx_kit_energy,typ_1p20V_25C,two,");
+        CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_xnx2_1", scratch.paths), "'two' is not a number");
+    }
+}
+
+TEST(datasheet_refuses_a_log_of_another_run) {
+    Scratch scratch("other_run");
+    scratch.edit(scratch.spec("kit_compare/typ_1p20V_25C/run.log"), "xnor_delay_ps = 120", "xnor_delay_ps = 150");
+    CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_xnx2_1", scratch.paths), "ratios other than");
+}
+
+TEST(datasheet_needs_a_group_for_every_device) {
+    Scratch scratch("groups");
+    std::ifstream in("doc/datasheets/su_xnx2_1.notes");
+    std::stringstream text;
+    text << in.rdbuf();
+    scratch.paths.notes = (scratch.folder / "su_xnx2_1.notes").string();
+
+    std::ofstream(scratch.paths.notes) << replaced(text.str(), "MPX MNX MPXN MNXN", "MPX MNX MPXN");
+    CHECK_THROWS(DatasheetError, page(read_datasheet_inputs("su_xnx2_1", scratch.paths)), "MNXN is in no group");
+
+    std::ofstream(scratch.paths.notes) << replaced(text.str(), "MPX MNX MPXN MNXN", "MPX MNX MPXN MNXN MT1");
+    CHECK_THROWS(DatasheetError, page(read_datasheet_inputs("su_xnx2_1", scratch.paths)), "MT1 is in two groups");
+}

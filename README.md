@@ -6,7 +6,7 @@ Every cell starts from a hand-written CDL schematic in `cells/`. The generator `
 
 ## 1 Status
 
-The generator, the rule table and su_xnx2_1 are built. The other cells, characterisation, the routed block and the die are not built yet. Every item that is not built or not met is a row of `signoff/pending`, which CI prints. Some widths that the kit allows are still refused by the generator; they are listed there too. The design and sizing of su_xnx2_1 are described in the su_xnx2_1 Design Notes.
+The generator, the rule table, the characteriser and su_xnx2_1 are built, with its Liberty at both library corners, its Verilog model and its datasheet. The other cells, the routed block and the die are not built yet. Every item that is not built or not met is a row of `signoff/pending`, which CI prints. Some widths that the kit allows are still refused by the generator; they are listed there too. The design and sizing of su_xnx2_1 are described in the su_xnx2_1 Design Notes.
 
 ## 2 Tools
 
@@ -14,10 +14,11 @@ The project needs the following tools on the machine. They are not installed by 
 
 | Tool       | Use                                                        |
 |------------|------------------------------------------------------------|
-| signoff    | the sign-off: DRC, LVS, abutment, extraction, benches, faults |
+| signoff    | the sign-off: DRC, LVS, abutment, extraction, Liberty and arcs against ngspice, benches, faults |
 | KLayout    | the kit's DRC deck, read-back of the GDS (Python module `klayout`) |
 | Magic, Netgen | extraction and LVS inside `signoff`                      |
-| ngspice    | benches, with the kit's models (`PDK=ihp-sg13g2`)           |
+| ngspice    | benches and characterisation, with the kit's models (`PDK=ihp-sg13g2`) |
+| OpenSTA (`sta`) | delay from the Liberty, compared with the bench         |
 | g++ 12, make | the generator                                            |
 
 The IHP SG13G2 kit must be installed under `$PDK_ROOT` (default `/opt/pdk`). Only a last line SIGNOFF PASS from `signoff run signoff/sumcell.toml` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
@@ -30,10 +31,12 @@ The two set-up commands are listed in the following table.
 
 | Command     | Result                                                                 |
 |-------------|------------------------------------------------------------------------|
-| `make`      | builds `sumcell` and writes `build/gds`, `build/dump` and `build/lef` for every cell |
-| `make test` | unit tests, GDS read-back, then `signoff run signoff/sumcell.toml`      |
+| `make`      | builds `sumcell`, writes `build/gds`, `build/dump` and `build/lef` for every cell, extracts the cells with `signoff extract` and characterises them into `build/lib` and `build/verilog` |
+| `make test` | unit tests, GDS read-back, then `signoff run signoff/sumcell.toml` and the second simulations of its bench figures |
 
-After a change to a schematic or a recipe, `make update-views` copies the rebuilt LEF into `lef/`, where the sign-off compares it with the one just built. The rule table is regenerated with `python3 rules/write_rules.py -o rules/sg13g2_rules.tsv`.
+The characteriser (`make char`) simulates the netlists that `signoff extract` writes to `build/extracted`, with the kit's corner models and the options and input ramp of the sign-off's arcs check. Each job is one cell, corner, input and side state, run as one single-threaded ngspice process in its own folder under `build/char`. The worker pool takes its size from the cores that the process may run on. The output functions are listed in `cells/functions.tsv`.
+
+After a change to a schematic, a recipe or the characteriser, `make update-views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, where the sign-off compares them with the ones just built. The rule table is regenerated with `python3 rules/write_rules.py -o rules/sg13g2_rules.tsv`.
 
 The die's own sign-off (`make die-signoff`) does not fit in the CI budget and runs outside CI. The die is not built yet.
 
@@ -46,8 +49,8 @@ The layout of the repository is listed in the following table.
 | `src/`            | C++ sources of `sumcell`                                 |
 | `cells/`          | CDL schematics                                           |
 | `rules/`          | rule-table writer and the generated table                |
-| `lef/`, `verilog/` | committed views                                         |
+| `lef/`, `lib/`, `verilog/` | committed views, rebuilt and compared by the sign-off |
 | `benches/`        | ngspice decks run by `signoff`                           |
 | `signoff/`        | configuration, locked limits, pending list               |
 | `tests/`          | unit tests, read-back test, own inputs (`cases`), fault patches (`faults`) |
-| `doc/`            | design review table                                      |
+| `doc/`            | design notes, datasheets, design review table            |
