@@ -12,6 +12,8 @@ CELLS       := su_xnx2_1
 CORNERS     := typ_1p20V_25C slow_1p08V_125C
 HEADERS     := $(wildcard src/*.hpp)
 LIB_SOURCES := $(filter-out src/main.cpp,$(wildcard src/*.cpp))
+OBJECTS     := $(LIB_SOURCES:src/%.cpp=build/obj/%.o)
+TEST_OBJECTS := $(patsubst tests/unit/%.cpp,build/obj/tests/%.o,$(wildcard tests/unit/*.cpp))
 
 export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
@@ -25,13 +27,22 @@ all: views char
 # Generator and views
 # --------------------------------------------------------------------------
 
-build/bin/sumcell: $(LIB_SOURCES) src/main.cpp $(HEADERS)
+# one object a source, so that make -j compiles them side by side
+build/obj/%.o: src/%.cpp $(HEADERS)
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -Isrc -o $@ $(LIB_SOURCES) src/main.cpp
+	$(CXX) $(CXXFLAGS) -Isrc -c -o $@ $<
 
-build/bin/unit_tests: $(LIB_SOURCES) $(HEADERS) $(wildcard tests/unit/*.cpp tests/unit/*.hpp)
+build/obj/tests/%.o: tests/unit/%.cpp $(HEADERS) $(wildcard tests/unit/*.hpp)
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -Isrc -Itests/unit -o $@ $(LIB_SOURCES) $(wildcard tests/unit/*.cpp)
+	$(CXX) $(CXXFLAGS) -Isrc -Itests/unit -c -o $@ $<
+
+build/bin/sumcell: $(OBJECTS) build/obj/main.o
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ $^
+
+build/bin/unit_tests: $(OBJECTS) $(TEST_OBJECTS)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ $^
 
 views: build/bin/sumcell rules/sg13g2_rules.tsv $(CELLS:%=cells/%.cdl)
 	build/bin/sumcell build --rules rules/sg13g2_rules.tsv --cells cells --out build $(CELLS)
@@ -80,7 +91,7 @@ $(PYTHON): requirements.txt
 
 venv: $(PYTHON)
 
-unit: build/bin/unit_tests $(PYTHON)
+unit: build/bin/sumcell build/bin/unit_tests $(PYTHON)
 	build/bin/unit_tests
 	$(PYTHON) -m pytest -q tests/unit
 
