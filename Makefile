@@ -55,14 +55,19 @@ views: build/bin/sumcell rules/sg13g2_rules.tsv $(CELLS:%=cells/%.cdl)
 extract: views
 	signoff extract signoff/sumcell.toml $(CELLS)
 
+CHAR_FLAGS ?=
+
 char: extract
 	build/bin/sumcell char --limits signoff/sumcell.limits.toml --extracted build/extracted --lef build/lef \
-		--out build $(CELLS)
+		--out build $(CHAR_FLAGS) $(CELLS)
 
-# committed views after a change to a recipe, a schematic or the characteriser
+# committed views after a change to a recipe, a schematic or the characteriser; a corner that
+# CHAR_FLAGS leaves out keeps its Liberty
 update-views: views char
 	cp $(CELLS:%=build/lef/%.lef) lef/
-	cp $(CORNERS:%=build/lib/sumcell_%.lib) lib/
+	for corner in $(CORNERS); do \
+		[ ! -f build/lib/sumcell_$$corner.lib ] || cp build/lib/sumcell_$$corner.lib lib/; \
+	done
 	cp $(CELLS:%=build/verilog/%.v) verilog/
 
 # --------------------------------------------------------------------------
@@ -110,6 +115,7 @@ cross: $(PYTHON)
 	$(PYTHON) tests/cross_check.py
 	$(PYTHON) tests/hand_power.py
 	$(PYTHON) tests/sta_check.py
+	$(PYTHON) tests/energy_check.py
 
 # outside the specification: gates the skewed case that the sized cell clears, prints the other misses
 skew:

@@ -7,7 +7,8 @@
 # These corners are outside the specification. A case that the sized cell
 # clears is gated, so that a resize cannot lose it again; the other misses are
 # reported and listed in signoff/pending. With --logs DIR the logs already in
-# DIR are judged and nothing is simulated.
+# DIR are judged and nothing is simulated. With --source DIR the deck is taken
+# from DIR, such as the run folder that signoff sim leaves.
 set -euo pipefail
 
 gated=(fs_25)
@@ -18,6 +19,10 @@ if [ "${1:-}" = "--logs" ]; then
     work=$2
 else
     source_dir=build/signoff/sumcell/spec/xnx_sweep/typ_1p20V_25C_vdd_0.6
+    if [ "${1:-}" = "--source" ]; then
+        [ -n "${2:-}" ] || { echo "skew: --source needs a folder"; exit 2; }
+        source_dir=$2
+    fi
     work=build/skew
     [ -f "$source_dir/run.sp" ] || { echo "skew: no deck in $source_dir, run signoff first"; exit 2; }
     rm -rf "$work" && mkdir -p "$work"
