@@ -127,7 +127,8 @@ stage = @start=$$(date +%s); $(MAKE) --no-print-directory $(1) || exit 1; \
 
 test:
 	$(call stage,unit readback area,unit and read-back tests)
-	$(call stage,signoff cross datasheet-check,sign-off)
+	$(call stage,signoff,sign-off)
+	$(call stage,cross datasheet-check,second simulations and datasheet)
 	$(call stage,skew,skewed corners probe)
 
 clean:
