@@ -32,11 +32,13 @@ The two set-up commands are listed in the following table.
 | Command     | Result                                                                 |
 |-------------|------------------------------------------------------------------------|
 | `make`      | builds `sumcell`, writes `build/gds`, `build/dump` and `build/lef` for every cell, extracts the cells with `signoff extract` and characterises them into `build/lib` and `build/verilog` |
-| `make test` | unit tests, GDS read-back, then `signoff run signoff/sumcell.toml` and the second simulations of its bench figures |
+| `make test` | unit tests, GDS read-back, `signoff run signoff/sumcell.toml`, the second simulations of its bench and Liberty figures, the datasheet comparison and the skewed-corner probe |
 
 The characteriser (`make char`) simulates the netlists that `signoff extract` writes to `build/extracted`, with the kit's corner models and the options and input ramp of the sign-off's arcs check. Each job is one cell, corner, input and side state, run as one single-threaded ngspice process in its own folder under `build/char`. The worker pool takes its size from the cores that the process may run on. The output functions are listed in `cells/functions.tsv`.
 
 After a change to a schematic, a recipe or the characteriser, `make update-views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, where the sign-off compares them with the ones just built. The rule table is regenerated with `python3 rules/write_rules.py -o rules/sg13g2_rules.tsv`.
+
+The datasheets in `doc/datasheets` are written by `make datasheet` from the committed Liberty, the schematic, a hand-written notes file beside each datasheet and the bench results of the last `signoff run`. `make test` writes them again into `build/datasheets` and compares them with the committed ones.
 
 The die's own sign-off (`make die-signoff`) does not fit in the CI budget and runs outside CI. The die is not built yet.
 
