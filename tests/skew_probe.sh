@@ -41,7 +41,8 @@ else
     (
         cd "$work"
         export PDK=ihp-sg13g2 OMP_NUM_THREADS=1
-        printf '%s\n' "${cases[@]}" | xargs -P "$(nproc)" -I{} sh -c 'ngspice -b {}.sp > {}.log 2>&1'
+        # nproc follows OMP_NUM_THREADS, which holds each ngspice run to one thread
+        printf '%s\n' "${cases[@]}" | xargs -P "$(env -u OMP_NUM_THREADS nproc)" -I{} sh -c 'ngspice -b {}.sp > {}.log 2>&1'
     )
 fi
 
