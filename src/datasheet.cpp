@@ -661,7 +661,7 @@ std::map<std::string, double> parse_bench_log(const std::string& text, const std
 DatasheetNotes parse_notes(const std::string& text, const std::string& source) {
     const std::map<std::string, std::size_t> kinds = {
         {"title", 1}, {"design", 1}, {"group", 2}, {"reason", 1}, {"article_load_ff", 1}, {"table5", 5},
-        {"table5_note", 1}};
+        {"table5_note", 1}, {"levels", 2}, {"sweep", 5}, {"sweep_log", 1}, {"kit", 4}, {"kit_cell", 2}};
     DatasheetNotes notes;
     std::set<std::string> seen;
     std::istringstream stream(text);
@@ -695,6 +695,28 @@ DatasheetNotes parse_notes(const std::string& text, const std::string& source) {
             while (devices >> device) group.devices.push_back(device);
             group.role = fields[2];
             notes.groups.push_back(group);
+        } else if (fields[0] == "levels") {
+            notes.benches.level_low = fields[1];
+            notes.benches.level_high = fields[2];
+        } else if (fields[0] == "sweep") {
+            CellBenches& rows = notes.benches;
+            rows.sweep_bench = fields[1];
+            rows.sweep_delay = fields[2];
+            rows.sweep_power = fields[3];
+            rows.sweep_pdp = fields[4];
+            rows.sweep_function = fields[5];
+        } else if (fields[0] == "sweep_log") {
+            std::istringstream names(fields[1]);
+            std::string name;
+            while (names >> name) notes.benches.sweep_log.push_back(name);
+        } else if (fields[0] == "kit") {
+            CellBenches& rows = notes.benches;
+            rows.kit_bench = fields[1];
+            rows.kit_delay = fields[2];
+            rows.kit_energy = fields[3];
+            rows.own = fields[4];
+        } else if (fields[0] == "kit_cell") {
+            notes.benches.kit_cells.emplace_back(fields[1], fields[2]);
         } else if (fields[0] == "reason") {
             join(notes.reasoning, fields[1]);
         } else if (fields[0] == "article_load_ff") {
@@ -729,35 +751,6 @@ DatasheetNotes read_notes(const std::string& path) {
 
 namespace {
 
-// spec rows and log figures of each cell's benches
-struct CellBenches {
-    std::string level_low, level_high;
-    std::string sweep_bench, sweep_delay, sweep_power, sweep_pdp, sweep_function;
-    std::vector<std::string> sweep_log;
-    std::string kit_bench, kit_delay, kit_energy;
-    std::string own;                            // prefix of the cell's figures in the kit log
-    std::vector<std::pair<std::string, std::string>> kit_cells;  // prefix, kit cell
-};
-
-CellBenches cell_benches(const std::string& cell) {
-    if (cell != "su_xnx2_1") throw DatasheetError("no bench rows are known for " + cell);
-    CellBenches rows;
-    rows.level_low = "xnx_dc_low";
-    rows.level_high = "xnx_dc_high";
-    rows.sweep_bench = "xnx_sweep";
-    rows.sweep_delay = "xnx_sweep_delay";
-    rows.sweep_power = "xnx_sweep_power";
-    rows.sweep_pdp = "xnx_sweep_pdp";
-    rows.sweep_function = "xnx_function";
-    rows.sweep_log = {"paper_delay_ps", "paper_power_uw", "paper_pdp_fj", "paper_errors"};
-    rows.kit_bench = "kit_compare";
-    rows.kit_delay = "xnx_kit_delay";
-    rows.kit_energy = "xnx_kit_energy";
-    rows.own = "xnx";
-    rows.kit_cells = {{"xor", "sg13g2_xor2_1"}, {"xnor", "sg13g2_xnor2_1"}};
-    return rows;
-}
-
 std::string corner_of(const LibertyLibrary& library) {
     const std::string prefix = "sumcell_";
     return library.name.rfind(prefix, 0) == 0 ? library.name.substr(prefix.size()) : library.name;
@@ -774,14 +767,14 @@ DatasheetInputs read_datasheet_inputs(const std::string& cell, const DatasheetPa
     inputs.cell = cell;
     inputs.paths = paths;
     if (inputs.paths.notes.empty()) inputs.paths.notes = "doc/datasheets/" + cell + ".notes";
-    const CellBenches rows = cell_benches(cell);
+    inputs.notes = read_notes(inputs.paths.notes);
+    const CellBenches& rows = inputs.notes.benches;
 
     inputs.typical = read_liberty(paths.typical);
     inputs.slow = read_liberty(paths.slow);
     inputs.typical.cell(cell);
     inputs.slow.cell(cell);
     inputs.schematic = read_cdl(paths.cells + "/" + cell + ".cdl");
-    inputs.notes = read_notes(inputs.paths.notes);
 
     // spec rows of the last signoff run
     const std::string spec = paths.signoff + "/spec";
@@ -922,7 +915,7 @@ void write_datasheet(std::ostream& out, const DatasheetInputs& in) {
     const LibertyCell& slow = in.slow.cell(in.cell);
     const std::string corners[] = {corner_of(in.typical), corner_of(in.slow)};
     const std::string run = code("signoff run signoff/sumcell.toml");
-    const CellBenches rows = cell_benches(in.cell);
+    const CellBenches& rows = in.notes.benches;
 
     // both corners must describe one cell
     if (typical.area != slow.area) throw DatasheetError(in.cell + ": area differs between the Liberty files");

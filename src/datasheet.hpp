@@ -157,8 +157,19 @@ struct ArticleFigure {
     std::string pdp_fj;
 };
 
+// spec rows and log figures of the cell's benches
+struct CellBenches {
+    std::string level_low, level_high;
+    std::string sweep_bench, sweep_delay, sweep_power, sweep_pdp, sweep_function;
+    std::vector<std::string> sweep_log;
+    std::string kit_bench, kit_delay, kit_energy;
+    std::string own;                                             // prefix of the cell's figures in the kit log
+    std::vector<std::pair<std::string, std::string>> kit_cells;  // prefix, kit cell
+};
+
 struct DatasheetNotes {
     std::string title;
+    CellBenches benches;
     std::string design;
     std::vector<DeviceGroup> groups;
     std::string reasoning;
@@ -167,7 +178,8 @@ struct DatasheetNotes {
     std::string article_note;
 };
 
-// Tab-separated records with '#' comments. Text records of one kind are joined. A missing kind, an
+// Tab-separated records with '#' comments. Text records of one kind are joined, and kit_cell records
+// are listed in order. A missing kind, an
 // unknown kind, a wrong field count, a figure that is no number or a Table 5 row whose PDP is not its
 // delay times its power within 1 % throws.
 DatasheetNotes read_notes(const std::string& path);

@@ -177,12 +177,13 @@ int characterise_cells(const std::vector<std::string>& args) {
             if (flag == "--out") out_dir = value;
             if (flag == "--corner") only.push_back(value);
             if (flag == "--jobs") {
+                std::size_t used = 0;
                 try {
-                    options.workers = std::stoi(value);
+                    options.workers = std::stoi(value, &used);
                 } catch (const std::exception&) {
-                    options.workers = 0;
+                    used = 0;
                 }
-                if (options.workers < 1) return usage();
+                if (used == 0 || used != value.size() || options.workers < 1) return usage();
             }
         } else if (!flag.empty() && flag[0] == '-') {
             return usage();
@@ -193,10 +194,14 @@ int characterise_cells(const std::vector<std::string>& args) {
     if (names.empty()) return usage();
 
     std::vector<Corner> corners;
-    for (const Corner& corner : read_corners(limits)) {
+    const std::vector<Corner> known = read_corners(limits);
+    for (const std::string& name : only) {
+        const bool found = std::any_of(known.begin(), known.end(), [&](const Corner& c) { return c.name == name; });
+        if (!found) throw CharError(limits + ": no corner " + name);
+    }
+    for (const Corner& corner : known) {
         if (only.empty() || std::find(only.begin(), only.end(), corner.name) != only.end()) corners.push_back(corner);
     }
-    if (corners.empty()) throw CharError(limits + ": none of the named corners");
 
     std::vector<CellSource> cells;
     for (const std::string& name : names) cells.push_back(char_source(name, cells_dir, functions, extracted, lef_dir));

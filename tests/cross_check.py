@@ -347,20 +347,25 @@ def check_sweep(signoff, scratch):
     ])
 
 
-def check_sweep_fixtures(signoff, scratch):
-    source = sweep_run(signoff)
-    agree = [same_control(ROOT / "benches" / "xnx_sweep.sp", source / "run.sp")]
-    for name, fixture in (("sweep_fixture", "cross_sweep_fixture.sp"), ("sweep_stuck", "cross_sweep_stuck.sp")):
+def check_stand_ins(source, bench, prefix, label, scratch):
+    # The stand-in cells of tests/cases in the run deck of a bench: one with
+    # a known worst delay, and one with a stuck output.
+    agree = [same_control(ROOT / "benches" / f"{bench}.sp", source / "run.sp")]
+    errors, delay = f"{prefix}errors", f"{prefix}delay_ps"
+    for name, fixture in ((f"{label}_fixture", "cross_sweep_fixture.sp"), (f"{label}_stuck", "cross_sweep_stuck.sp")):
         folder = scratch_copy(source, Path(scratch) / name)
         replace_cell(folder, ROOT / "tests" / "cases" / fixture)
-        results = printed(ngspice(folder), ["errors", "delay_ps"], folder / "run.sp")
-        if name == "sweep_fixture":
-            agree.append(compare(f"xnx_sweep.errors {name}", results["errors"], 0, absolute=0))
-            agree.append(compare(f"xnx_sweep.delay_ps {name}", results["delay_ps"], SWEEP_FIXTURE_DELAY_PS,
-                                 relative=0.02))
+        results = printed(ngspice(folder), [errors, delay], folder / "run.sp")
+        if name.endswith("_fixture"):
+            agree.append(compare(f"{bench}.{errors} {name}", results[errors], 0, absolute=0))
+            agree.append(compare(f"{bench}.{delay} {name}", results[delay], SWEEP_FIXTURE_DELAY_PS, relative=0.02))
         else:
-            agree.append(compare(f"xnx_sweep.errors {name}", results["errors"], STUCK_ERRORS, absolute=0))
+            agree.append(compare(f"{bench}.{errors} {name}", results[errors], STUCK_ERRORS, absolute=0))
     return all(agree)
+
+
+def check_sweep_fixtures(signoff, scratch):
+    return check_stand_ins(sweep_run(signoff), "xnx_sweep", "", "sweep", scratch)
 
 
 def check_paper(signoff, scratch):
@@ -448,20 +453,7 @@ def check_kit(signoff, scratch):
 
 
 def check_kit_fixtures(signoff, scratch):
-    source = kit_run(signoff)
-    agree = [same_control(ROOT / "benches" / "kit_compare.sp", source / "run.sp")]
-    for name, fixture in (("kit_fixture", "cross_sweep_fixture.sp"), ("kit_stuck", "cross_sweep_stuck.sp")):
-        folder = scratch_copy(source, Path(scratch) / name)
-        replace_cell(folder, ROOT / "tests" / "cases" / fixture)
-        results = printed(ngspice(folder), ["xnx_errors", "xnx_delay_ps"], folder / "run.sp")
-        if name == "kit_fixture":
-            agree.append(compare(f"kit_compare.xnx_errors {name}", results["xnx_errors"], 0, absolute=0))
-            agree.append(compare(f"kit_compare.xnx_delay_ps {name}", results["xnx_delay_ps"],
-                                 SWEEP_FIXTURE_DELAY_PS, relative=0.02))
-        else:
-            agree.append(compare(f"kit_compare.xnx_errors {name}", results["xnx_errors"], STUCK_ERRORS,
-                                 absolute=0))
-    return all(agree)
+    return check_stand_ins(kit_run(signoff), "kit_compare", "xnx_", "kit", scratch)
 
 
 # --------------------------------------------------------------------------

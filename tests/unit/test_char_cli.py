@@ -79,3 +79,17 @@ def test_missing_extraction_fails(tmp_path):
                             capture_output=True, text=True, cwd=tmp_path)
     assert result.returncode != 0
     assert "run signoff extract first" in result.stderr
+
+
+@pytest.mark.parametrize("flags, message", [
+    (["--corner", "typ_1p20V_25C", "--corner", "nokit_corner"], "no corner nokit_corner"),
+    (["--jobs", "2x"], "usage"),
+    (["--jobs", "0"], "usage"),
+])
+def test_refused_flags(tmp_path, flags, message):
+    assert SUMCELL.is_file(), "build/bin/sumcell is not built"
+    result = subprocess.run([str(SUMCELL), "char", "--limits", str(ROOT / "signoff" / "sumcell.limits.toml"),
+                             "--out", str(tmp_path / "out")] + flags + ["su_xnx2_1"],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode != 0
+    assert message in result.stderr

@@ -125,6 +125,11 @@ struct Scratch {
         fs::remove_all(folder);
         fs::create_directories(folder);
         fs::copy(FIXTURE, folder / "signoff", fs::copy_options::recursive);
+
+        // the stand-in logs are kept as run.txt, and signoff names them run.log
+        for (const auto& entry : fs::recursive_directory_iterator(folder / "signoff")) {
+            if (entry.path().filename() == "run.txt") fs::rename(entry.path(), entry.path().parent_path() / "run.log");
+        }
         paths.signoff = (folder / "signoff").string();
         paths.notes = "doc/datasheets/su_xnx2_1.notes";
     }
@@ -152,7 +157,13 @@ const std::string NOTES =
     "reason\tSized for the test.\n"
     "article_load_ff\t2.1\n"
     "table5\tEX-OR\t1.8\t232.62\t2.82\t0.6561\n"
-    "table5_note\tRead by its labels.\n";
+    "table5_note\tRead by its labels.\n"
+    "levels\tlow_row\thigh_row\n"
+    "sweep\tsweep_bench\tdelay_row\tpower_row\tpdp_row\tfunction_row\n"
+    "sweep_log\tpaper_delay_ps paper_errors\n"
+    "kit\tkit_bench\tkit_delay_row\tkit_energy_row\tcell\n"
+    "kit_cell\tone\tkit_one\n"
+    "kit_cell\ttwo\tkit_two\n";
 
 }  // namespace
 
@@ -354,6 +365,10 @@ TEST(notes_need_every_record_and_a_consistent_table) {
     CHECK_EQUAL(notes.groups.size(), std::size_t(1));
     CHECK_EQUAL(notes.groups[0].devices.size(), std::size_t(2));
     CHECK_EQUAL(notes.article[0].delay_ps, "232.62");
+    CHECK_EQUAL(notes.benches.sweep_function, "function_row");
+    CHECK(notes.benches.sweep_log == std::vector<std::string>({"paper_delay_ps", "paper_errors"}));
+    CHECK_EQUAL(notes.benches.kit_cells.size(), std::size_t(2));
+    CHECK_EQUAL(notes.benches.kit_cells[1].second, "kit_two");
     CHECK_THROWS(DatasheetError, parse_notes(replaced(NOTES, "reason\tSized for the test.\n", ""), "n.notes"),
                  "no reason record");
     CHECK_THROWS(DatasheetError, parse_notes(replaced(NOTES, "0.6561", "0.7561"), "n.notes"),
@@ -363,6 +378,11 @@ TEST(notes_need_every_record_and_a_consistent_table) {
     CHECK_THROWS(DatasheetError, parse_notes(replaced(NOTES, "group\tMN1 MP1\tinverter", "group\tMN1 MP1"), "n.notes"),
                  "group takes 2 tab-separated fields, found 1");
     CHECK_THROWS(DatasheetError, parse_notes(NOTES + "remark\tx\n", "n.notes"), "unknown record remark");
+    CHECK_THROWS(DatasheetError, parse_notes(replaced(NOTES, "kit\tkit_bench\tkit_delay_row\tkit_energy_row\tcell\n", ""),
+                                             "n.notes"),
+                 "no kit record");
+    CHECK_THROWS(DatasheetError, parse_notes(replaced(NOTES, "\tpdp_row\tfunction_row", "\tpdp_row"), "n.notes"),
+                 "sweep takes 5");
     CHECK_THROWS(DatasheetError, read_notes(FIXTURE + "/none.notes"), "cannot open");
 }
 
@@ -414,7 +434,7 @@ TEST(datasheet_missing_inputs_fail) {
         scratch.paths.notes = (scratch.folder / "none.notes").string();
         CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_xnx2_1", scratch.paths), "none.notes: cannot open");
     }
-    CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_fa_1", DatasheetPaths{}), "no bench rows");
+    CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_fa_1", DatasheetPaths{}), "su_fa_1.notes: cannot open");
 }
 
 TEST(datasheet_missing_bench_figures_fail) {

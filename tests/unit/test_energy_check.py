@@ -14,8 +14,9 @@ import energy_check  # noqa: E402
 from energy_check import EVENTS, EnergyError  # noqa: E402
 
 CASES = Path(__file__).resolve().parents[1] / "cases"
+FIXTURES = Path(__file__).resolve().parents[1] / "fixtures"
 LIBERTY = CASES / "energy_check.lib"
-RUN_LOG = CASES / "energy_check_run.log"
+RUN_LOG = FIXTURES / "energy_check_ngspice.txt"
 EVENT = {event.name: event for event in EVENTS}
 
 NETLIST = """* stand-in cell

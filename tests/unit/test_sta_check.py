@@ -14,7 +14,8 @@ from sta_check import Arc, CrossError, Timing  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
-REPORT = (CASES / "sta_report.txt").read_text()
+FIXTURES = ROOT / "tests" / "fixtures"
+REPORT = (FIXTURES / "sta_report.txt").read_text()
 BENCH = (ROOT / "benches" / "xnx_sweep.sp").read_text()
 LOAD = 2.1e-15
 WORST = Arc("A", 0, "X", "rise")

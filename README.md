@@ -54,5 +54,5 @@ The layout of the repository is listed in the following table.
 | `lef/`, `lib/`, `verilog/` | committed views, rebuilt and compared by the sign-off |
 | `benches/`        | ngspice decks run by `signoff`                           |
 | `signoff/`        | configuration, locked limits, pending list               |
-| `tests/`          | unit tests, read-back test, own inputs (`cases`), fault patches (`faults`) |
+| `tests/`          | unit tests, read-back test, own checks, own inputs (`cases`), captured tool outputs (`fixtures`), fault patches (`faults`) |
 | `doc/`            | design notes, datasheets, design review table            |
