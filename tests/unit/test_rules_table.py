@@ -19,12 +19,14 @@ import write_rules  # noqa: E402
 SCRIPT = ROOT / "rules" / "write_rules.py"
 TABLE = ROOT / "rules" / "sg13g2_rules.tsv"
 
-# Mn_c1 is absent from the kit's rule values, so the table has no entry for it
+# Mn_c1 is absent from the kit's rule values and comes last, from the maximal deck
 EXPECTED_RULES = """
     grid Act_a Act_b Act_c Act_d Gat_a Gat_b Gat_c Gat_d Gat_e Cnt_a Cnt_b Cnt_c Cnt_d Cnt_e Cnt_f Cnt_g1 Cnt_g2
     CntB_a1 M1_a M1_b M1_c M1_c1 M1_d M1_e V1_a V1_b V1_c V1_c1 Mn_a Mn_b Mn_c Mn_d pSD_a pSD_b pSD_c pSD_c1 pSD_d pSD_d1 pSD_i
-    pSD_j pSD_k NW_a NW_b NW_c NW_d NW_e NW_f
+    pSD_j pSD_k NW_a NW_b NW_c NW_d NW_e NW_f Mn_c1
 """.split()
+M2_C1 = ('output("M2.c1", "Min. Metal2 endcap enclosure of Via1 (For vias at Metal2 corners at least one side '
+         'must be treated as an endcap and for the other sides rule M2.c can be applied.) = 0.05")')
 EXPECTED_AREA_RULES = {"Act_d", "Gat_e", "M1_d", "Mn_d", "pSD_k"}
 EXPECTED_LAYERS = {
     "Activ.drawing":       (1, 0),
@@ -46,7 +48,7 @@ EXPECTED_LAYERS = {
 def kit_root():
     root = os.environ.get("PDK_ROOT")
     assert root, "PDK_ROOT is not set"
-    for relative in (write_rules.RULES_JSON, write_rules.LAYER_PROPERTIES):
+    for relative in (write_rules.RULES_JSON, write_rules.LAYER_PROPERTIES, write_rules.MAXIMAL_DECK):
         assert (Path(root) / relative).is_file(), f"kit file missing: {Path(root) / relative}"
     return Path(root)
 
@@ -60,7 +62,7 @@ def run(*arguments):
 def copied_kit(tmp_path):
     source = kit_root()
     root = tmp_path / "pdk"
-    for relative in (write_rules.RULES_JSON, write_rules.LAYER_PROPERTIES):
+    for relative in (write_rules.RULES_JSON, write_rules.LAYER_PROPERTIES, write_rules.MAXIMAL_DECK):
         (root / relative).parent.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(source / relative, root / relative)
     return root
@@ -126,6 +128,9 @@ def test_committed_table_lists_every_rule_and_layer_once():
 
 def test_committed_values_match_kit():
     kit = json.loads((kit_root() / write_rules.RULES_JSON).read_text())["drc_rules"]
+    deck = (kit_root() / write_rules.MAXIMAL_DECK).read_text()
+    assert deck.count(M2_C1) == 1
+    kit["Mn_c1"] = 0.05
     for line in TABLE.read_text().splitlines():
         fields = line.split("\t")
         if fields[0] == "rule":
@@ -144,6 +149,30 @@ def test_missing_json_fails(copied_kit, tmp_path):
 def test_missing_layer_properties_fails(copied_kit, tmp_path):
     (copied_kit / write_rules.LAYER_PROPERTIES).unlink()
     expect_failure(copied_kit, tmp_path, "sg13g2.lyp")
+
+
+def test_missing_maximal_deck_fails(copied_kit, tmp_path):
+    (copied_kit / write_rules.MAXIMAL_DECK).unlink()
+    expect_failure(copied_kit, tmp_path, "sg13g2_maximal.drc")
+
+
+@pytest.mark.parametrize("replacement", ["", M2_C1 + "\n" + M2_C1,
+                                         M2_C1.replace("= 0.05", "= none"), M2_C1.replace("= 0.05", "= 0.05.1")])
+def test_deck_rule_missing_doubled_or_garbled_fails(copied_kit, tmp_path, replacement):
+    path = copied_kit / write_rules.MAXIMAL_DECK
+    text = path.read_text()
+    assert text.count(M2_C1) == 1
+    path.write_text(text.replace(M2_C1, replacement))
+    expect_failure(copied_kit, tmp_path, "M2.c1")
+
+
+def test_deck_rule_value_is_read(copied_kit, tmp_path):
+    path = copied_kit / write_rules.MAXIMAL_DECK
+    path.write_text(path.read_text().replace(M2_C1, M2_C1.replace("= 0.05", "= 0.07")))
+    output = tmp_path / "table.tsv"
+    result = run("--pdk-root", copied_kit, "-o", output)
+    assert result.returncode == 0, result.stderr
+    assert "rule\tMn_c1\t0.07\tum" in output.read_text().splitlines()
 
 
 def test_missing_pdk_root_fails(tmp_path):
