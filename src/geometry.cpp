@@ -4,6 +4,7 @@
 #include "geometry.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <set>
 #include <stdexcept>
 #include <utility>
@@ -135,6 +136,12 @@ bool Rect::contains(const Rect& other) const {
 
 Rect bounding(const Rect& a, const Rect& b) {
     return Rect(std::min(a.x0, b.x0), std::min(a.y0, b.y0), std::max(a.x1, b.x1), std::max(a.y1, b.y1));
+}
+
+double distance(const Rect& a, const Rect& b) {
+    double dx = static_cast<double>(std::max<Coord>(0, std::max(a.x0, b.x0) - std::min(a.x1, b.x1)));
+    double dy = static_cast<double>(std::max<Coord>(0, std::max(a.y0, b.y0) - std::min(a.y1, b.y1)));
+    return std::sqrt(dx * dx + dy * dy);
 }
 
 Polygon Polygon::from_rect(const Rect& rect) {

@@ -42,6 +42,7 @@ struct Rect {
 };
 
 Rect bounding(const Rect& a, const Rect& b);
+double distance(const Rect& a, const Rect& b);  // Euclidean gap between edges, 0 where they touch or overlap
 
 struct Polygon {
     std::vector<Point> points;

@@ -4,6 +4,7 @@
 #include "row.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <functional>
 #include <limits>
 #include <numeric>
@@ -48,6 +49,9 @@ struct Dims {
     Coord over;                    // poly joining gates above the PMOS row
     Coord p_lower, p_lower_many;   // top of a device under it, of one finger and of several
     Coord pin_length;
+    Coord via_half, via_side, via_end, m2_half, m2_end, m2_gap;  // Via1 and its Metal1 and Metal2 enclosures
+    Coord lift_half;                                             // Metal1 half height of a pad with a Via1
+    Coord m2_trunk[2];  // Metal2 trunks over the PMOS and NMOS rows, just clear of the rails
 
     explicit Dims(const RuleTable& rules) {
         Frame frame(rules);
@@ -116,6 +120,18 @@ struct Dims {
             throw LayoutError("the rule table leaves no room to join fingers beside the tie strips");
 
         pin_length = round_up(static_cast<Coord>(rules.area_nm2("M1_d") / (2 * pin_half)) + 1, 10);
+
+        via_half    = rules.nm("V1_a") / 2;
+        via_side    = rules.nm("V1_c");
+        via_end     = rules.nm("V1_c1");
+        m2_half     = std::max(rules.nm("Mn_a") / 2, via_half + rules.nm("Mn_c"));
+        m2_end      = rules.nm("Mn_c1");
+        m2_gap      = rules.nm("Mn_b");
+        // a pad alone on its track grows in height to the least Metal1 area (rule M1_d)
+        lift_half   = std::max(pin_half, round_up(static_cast<Coord>(rules.area_nm2("M1_d") / (4 * (via_half + via_end))) + 1,
+                                                 grid));
+        m2_trunk[P] = height - frame.rail_half - m2_half;
+        m2_trunk[N] = frame.rail_half + m2_half;
     }
 };
 
@@ -182,6 +198,7 @@ struct Part {
     std::string net;
     std::vector<Terminal> terminals;
     bool pin  = false;
+    bool lift = false;  // a gate pad of a Metal2 net, with its Via1
     int track = -1;
     Coord x0 = 0, x1 = 0;
 };
@@ -236,6 +253,7 @@ struct Layout {
     std::vector<Jumper> jumpers;
     std::vector<Coord> track_y;
     std::vector<bool> track_pin;
+    std::vector<Coord> track_half; // Metal1 half height of the track's widest part
     Coord width = 0;
     int choice_bits = 0;  // pads that build_parts could put in either part of a divided net
     int site_bits   = 0;  // gate groups that could take their pad on either of two gates
@@ -305,6 +323,14 @@ private:
     Rect stack(const Layout& layout, std::size_t column, int side) const;
     Coord stub_half(const std::string& net) const;
     bool is_output(const std::string& net) const;
+    bool is_metal2(const std::string& net) const;
+    struct Metal2 {
+        std::map<std::string, std::vector<Rect>> shapes;
+        std::vector<std::pair<Point, std::string>> vias;
+        std::string conflict;  // the first rule that the wiring breaks, empty when it keeps them all
+    };
+    Metal2 metal2(const Layout& layout) const;
+    void draw_metal2(Cell& cell, const Layout& layout) const;
     std::string supply(int side) const { return side == P ? "VDD" : "VSS"; }
 
     const RuleTable& rules_;
@@ -365,6 +391,11 @@ void Builder::check() const {
         ++uses[mos.drain];
         ++uses[mos.source];
     }
+    if (spec_.metal2.size() > 2) throw LayoutError(spec_.cell + ": at most two Metal2 nets, one over each row");
+    for (const auto& net : spec_.metal2) {
+        if (pins.count(net)) throw LayoutError(spec_.cell + ": pin " + net + " cannot be a Metal2 net");
+        if (!uses.count(net)) throw LayoutError(spec_.cell + ": Metal2 net " + net + " is not in the schematic");
+    }
     for (const auto& mos : schematic_.devices) {
         if (uses[mos.gate] < 2 && !pins.count(mos.gate))
             throw LayoutError(mos.name + ": gate net " + mos.gate + " connects to nothing else");
@@ -373,6 +404,11 @@ void Builder::check() const {
                 throw LayoutError(mos.name + ": diffusion net " + net + " connects to nothing else");
     }
 }
+
+bool Builder::is_metal2(const std::string& net) const {
+    return std::find(spec_.metal2.begin(), spec_.metal2.end(), net) != spec_.metal2.end();
+}
+
 
 bool Builder::is_output(const std::string& net) const {
     return std::find(spec_.outputs.begin(), spec_.outputs.end(), net) != spec_.outputs.end();
@@ -842,7 +878,18 @@ bool Builder::build_parts(Layout& layout, const std::vector<NetSplit>& splits, u
 
     std::map<std::string, std::vector<Terminal>> nets;
     std::vector<std::string> order;
+    // a Metal2 net's diffusion is joined from above, and each of its pads is a part of its own
+    std::vector<Part> lifted;
     auto add = [&](const std::string& net, Terminal terminal) {
+        if (is_metal2(net)) {
+            if (terminal.kind != Terminal::pad) return;
+            Part part;
+            part.net  = net;
+            part.lift = true;
+            part.terminals.push_back(terminal);
+            lifted.push_back(part);
+            return;
+        }
         if (!nets.count(net)) order.push_back(net);
         nets[net].push_back(terminal);
     };
@@ -945,6 +992,8 @@ bool Builder::build_parts(Layout& layout, const std::vector<NetSplit>& splits, u
         }
     }
 
+    layout.parts.insert(layout.parts.end(), lifted.begin(), lifted.end());
+
     // pins of the inputs
     for (const auto& input : spec_.inputs) {
         bool found = false;
@@ -969,6 +1018,14 @@ void Builder::place(Layout& layout) const {
         for (int side : {P, N})
             if (gate.pad[side] >= 0 && layout.group_net[gate.pad[side]] != net) return true;
         return false;
+    };
+
+    // a pad with a Via1 landing reaches further along the track than a bare pad
+    auto lift_extra = [&](const Column& gate) -> Coord {
+        for (int side : {P, N})
+            if (gate.pad[side] >= 0 && is_metal2(layout.group_net[gate.pad[side]]))
+                return dims_.via_half + dims_.via_end - dims_.pad_metal;
+        return 0;
     };
 
     auto between = [&](std::size_t a, std::size_t b) -> Coord {
@@ -1010,7 +1067,7 @@ void Builder::place(Layout& layout) const {
         if (diffusion.strap) {
             const std::string& net = diffusion.diff[P].net;
             if (pad_of_other_net(gate, net))
-                space = std::max(space, (is_output(net) ? dims_.strap_pin_gate : dims_.strap_gate) -
+                space = std::max(space, (is_output(net) ? dims_.strap_pin_gate : dims_.strap_gate) + lift_extra(gate) -
                                             away(gate, diffusion_right));
         }
         return space;
@@ -1045,6 +1102,7 @@ void Builder::place(Layout& layout) const {
         for (const auto& t : part.terminals) {
             Coord x    = columns[t.column].x + (t.kind == Terminal::pad ? columns[t.column].shift : 0);
             Coord half = t.kind == Terminal::pad || t.kind == Terminal::jumper ? dims_.pad_metal : stub_half(part.net);
+            if (part.lift) half = std::max(half, dims_.via_half + dims_.via_end);
             part.x0    = std::min(part.x0, x - half);
             part.x1    = std::max(part.x1, x + half);
         }
@@ -1246,8 +1304,13 @@ void Builder::track_heights(Layout& layout) const {
     for (const auto& part : parts) tracks = std::max(tracks, part.track + 1);
     layout.track_y.assign(tracks, 0);
     layout.track_pin.assign(tracks, false);
-    for (const auto& part : parts)
+    layout.track_half.assign(tracks, dims_.metal_half);
+    for (const auto& part : parts) {
         if (part.pin) layout.track_pin[part.track] = true;
+        Coord& half = layout.track_half[part.track];
+        if (part.pin) half = std::max(half, dims_.pin_half);
+        if (part.lift) half = std::max(half, dims_.lift_half);
+    }
     std::vector<Shape> shapes = activ(layout);
 
     auto near = [&](const Part& part, Coord x0, Coord x1) {
@@ -1265,10 +1328,10 @@ void Builder::track_heights(Layout& layout) const {
     };
 
     for (int t = 0; t < tracks; ++t) {
-        Coord half = layout.track_pin[t] ? dims_.pin_half : dims_.metal_half;
+        Coord half = layout.track_half[t];
         Coord y    = dims_.n_bottom + dims_.contact_room + dims_.metal_gap + half;
         if (t > 0) {
-            Coord below = layout.track_pin[t - 1] ? dims_.pin_half : dims_.metal_half;
+            Coord below = layout.track_half[t - 1];
             y = std::max(y, layout.track_y[t - 1] + below + dims_.metal_gap + half);
         }
         for (const auto& part : parts) {
@@ -1345,7 +1408,7 @@ std::map<int, Coord> Builder::p_room(const Layout& layout) const {
         int group       = layout.group[finger.device];
         for (const auto& part : layout.parts) {
             Coord y    = layout.track_y[part.track];
-            Coord half = layout.track_pin[part.track] ? dims_.pin_half : dims_.metal_half;
+            Coord half = layout.track_half[part.track];
             for (std::size_t c : {finger.left, finger.right}) {
                 const DiffSide& diff = columns[c].diff[P];
                 if (diff.net.empty() || diff.bare || diff.net == part.net) continue;
@@ -1434,6 +1497,10 @@ bool Builder::arrange(Layout& layout, const std::vector<NetSplit>& splits) const
                 track_heights(trial);
                 if (!spread_pads(trial)) break;
                 routed = false;
+            }
+            if (routed && !spec_.metal2.empty() && !metal2(trial).conflict.empty()) {
+                routed      = false;
+                trial.stuck = std::numeric_limits<int>::max() - 1;
             }
             if (!routed) {
                 if (trial.stuck < stuck) {
@@ -1536,13 +1603,13 @@ bool Builder::attempt(Coord n_limit, Layout& out) const {
 bool Builder::route_rows(Layout& layout, Layout& out) const {
     std::vector<NetSplit> splits;
     bool settled = false;
-    for (int round = 0; round < 12; ++round) {
+    for (int round = 0; round < 24; ++round) {
         Layout trial = layout;
         bool routed = arrange(trial, splits);
         if (!routed) {
             // break a cycle of the track order with one more jumper on a free diffusion column
             if (settled) return true;
-            if (splits.size() >= 6) {
+            if (splits.size() >= 12) {
                 out.failure = "no channel route: " + trial.failure;
                 return false;
             }
@@ -1553,17 +1620,21 @@ bool Builder::route_rows(Layout& layout, Layout& out) const {
             Layout probe = layout;
             build_columns(probe);
             build_groups(probe, 0);
+            // the channel terminals as build_parts counts them: Metal2 terminals out of the channel left out
             std::map<std::string, std::vector<std::size_t>> at;
+            auto mark = [&](const std::string& net, std::size_t c) {
+                if (!is_metal2(net)) at[net].push_back(c);
+            };
             for (std::size_t c = 0; c < probe.columns.size(); ++c) {
                 const Column& column = probe.columns[c];
                 if (column.kind == Column::diffusion) {
                     for (int side : {P, N})
-                        if (column.diff[side].terminal) at[column.diff[side].net].push_back(c);
+                        if (column.diff[side].terminal) mark(column.diff[side].net, c);
                 } else if (column.through) {
-                    if (column.pad[P] >= 0) at[probe.group_net[column.pad[P]]].push_back(c);
+                    if (column.pad[P] >= 0) mark(probe.group_net[column.pad[P]], c);
                 } else {
                     for (int side : {P, N})
-                        if (column.pad[side] >= 0) at[probe.group_net[column.pad[side]]].push_back(c);
+                        if (column.pad[side] >= 0) mark(probe.group_net[column.pad[side]], c);
                 }
             }
             std::vector<NetSplit> options;
@@ -1801,6 +1872,95 @@ Layout Builder::best(RowReport* report) {
 // Drawing
 // --------------------------------------------------------------------------
 
+// --------------------------------------------------------------------------
+// Metal2 nets
+// --------------------------------------------------------------------------
+
+// Every diffusion and pad of a Metal2 net takes a Via1 on a Metal1 landing, at the end of its contact
+// stack nearer the net's trunk, and a Metal2 line runs from the via to the trunk. Lines of one net that
+// stand closer than the Metal2 space are filled between, so that no notch is left.
+Builder::Metal2 Builder::metal2(const Layout& layout) const {
+    const auto& columns = layout.columns;
+    Coord land_y = dims_.via_half + dims_.via_side;
+    Coord reach  = dims_.via_half + dims_.m2_end;
+    Metal2 out;
+
+    for (std::size_t k = 0; k < spec_.metal2.size(); ++k) {
+        const std::string& net = spec_.metal2[k];
+        int row     = k == 0 ? P : N;
+        Coord trunk = dims_.m2_trunk[row];
+        std::vector<Point> places;
+        each_stack(layout, [&](std::size_t i, int side, const DiffSide& diff) {
+            if (diff.net != net) return;
+            Rect m = stack(layout, i, side);
+            places.push_back({columns[i].x, row == P ? m.y1 - land_y : m.y0 + land_y});
+        });
+        for (const auto& part : layout.parts) {
+            if (!part.lift || part.net != net) continue;
+            const Terminal& t = part.terminals.front();
+            places.push_back({columns[t.column].x + columns[t.column].shift, layout.track_y[part.track]});
+        }
+        if (places.size() < 2) {
+            out.conflict = net + ": a Metal2 net needs two places to join";
+            return out;
+        }
+
+        std::sort(places.begin(), places.end(), [](const Point& a, const Point& b) { return a.x < b.x; });
+        std::vector<Rect> lines;
+        for (const Point& at : places) {
+            out.vias.push_back({at, net});
+            lines.push_back(Rect(at.x - dims_.m2_half, std::min(at.y - reach, trunk - dims_.m2_half), at.x + dims_.m2_half,
+                                 std::max(at.y + reach, trunk + dims_.m2_half)));
+        }
+        auto& own = out.shapes[net];
+        own.insert(own.end(), lines.begin(), lines.end());
+        own.push_back(Rect(places.front().x - dims_.m2_half, trunk - dims_.m2_half, places.back().x + dims_.m2_half,
+                           trunk + dims_.m2_half));
+        for (std::size_t i = 0; i + 1 < lines.size(); ++i) {
+            const Rect& a = lines[i];
+            const Rect& b = lines[i + 1];
+            if (b.x0 - a.x1 <= 0 || b.x0 - a.x1 >= dims_.m2_gap) continue;
+            own.push_back(Rect(a.x1, std::max(a.y0, b.y0), b.x0, std::min(a.y1, b.y1)));
+        }
+    }
+
+    // Metal2 of two nets and vias of two places keep their spaces (rules Mn_b and V1_b)
+    for (auto a = out.shapes.begin(); a != out.shapes.end(); ++a)
+        for (auto b = std::next(a); b != out.shapes.end(); ++b)
+            for (const Rect& ra : a->second)
+                for (const Rect& rb : b->second)
+                    if (distance(ra, rb) < dims_.m2_gap && out.conflict.empty())
+                        out.conflict = a->first + ", " + b->first + ": Metal2 nearer than rule Mn_b at x " +
+                                       nm(std::min(ra.x0, rb.x0));
+    Coord via_gap = rules_.nm("V1_b");
+    for (std::size_t i = 0; i < out.vias.size(); ++i)
+        for (std::size_t j = i + 1; j < out.vias.size(); ++j) {
+            const Point& a = out.vias[i].first;
+            const Point& b = out.vias[j].first;
+            if (a == b) continue;
+            Rect ra(a.x - dims_.via_half, a.y - dims_.via_half, a.x + dims_.via_half, a.y + dims_.via_half);
+            Rect rb(b.x - dims_.via_half, b.y - dims_.via_half, b.x + dims_.via_half, b.y + dims_.via_half);
+            if (distance(ra, rb) < via_gap && out.conflict.empty())
+                out.conflict = out.vias[i].second + ": Via1 nearer than rule V1_b at x " + nm(a.x);
+        }
+    return out;
+}
+
+// Every diffusion and pad of a Metal2 net takes a Via1 on a Metal1 landing, at the end of its contact
+// stack nearer the net's trunk, and a Metal2 line runs from the via to the trunk. Lines of one net that
+// stand closer than the Metal2 space are filled between, so that no notch is left.
+void Builder::draw_metal2(Cell& c, const Layout& layout) const {
+    Metal2 wiring = metal2(layout);
+    if (!wiring.conflict.empty()) throw LayoutError(wiring.conflict);
+    Coord land_x = dims_.via_half + dims_.via_end, land_y = dims_.via_half + dims_.via_side;
+    for (const auto& [at, net] : wiring.vias) {
+        c.add(layers_.metal1, Rect(at.x - land_x, at.y - land_y, at.x + land_x, at.y + land_y));
+        c.add(layers_.via1, Rect(at.x - dims_.via_half, at.y - dims_.via_half, at.x + dims_.via_half, at.y + dims_.via_half));
+    }
+    for (const auto& [net, rects] : wiring.shapes)
+        for (const Rect& rect : rects) c.add(layers_.metal2, rect);
+}
+
 CellView Builder::draw(const Layout& layout) const {
     auto cell = std::make_unique<Cell>(spec_.cell);
     Cell& c   = *cell;
@@ -1913,9 +2073,10 @@ CellView Builder::draw(const Layout& layout) const {
     // tracks, stubs and jumpers
     for (const auto& part : layout.parts) {
         Coord y    = layout.track_y[part.track];
-        Coord half = layout.track_pin[part.track] ? dims_.pin_half : dims_.metal_half;
+        Coord half = layout.track_half[part.track];
         Rect track(part.x0, y - dims_.metal_half, part.x1, y + dims_.metal_half);
         if (part.pin) track = Rect(part.x0, y - dims_.pin_half, part.x1, y + dims_.pin_half);
+        if (part.lift) track = Rect(part.x0, y - dims_.lift_half, part.x1, y + dims_.lift_half);
         metal(track);
         for (const auto& t : part.terminals) {
             Coord x = columns[t.column].x;
@@ -1946,6 +2107,8 @@ CellView Builder::draw(const Layout& layout) const {
         gate_line(x, ya, yb);
     }
 
+    draw_metal2(c, layout);
+
     // output labels on the middle of their first stub
     for (const auto& output : spec_.outputs) {
         bool labelled = false;
@@ -1975,6 +2138,170 @@ CellView Builder::draw(const Layout& layout) const {
 }
 
 }  // namespace
+
+// --------------------------------------------------------------------------
+// Rows side by side
+// --------------------------------------------------------------------------
+
+CellView join_rows(const RuleTable& rules, const std::string& name, const std::vector<JoinedRow>& rows,
+                   const std::vector<std::string>& joins, const std::vector<PinInfo>& ports) {
+    Dims dims(rules);
+    Layers layers(rules);
+    auto cell = std::make_unique<Cell>(name);
+    Coord land_long = dims.via_half + dims.via_end, land_short = dims.via_half + dims.via_side;
+    Coord reach     = dims.via_half + dims.m2_end;
+
+    auto is_port = [&](const std::string& net) {
+        return std::any_of(ports.begin(), ports.end(), [&](const PinInfo& pin) { return pin.name == net; });
+    };
+    auto contains = [](const Polygon& polygon, Point at) {
+        Rect box = polygon.bbox();
+        return at.x >= box.x0 && at.x <= box.x1 && at.y >= box.y0 && at.y <= box.y1;
+    };
+
+    // labels of every row, and Metal2 by the trunk it hangs from
+    std::map<std::string, std::vector<Point>> labels;
+    std::map<std::string, std::vector<Rect>> wiring;
+    std::set<std::string> labelled;
+    Coord offset = 0;
+    for (const auto& row : rows) {
+        Cell frame("frame");
+        draw_frame(frame, rules, row.view.width);
+        std::set<std::pair<Layer, std::vector<std::pair<Coord, Coord>>>> skip;
+        auto key = [](const Polygon& polygon) {
+            std::vector<std::pair<Coord, Coord>> points;
+            for (const Point& point : canonical(polygon).points) points.emplace_back(point.x, point.y);
+            return points;
+        };
+        for (const auto& [layer, shapes] : frame.shapes())
+            for (const Polygon& polygon : shapes.polygons) skip.insert({layer, key(polygon)});
+
+        std::vector<Point> dropped;
+        for (const auto& [layer, shapes] : row.view.cell->shapes())
+            for (const Label& label : shapes.labels) {
+                Point at{label.position.x + offset, label.position.y};
+                if (label.text != "VDD" && label.text != "VSS") labels[label.text].push_back(at);
+                bool keep = is_port(label.text) && label.text != "VDD" && label.text != "VSS" &&
+                            labelled.insert(label.text).second;
+                if (keep) cell->add(layer, Label{at, label.text});
+                else if (label.text != "VDD" && label.text != "VSS") dropped.push_back(label.position);
+            }
+        for (const auto& [layer, shapes] : row.view.cell->shapes())
+            for (const Polygon& polygon : shapes.polygons) {
+                if (skip.count({layer, key(polygon)})) continue;
+                if (layer == layers.metal1_pin &&
+                    std::any_of(dropped.begin(), dropped.end(), [&](Point at) { return contains(polygon, at); }))
+                    continue;
+                Polygon moved = polygon;
+                for (Point& point : moved.points) point.x += offset;
+                cell->add(layer, moved);
+                if (!(layer == layers.metal2)) continue;
+                Rect box = moved.bbox();
+                for (std::size_t k = 0; k < row.metal2.size(); ++k) {
+                    Coord trunk = dims.m2_trunk[k == 0 ? 0 : 1];
+                    if (box.y0 <= trunk + dims.m2_half && box.y1 >= trunk - dims.m2_half) wiring[row.metal2[k]].push_back(box);
+                }
+            }
+        offset += row.view.width;
+    }
+    draw_frame(*cell, rules, offset);
+
+
+    // the joins, trunks first, so that a join from label to label can keep clear of them
+    std::vector<std::pair<Point, std::string>> vias;
+    std::map<std::string, std::vector<Rect>> added;
+    for (const auto& net : joins) {
+        int trunk_row = -1;
+        std::size_t level = 0;
+        for (std::size_t r = 0; r < rows.size(); ++r)
+            for (std::size_t k = 0; k < rows[r].metal2.size(); ++k)
+                if (rows[r].metal2[k] == net) {
+                    trunk_row = static_cast<int>(r);
+                    level     = k;
+                }
+        const auto& found = labels[net];
+        if (trunk_row >= 0) {
+            Coord trunk = dims.m2_trunk[level == 0 ? 0 : 1];
+            Coord low = std::numeric_limits<Coord>::max(), high = std::numeric_limits<Coord>::min();
+            for (const Rect& box : wiring[net])
+                if (box.y0 == trunk - dims.m2_half && box.y1 == trunk + dims.m2_half) {
+                    low  = std::min(low, box.x0);
+                    high = std::max(high, box.x1);
+                }
+            if (found.empty() || low > high) throw LayoutError(name + ": " + net + " has no trunk or no label to join");
+            for (const Point& at : found) {
+                vias.push_back({at, net});
+                cell->add(layers.metal1, Rect(at.x - land_short, at.y - land_long, at.x + land_short, at.y + land_long));
+                added[net].push_back(Rect(at.x - dims.m2_half, std::min(at.y - reach, trunk - dims.m2_half),
+                                          at.x + dims.m2_half, std::max(at.y + reach, trunk + dims.m2_half)));
+                added[net].push_back(Rect(std::min(at.x - dims.m2_half, low), trunk - dims.m2_half,
+                                          std::max(at.x + dims.m2_half, high), trunk + dims.m2_half));
+            }
+            continue;
+        }
+        if (found.size() != 2) throw LayoutError(name + ": " + net + " is labelled " + std::to_string(found.size()) +
+                                                 " times, a join needs two labels");
+        for (const Point& at : found) {
+            vias.push_back({at, net});
+            cell->add(layers.metal1, Rect(at.x - land_long, at.y - land_short, at.x + land_long, at.y + land_short));
+        }
+        // up or down from each label to a common height on the routing grid, and across: the lowest height
+        // that keeps clear of the other nets' Metal2
+        Point a = found[0], b = found[1];
+        std::vector<Rect> path;
+        bool clear = false;
+        for (Coord y = dims.track; y < dims.height && !clear; y += dims.track) {
+            path = {Rect(a.x - dims.m2_half, std::min(a.y - reach, y - dims.m2_half), a.x + dims.m2_half,
+                         std::max(a.y + reach, y + dims.m2_half)),
+                    Rect(std::min(a.x, b.x) - dims.m2_half, y - dims.m2_half, std::max(a.x, b.x) + dims.m2_half, y + dims.m2_half),
+                    Rect(b.x - dims.m2_half, std::min(b.y - reach, y - dims.m2_half), b.x + dims.m2_half,
+                         std::max(b.y + reach, y + dims.m2_half))};
+            clear = true;
+            for (const Rect& mine : path)
+                for (const auto* group : {&wiring, &added})
+                    for (const auto& [other, theirs] : *group)
+                        for (const Rect& rect : theirs)
+                            if (other != net && distance(mine, rect) < dims.m2_gap) clear = false;
+        }
+        added[net].insert(added[net].end(), path.begin(), path.end());
+    }
+    for (const auto& [net, rects] : added)
+        for (const Rect& rect : rects) cell->add(layers.metal2, rect);
+    for (const auto& [at, net] : vias)
+        cell->add(layers.via1, Rect(at.x - dims.via_half, at.y - dims.via_half, at.x + dims.via_half, at.y + dims.via_half));
+
+    // the joins keep the Metal2 space to the other nets' wiring, and the Via1 space
+    for (const auto& [net, rects] : added)
+        for (const Rect& mine : rects) {
+            for (const auto& [other, theirs] : wiring)
+                if (other != net)
+                    for (const Rect& rect : theirs)
+                        if (distance(mine, rect) < dims.m2_gap)
+                            throw LayoutError(name + ": " + net + " and " + other + ": Metal2 nearer than rule Mn_b at x " +
+                                              nm(mine.x0) + " to " + nm(mine.x1) + ", y " + nm(mine.y0) + " to " + nm(mine.y1));
+            for (const auto& [other, theirs] : added)
+                if (other != net)
+                    for (const Rect& rect : theirs)
+                        if (distance(mine, rect) < dims.m2_gap)
+                            throw LayoutError(name + ": " + net + " and " + other + ": Metal2 nearer than rule Mn_b at x " +
+                                              nm(mine.x0) + " to " + nm(mine.x1) + ", y " + nm(mine.y0) + " to " + nm(mine.y1));
+        }
+    Coord via_gap = rules.nm("V1_b");
+    for (std::size_t i = 0; i < vias.size(); ++i)
+        for (std::size_t j = i + 1; j < vias.size(); ++j) {
+            Point a = vias[i].first, b = vias[j].first;
+            Rect ra(a.x - dims.via_half, a.y - dims.via_half, a.x + dims.via_half, a.y + dims.via_half);
+            Rect rb(b.x - dims.via_half, b.y - dims.via_half, b.x + dims.via_half, b.y + dims.via_half);
+            if (distance(ra, rb) < via_gap) throw LayoutError(name + ": " + vias[i].second + ": Via1 nearer than rule V1_b");
+        }
+
+    CellView view;
+    view.cell   = std::move(cell);
+    view.width  = offset;
+    view.height = dims.height;
+    view.pins   = ports;
+    return view;
+}
 
 CellView build_row(const RuleTable& rules, const Subckt& schematic, const RowSpec& spec, RowReport* report) {
     Builder builder(rules, schematic, spec);
