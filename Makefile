@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 VENV       ?= build/venv
 PYTHON     := $(VENV)/bin/python
 
-CELLS       := su_xnx2_1
+CELLS       := su_xnx2_1 su_fa_1
 CORNERS     := typ_1p20V_25C slow_1p08V_125C
 HEADERS     := $(wildcard src/*.hpp)
 LIB_SOURCES := $(filter-out src/main.cpp,$(wildcard src/*.cpp))
@@ -105,7 +105,8 @@ readback: views $(PYTHON)
 
 # stands in for the spec's area rows, whose figure signoff takes from the bounding box of every layer
 area: views $(PYTHON)
-	$(PYTHON) tests/area_check.py --limits signoff/sumcell.limits.toml --gds build/gds --lef lef $(CELLS)
+	$(PYTHON) tests/area_check.py --limits signoff/sumcell.limits.toml --gds build/gds --lef lef \
+		--pending signoff/pending $(CELLS)
 
 signoff: views
 	signoff run signoff/sumcell.toml
@@ -116,6 +117,7 @@ cross: $(PYTHON)
 	$(PYTHON) tests/hand_power.py
 	$(PYTHON) tests/sta_check.py
 	$(PYTHON) tests/energy_check.py
+	$(PYTHON) tests/ripple_check.py
 
 # outside the specification: gates the skewed case that the sized cell clears, prints the other misses
 skew:

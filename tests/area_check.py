@@ -64,6 +64,23 @@ def lef_size(lef, cell):
     return (Decimal(size.group(1)) * 1000, Decimal(size.group(2)) * 1000)
 
 
+def pending_rows(path):
+    """Keys of the pending list: a row that misses and is listed there is printed, not failed."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise AreaError(f"{path}: {error}")
+    keys = set()
+    for number, line in enumerate(lines, 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split(None, 1)
+        if len(fields) != 2 or ":" not in fields[0]:
+            raise AreaError(f"{path}:{number}: unparsed line '{line}'")
+        keys.add(fields[0])
+    return keys
+
+
 def check(cell, limit_table, gds, lef):
     if cell not in limit_table:
         raise AreaError(f"no area row for {cell} in the limits")
@@ -82,15 +99,19 @@ def main(argv=None):
     parser.add_argument("--limits", required=True)
     parser.add_argument("--gds", required=True, help="folder of CELL.gds")
     parser.add_argument("--lef", required=True, help="folder of CELL.lef")
+    parser.add_argument("--pending", required=True, help="the pending list, whose area rows miss without failing")
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
     failed = 0
     try:
         table = limits(args.limits)
+        listed = pending_rows(args.pending)
         for cell in args.cells:
             row, area, most, met = check(cell, table, Path(args.gds) / f"{cell}.gds", Path(args.lef) / f"{cell}.lef")
-            print(f"area {row}: {cell} {area.normalize()} um2 (at most {most}) {'met' if met else 'MISSED'}")
-            failed += not met
+            pending = not met and f"sumcell:spec:{row}" in listed
+            verdict = "met" if met else "MISSED, listed in the pending list" if pending else "MISSED"
+            print(f"area {row}: {cell} {area.normalize()} um2 (at most {most}) {verdict}")
+            failed += not met and not pending
     except AreaError as error:
         print(f"area: {error}", file=sys.stderr)
         return 2

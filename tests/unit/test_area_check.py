@@ -31,10 +31,14 @@ def write_cell(folder, name, width, height, boundary=True):
         f"MACRO {name}\n  CLASS CORE ;\n  SIZE {width / 1000:g} BY {height / 1000:g} ;\nEND {name}\n")
 
 
-def run(tmp_path, cell="su_xnx2_1"):
+PENDING = "# pending\nsumcell:routed   no routed block yet\n"
+
+
+def run(tmp_path, cell="su_xnx2_1", pending=PENDING):
     (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "pending").write_text(pending)
     return area_check.main(["--limits", str(tmp_path / "limits.toml"), "--gds", str(tmp_path),
-                            "--lef", str(tmp_path), cell])
+                            "--lef", str(tmp_path), "--pending", str(tmp_path / "pending"), cell])
 
 
 def test_sixteen_sites_meet_the_limit_exactly(tmp_path):
@@ -92,5 +96,25 @@ def test_cell_without_a_row_fails(tmp_path):
 def test_garbled_limits_fail(tmp_path):
     write_cell(tmp_path, "su_xnx2_1", 14 * 480, 3780)
     (tmp_path / "limits.toml").write_text("[[spec]\nname = ")
+    (tmp_path / "pending").write_text(PENDING)
     assert area_check.main(["--limits", str(tmp_path / "limits.toml"), "--gds", str(tmp_path),
-                            "--lef", str(tmp_path), "su_xnx2_1"]) == 2
+                            "--lef", str(tmp_path), "--pending", str(tmp_path / "pending"), "su_xnx2_1"]) == 2
+
+
+def test_listed_miss_is_printed_and_passes(tmp_path, capsys):
+    write_cell(tmp_path, "su_xnx2_1", 16 * 480 + 5, 3780)
+    assert run(tmp_path, pending=PENDING + "sumcell:spec:xnx_area   over sixteen sites\n") == 0
+    assert "MISSED, listed in the pending list" in capsys.readouterr().out
+
+
+def test_listed_row_of_another_cell_does_not_excuse_a_miss(tmp_path):
+    write_cell(tmp_path, "su_xnx2_1", 16 * 480 + 5, 3780)
+    assert run(tmp_path, pending=PENDING + "sumcell:spec:fa_area   over 28 sites\n") == 1
+
+
+def test_missing_or_garbled_pending_list_fails(tmp_path):
+    write_cell(tmp_path, "su_xnx2_1", 16 * 480, 3780)
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    assert area_check.main(["--limits", str(tmp_path / "limits.toml"), "--gds", str(tmp_path),
+                            "--lef", str(tmp_path), "--pending", str(tmp_path / "nothing"), "su_xnx2_1"]) == 2
+    assert run(tmp_path, pending="a line without a key\n") == 2
