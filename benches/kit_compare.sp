@@ -1,7 +1,7 @@
-* kit_compare  su_xnx2_1 against sg13g2_xor2_1 and sg13g2_xnor2_1
+* kit_compare  su_xnx2_1 and su_fa_1 against the kit cells
 
 * ==========================================================================
-* kit_compare.sp  delay and energy of su_xnx2_1 against the kit pair
+* kit_compare.sp  delay and energy of su_xnx2_1 and su_fa_1 against the kit
 * ==========================================================================
 
 * step length and edge of the ideal sources
@@ -17,6 +17,8 @@
 VXNX   vxnx   0  {vdd}
 VXOR   vxor   0  {vdd}
 VXNOR  vxnor  0  {vdd}
+VFA    vfa    0  {vdd}
+VADDER vadder 0  {vdd}
 VDRV   vdrv   0  {vdd}
 VSS    vss    0  0
 
@@ -39,6 +41,35 @@ VB  bin  0  pwl(0 0
 +  {10*tstep}  {vdd}  {10*tstep+tedge}  0
 +  {11*tstep}  0  {11*tstep+tedge}  {vdd}
 +  {12*tstep}  {vdd}  {12*tstep+tedge}  0)
+
+* input triples A B CI, as in fa_sweep
+VFAA  fa_ain   0  pwl(0 0
++  {3*tstep}  0  {3*tstep+tedge}  {vdd}
++  {6*tstep}  {vdd}  {6*tstep+tedge}  0
++  {10*tstep}  0  {10*tstep+tedge}  {vdd}
++  {12*tstep}  {vdd}  {12*tstep+tedge}  0
++  {13*tstep}  0  {13*tstep+tedge}  {vdd}
++  {15*tstep}  {vdd}  {15*tstep+tedge}  0
++  {18*tstep}  0  {18*tstep+tedge}  {vdd}
++  {23*tstep}  {vdd}  {23*tstep+tedge}  0)
+VFAB  fa_bin   0  pwl(0 0
++  {1*tstep}  0  {1*tstep+tedge}  {vdd}
++  {2*tstep}  {vdd}  {2*tstep+tedge}  0
++  {4*tstep}  0  {4*tstep+tedge}  {vdd}
++  {5*tstep}  {vdd}  {5*tstep+tedge}  0
++  {8*tstep}  0  {8*tstep+tedge}  {vdd}
++  {9*tstep}  {vdd}  {9*tstep+tedge}  0
++  {11*tstep}  0  {11*tstep+tedge}  {vdd}
++  {20*tstep}  {vdd}  {20*tstep+tedge}  0)
+VFAC  fa_ciin  0  pwl(0 0
++  {7*tstep}  0  {7*tstep+tedge}  {vdd}
++  {14*tstep}  {vdd}  {14*tstep+tedge}  0
++  {16*tstep}  0  {16*tstep+tedge}  {vdd}
++  {17*tstep}  {vdd}  {17*tstep+tedge}  0
++  {19*tstep}  0  {19*tstep+tedge}  {vdd}
++  {21*tstep}  {vdd}  {21*tstep+tedge}  0
++  {22*tstep}  0  {22*tstep+tedge}  {vdd}
++  {24*tstep}  {vdd}  {24*tstep+tedge}  0)
 
 * --------------------------------------------------------------------------
 * Circuits
@@ -63,15 +94,36 @@ XDRVNB   xnor_b  bin  vdrv  vss  sg13g2_buf_1
 XXNOR    xnor_y  xnor_a  xnor_b  vxnor  vss  sg13g2_xnor2_1
 CXNOR    xnor_y  vss  2.1f
 
+* su_fa_1
+XDRVFA   fa_a   fa_ain   vdrv  vss  sg13g2_buf_1
+XDRVFB   fa_b   fa_bin   vdrv  vss  sg13g2_buf_1
+XDRVFC   fa_ci  fa_ciin  vdrv  vss  sg13g2_buf_1
+XFA      fa_s  fa_co  fa_a  fa_b  fa_ci  vfa  vss  su_fa_1
+CFAS     fa_s   vss  2.1f
+CFACO    fa_co  vss  2.1f
+
+* kit adder as Yosys maps a full adder onto the kit
+XDRVAA   adder_a   fa_ain   vdrv  vss  sg13g2_buf_1
+XDRVAB   adder_b   fa_bin   vdrv  vss  sg13g2_buf_1
+XDRVAC   adder_ci  fa_ciin  vdrv  vss  sg13g2_buf_1
+XADDP    adder_p   adder_a   adder_b   vadder  vss  sg13g2_xor2_1
+XADDS    adder_s   adder_p   adder_ci  vadder  vss  sg13g2_xor2_1
+XADDG    adder_g   adder_a   adder_b   vadder  vss  sg13g2_and2_1
+XADDCO   adder_co  adder_p   adder_ci  adder_g  vadder  vss  sg13g2_a21o_1
+CADDS    adder_s   vss  2.1f
+CADDCO   adder_co  vss  2.1f
+
 .control
 save v(vxnx) v(a) v(b) v(x) v(xn) i(VXNX)
 save v(xor_a) v(xor_b) v(xor_x) i(VXOR)
 save v(xnor_a) v(xnor_b) v(xnor_y) i(VXNOR)
+save v(vfa) v(fa_a) v(fa_b) v(fa_ci) v(fa_s) v(fa_co) i(VFA)
+save v(adder_a) v(adder_b) v(adder_ci) v(adder_s) v(adder_co) i(VADDER)
 
 * uniform grid of 2000 points per step, for sampling by index
 let points = 2000
 let grid   = tstep / points
-let finish = 13 * tstep
+let finish = 25 * tstep
 tran $&grid $&finish
 linearize
 
@@ -213,6 +265,114 @@ end
 let xnx_delay_ratio  = xnx_delay / kit_delay
 let xnx_energy_ratio = xnx_energy / (xor_energy + xnor_energy)
 
+* adder triples, as in fa_sweep
+compose seqa values 0 0 0 1 1 1 0 0 0 0 1 1 0 1 1 0 0 0 1 1 1 1 1 0 0
+compose seqb values 0 1 0 0 1 0 0 0 1 0 0 1 1 1 1 1 1 1 1 1 0 0 0 0 0
+compose seqc values 0 0 0 0 0 0 0 1 1 1 1 1 1 1 0 0 1 0 0 1 1 0 1 1 0
+let pairs = seqa * seqb + seqa * seqc + seqb * seqc
+let seqs  = seqa + seqb + seqc - 2 * pairs + 4 * seqa * seqb * seqc
+let seqco = pairs - 2 * seqa * seqb * seqc
+
+* each adder in turn
+let c = 0
+while c lt 2
+  if c eq 0
+    let in_a   = v(fa_a)
+    let in_b   = v(fa_b)
+    let in_c   = v(fa_ci)
+    let out_s  = v(fa_s)
+    let out_co = v(fa_co)
+  else
+    let in_a   = v(adder_a)
+    let in_b   = v(adder_b)
+    let in_c   = v(adder_ci)
+    let out_s  = v(adder_s)
+    let out_co = v(adder_co)
+  end
+
+  * levels at the end of each step
+  let misses = 0
+  let k = 0
+  while k lt 25
+    let last = (k + 1) * points - 1
+    let miss_s  = abs(out_s[last] - seqs[k] * supply) / supply
+    let miss_co = abs(out_co[last] - seqco[k] * supply) / supply
+    let misses = misses + (miss_s gt 0.1) + (miss_co gt 0.1)
+    let k = k + 1
+  end
+
+  * 50 % crossings after each single-input transition
+  * The sum switches at every step and the carry only where the majority
+  * changes. Crossings are found as for the gate above.
+  let worst = 0
+  let k = 1
+  while k lt 25
+    let change_a = abs(seqa[k] - seqa[k - 1])
+    let change_b = abs(seqb[k] - seqb[k - 1])
+    let change_c = abs(seqc[k] - seqc[k - 1])
+    if (change_a + change_b + change_c) eq 1
+      let first = k * points
+      let final = first + points - 1
+      let old_in = change_a * seqa[k - 1] + change_b * seqb[k - 1] + change_c * seqc[k - 1]
+
+      let wave = change_a * in_a[first, final] + change_b * in_b[first, final] + change_c * in_c[first, final]
+      let above = wave gt half
+      let count = floor(0.5 + points * mean(above * old_in + (1 - above) * (1 - old_in)))
+      let time_in = grid * (first + count - 1 + (half - wave[count - 1]) / (wave[count] - wave[count - 1]))
+
+      let o = 0
+      while o lt 2
+        if o eq 0
+          let wave     = out_s[first, final]
+          let old_out  = seqs[k - 1]
+          let switches = 1
+        else
+          let wave     = out_co[first, final]
+          let old_out  = seqco[k - 1]
+          let switches = abs(seqco[k] - seqco[k - 1])
+        end
+        if switches eq 1
+          let above = wave gt half
+          let count = floor(0.5 + points * mean(above * old_out + (1 - above) * (1 - old_out)))
+          if count lt 1
+            let count = 1
+          end
+          if count lt points
+            let time_out = grid * (first + count - 1)
+            let rise = wave[count] - wave[count - 1]
+            if rise ne 0
+              let time_out = time_out + grid * (half - wave[count - 1]) / rise
+            end
+          else
+            let time_out = grid * final
+          end
+          if (time_out - time_in) gt worst
+            let worst = time_out - time_in
+          end
+        end
+        let o = o + 1
+      end
+    end
+    let k = k + 1
+  end
+
+  if c eq 0
+    let fa_errors = misses
+    let fa_delay  = worst
+  else
+    let adder_errors = misses
+    let adder_delay  = worst
+  end
+  let c = c + 1
+end
+
+* each adder's supply alone, over its 24 transitions
+let span         = 24 * tstep
+let fa_energy    = -supply * mean(i(VFA)[points, 25 * points - 1]) * span
+let adder_energy = -supply * mean(i(VADDER)[points, 25 * points - 1]) * span
+let fa_delay_ratio  = fa_delay / adder_delay
+let fa_energy_ratio = fa_energy / adder_energy
+
 let xnx_delay_ps  = xnx_delay * 1e12
 let xor_delay_ps  = xor_delay * 1e12
 let xnor_delay_ps = xnor_delay * 1e12
@@ -230,6 +390,19 @@ echo "xor_energy_fj = $&xor_energy_fj"
 echo "xnor_energy_fj = $&xnor_energy_fj"
 echo "xnx_delay_ratio = $&xnx_delay_ratio"
 echo "xnx_energy_ratio = $&xnx_energy_ratio"
+
+let fa_delay_ps     = fa_delay * 1e12
+let adder_delay_ps  = adder_delay * 1e12
+let fa_energy_fj    = fa_energy * 1e15
+let adder_energy_fj = adder_energy * 1e15
+echo "fa_errors = $&fa_errors"
+echo "adder_errors = $&adder_errors"
+echo "fa_delay_ps = $&fa_delay_ps"
+echo "adder_delay_ps = $&adder_delay_ps"
+echo "fa_energy_fj = $&fa_energy_fj"
+echo "adder_energy_fj = $&adder_energy_fj"
+echo "fa_delay_ratio = $&fa_delay_ratio"
+echo "fa_energy_ratio = $&fa_energy_ratio"
 .endc
 
 .end

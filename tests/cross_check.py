@@ -3,7 +3,10 @@
 # ==========================================================================
 
 import argparse
+import concurrent.futures
+import contextlib
 import csv
+import io
 import json
 import math
 import os
@@ -37,6 +40,21 @@ KIT_CIRCUITS = {
 KIT_CORNER = "typ_1p20V_25C"
 KIT_VDD = 1.2
 
+# adder bench sequence, each single-input transition of the truth table once
+TRIPLES = ("000 010 000 100 110 100 000 001 011 001 101 111 011 "
+           "111 110 010 011 010 110 111 101 100 101 001 000").split()
+ADDER_CORNER = "typ_1p20V_25C"
+ADDER_VDD = 1.2
+
+# adders of the adder and kit benches: roles a, b, ci, s (sn where the node is !S) and co to nodes
+ADDER_NODES = ({"a": "a", "b": "b", "ci": "ci", "s": "s", "co": "co"}, "vdd", "VDD")
+PAPER_ADDER_NODES = ({"a": "pa", "b": "pb", "ci": "pc", "sn": "psn", "co": "pco"}, "vddp", "VDDP")
+KIT_ADDERS = {
+    "fa":    ({"a": "fa_a", "b": "fa_b", "ci": "fa_ci", "s": "fa_s", "co": "fa_co"}, "vfa", "VFA"),
+    "adder": ({"a": "adder_a", "b": "adder_b", "ci": "adder_ci", "s": "adder_s", "co": "adder_co"}, "vadder",
+              "VADDER"),
+}
+
 # level bench instances, one per input pair
 LEVEL_CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 LEVEL_INSTANCES = ("x00", "x01", "x10", "x11")
@@ -45,6 +63,14 @@ LEVEL_INSTANCES = ("x00", "x01", "x10", "x11")
 LEVELS_FIXTURE = {"low_pct": 23.0, "high_pct": 64.0}
 SWEEP_FIXTURE_DELAY_PS = 213.0
 STUCK_ERRORS = sum(pair.count("1") == 1 for pair in PAIRS)
+ADDER_FIXTURE_DELAY_PS = 263.0
+ADDER_STUCK_ERRORS = sum(triple.count("1") % 2 for triple in TRIPLES)
+
+# stand-in of each cell: one with known delays, one with a stuck output, and their figures
+STAND_INS = {
+    "su_xnx2_1": ("cross_sweep_fixture.sp", "cross_sweep_stuck.sp", SWEEP_FIXTURE_DELAY_PS, STUCK_ERRORS),
+    "su_fa_1":   ("cross_fa_fixture.sp", "cross_fa_stuck.sp", ADDER_FIXTURE_DELAY_PS, ADDER_STUCK_ERRORS),
+}
 
 
 class CrossError(Exception):
@@ -168,12 +194,12 @@ def replace_control(folder, lines):
     deck.write_text(text)
 
 
-def replace_cell(folder, fixture):
+def replace_cell(folder, fixture, cell="su_xnx2_1"):
     cells = folder / "cells.spice"
-    text, count = re.subn(r"^\.subckt\s+su_xnx2_1\b.*?^\.ends\b[^\n]*\n?", f".include {fixture}\n",
+    text, count = re.subn(rf"^\.subckt\s+{cell}\b.*?^\.ends\b[^\n]*\n?", f".include {fixture}\n",
                           cells.read_text(), flags=re.M | re.S | re.I)
     if count != 1:
-        raise CrossError(f"{cells}: {count} definitions of su_xnx2_1, expected one")
+        raise CrossError(f"{cells}: {count} definitions of {cell}, expected one")
     cells.write_text(text)
 
 
@@ -257,8 +283,8 @@ def sweep_run(signoff):
     return Path(signoff) / "spec" / "xnx_sweep" / f"{SWEEP_CORNER}_vdd_{SWEEP_VDD:g}"
 
 
-def transient():
-    return f".tran {GRID:.6e} {len(PAIRS) * STEP:.6e}"
+def transient(steps=len(PAIRS)):
+    return f".tran {GRID:.6e} {steps * STEP:.6e}"
 
 
 def circuit_measures(vdd, circuit, prefix=""):
@@ -296,7 +322,8 @@ def measure_names(lines):
 
 
 def worst_delay(results, prefix=""):
-    delays = [value for name, value in results.items() if re.fullmatch(rf"{re.escape(prefix)}delay_xn?_\d+", name)]
+    delays = [value for name, value in results.items()
+              if re.fullmatch(rf"{re.escape(prefix)}delay_(xn?|sn?|co)_\d+", name)]
     if not delays:
         raise CrossError(f"no delay measured for {prefix or 'the cell'}")
     return max(delays)
@@ -347,25 +374,31 @@ def check_sweep(signoff, scratch):
     ])
 
 
-def check_stand_ins(source, bench, prefix, label, scratch):
-    # The stand-in cells of tests/cases in the run deck of a bench: one with
-    # a known worst delay, and one with a stuck output.
+def check_stand_ins(source, bench, prefixes, label, scratch):
+    # The stand-in cells of tests/cases in the run deck of a bench: one run
+    # with a known worst delay for each cell, and one with stuck outputs.
     agree = [same_control(ROOT / "benches" / f"{bench}.sp", source / "run.sp")]
-    errors, delay = f"{prefix}errors", f"{prefix}delay_ps"
-    for name, fixture in ((f"{label}_fixture", "cross_sweep_fixture.sp"), (f"{label}_stuck", "cross_sweep_stuck.sp")):
+    for kind in ("fixture", "stuck"):
+        name = f"{label}_{kind}"
         folder = scratch_copy(source, Path(scratch) / name)
-        replace_cell(folder, ROOT / "tests" / "cases" / fixture)
-        results = printed(ngspice(folder), [errors, delay], folder / "run.sp")
-        if name.endswith("_fixture"):
-            agree.append(compare(f"{bench}.{errors} {name}", results[errors], 0, absolute=0))
-            agree.append(compare(f"{bench}.{delay} {name}", results[delay], SWEEP_FIXTURE_DELAY_PS, relative=0.02))
-        else:
-            agree.append(compare(f"{bench}.{errors} {name}", results[errors], STUCK_ERRORS, absolute=0))
+        for cell in prefixes:
+            fixture, stuck, _, _ = STAND_INS[cell]
+            replace_cell(folder, ROOT / "tests" / "cases" / (fixture if kind == "fixture" else stuck), cell)
+        figures = [f"{prefix}{figure}" for prefix in prefixes.values() for figure in ("errors", "delay_ps")]
+        results = printed(ngspice(folder), figures, folder / "run.sp")
+        for cell, prefix in prefixes.items():
+            _, _, delay_ps, stuck_errors = STAND_INS[cell]
+            errors, delay = f"{prefix}errors", f"{prefix}delay_ps"
+            if kind == "fixture":
+                agree.append(compare(f"{bench}.{errors} {name}", results[errors], 0, absolute=0))
+                agree.append(compare(f"{bench}.{delay} {name}", results[delay], delay_ps, relative=0.02))
+            else:
+                agree.append(compare(f"{bench}.{errors} {name}", results[errors], stuck_errors, absolute=0))
     return all(agree)
 
 
 def check_sweep_fixtures(signoff, scratch):
-    return check_stand_ins(sweep_run(signoff), "xnx_sweep", "", "sweep", scratch)
+    return check_stand_ins(sweep_run(signoff), "xnx_sweep", {"su_xnx2_1": ""}, "sweep", scratch)
 
 
 def check_paper(signoff, scratch):
@@ -392,6 +425,114 @@ def check_paper(signoff, scratch):
 
 
 # --------------------------------------------------------------------------
+# Adder bench
+# --------------------------------------------------------------------------
+
+def adder_outputs(triple):
+    ones = triple.count("1")
+    return {"s": ones % 2, "sn": 1 - ones % 2, "co": int(ones >= 2)}
+
+
+def adder_transitions():
+    # The sum switches at every step, the carry only where the majority
+    # changes. Each output that switches is given with its new level.
+    for k in range(1, len(TRIPLES)):
+        changed = [i for i in range(3) if TRIPLES[k][i] != TRIPLES[k - 1][i]]
+        if len(changed) == 1:
+            old, new = adder_outputs(TRIPLES[k - 1]), adder_outputs(TRIPLES[k])
+            edges = {role: bool(level) for role, level in new.items() if level != old[role]}
+            yield k, ("a", "b", "ci")[changed[0]], TRIPLES[k][changed[0]] == "1", edges
+
+
+def adder_run(signoff):
+    return Path(signoff) / "spec" / "fa_sweep" / f"{ADDER_CORNER}_vdd_{ADDER_VDD:g}"
+
+
+def adder_measures(vdd, circuit, prefix=""):
+    nodes, supply, source = circuit
+    half = vdd / 2
+    lines = []
+
+    # levels at the end of each step
+    for k in range(len(TRIPLES)):
+        for role in ("a", "b", "ci", "s", "sn", "co"):
+            if role in nodes:
+                at = (k + 1) * STEP - GRID
+                lines.append(f".meas tran {prefix}end_{role}_{k} FIND v({nodes[role]}) AT={at:.6e}")
+
+    # 50 % crossings of each output that switches
+    for k, pin, rising, edges in adder_transitions():
+        trigger = f"TRIG v({nodes[pin]}) VAL={half:.6g} {'RISE' if rising else 'FALL'}=1 TD={k * STEP:.6e}"
+        for role, high in edges.items():
+            if role in nodes:
+                target = f"TARG v({nodes[role]}) VAL={half:.6g} {'RISE' if high else 'FALL'}=1 TD={k * STEP:.6e}"
+                lines.append(f".meas tran {prefix}delay_{role}_{k} {trigger} {target}")
+
+    # supply power over the 24 transitions, without the settling step
+    lines.append(f".meas tran {prefix}power AVG par('-v({supply})*i({source})') "
+                 f"FROM={STEP:.6e} TO={len(TRIPLES) * STEP:.6e}")
+    return lines
+
+
+def adder_misses(levels, vdd, prefix="", outputs=("s", "co")):
+    def end(role, k):
+        if f"{prefix}end_{role}_{k}" not in levels:
+            raise CrossError(f"no level {prefix}end_{role}_{k}")
+        return levels[f"{prefix}end_{role}_{k}"]
+
+    misses = 0
+    for k, triple in enumerate(TRIPLES):
+        for node, level in zip(("a", "b", "ci"), triple):
+            if abs(end(node, k) - int(level) * vdd) > 0.1 * vdd:
+                raise CrossError(f"input {prefix}{node} at the end of step {k} is not the sequence's {level}")
+        wanted = adder_outputs(triple)
+        misses += sum(abs(end(role, k) - wanted[role] * vdd) > 0.1 * vdd for role in outputs)
+    return misses
+
+
+def check_adder(signoff, scratch):
+    # The cell and the paper's adder are measured in one run.
+    where = f"{ADDER_CORNER} vdd={ADDER_VDD:g}"
+    bench = {name: bench_figure(signoff, f"fa_sweep.{name}", where)
+             for name in ("errors", "delay_ps", "power_uw", "pdp_fj")}
+    source = adder_run(signoff)
+    paper = logged_figures(source, ["paper_errors", "paper_delay_ps", "paper_power_uw", "paper_pdp_fj"])
+    folder = scratch_copy(source, Path(scratch) / "adder")
+    supply_param(folder, ADDER_VDD)
+
+    lines = ([transient(len(TRIPLES))] + adder_measures(ADDER_VDD, ADDER_NODES)
+             + adder_measures(ADDER_VDD, PAPER_ADDER_NODES, "paper_"))
+    replace_control(folder, lines)
+    results = printed(ngspice(folder), measure_names(lines), folder / "run.sp")
+
+    delays = [name for name in results if name.startswith("delay_")]
+    delay_ps = 1e12 * worst_delay(results)
+    power_uw = 1e6 * results["power"]
+    misses = adder_misses(results, ADDER_VDD)
+    paper_delay_ps = 1e12 * worst_delay(results, "paper_")
+    paper_power_uw = 1e6 * results["paper_power"]
+    paper_misses = adder_misses(results, ADDER_VDD, "paper_", ("sn", "co"))
+    print(f"fa_sweep {where}: {len(delays)} delays over {len(TRIPLES) - 1} single-input transitions")
+    return all([
+        compare(f"fa_sweep.errors {where}", bench["errors"], 0, absolute=0),
+        compare(f"fa_sweep.errors {where} end levels", bench["errors"], misses, absolute=0),
+        compare(f"fa_sweep.delay_ps {where}", bench["delay_ps"], delay_ps, relative=0.03),
+        compare(f"fa_sweep.power_uw {where}", bench["power_uw"], power_uw, relative=0.03),
+        compare(f"fa_sweep.pdp_fj {where} delay*power", bench["pdp_fj"],
+                bench["delay_ps"] * bench["power_uw"] * 1e-3, relative=0.005),
+        compare(f"fa_sweep.paper_errors {where} end levels", paper["paper_errors"], paper_misses, absolute=0),
+        compare(f"fa_sweep.paper_delay_ps {where}", paper["paper_delay_ps"], paper_delay_ps, relative=0.03),
+        compare(f"fa_sweep.paper_power_uw {where}", paper["paper_power_uw"], paper_power_uw, relative=0.03),
+        compare(f"fa_sweep.paper_pdp_fj {where} delay*power", paper["paper_pdp_fj"],
+                paper["paper_delay_ps"] * paper["paper_power_uw"] * 1e-3, relative=0.005),
+    ])
+
+
+def check_adder_fixtures(signoff, scratch):
+    return check_stand_ins(adder_run(signoff), "fa_sweep", {"su_fa_1": ""}, "adder", scratch)
+
+
+# --------------------------------------------------------------------------
 # Kit comparison bench
 # --------------------------------------------------------------------------
 
@@ -403,6 +544,12 @@ def kit_ratios(delays, energies):
     return delays["xnx"] / slower, energies["xnx"] / pair
 
 
+def adder_ratios(delays, energies):
+    if delays["adder"] <= 0 or energies["adder"] <= 0:
+        raise CrossError(f"kit adder delay {delays['adder']:g} or energy {energies['adder']:g} is not positive")
+    return delays["fa"] / delays["adder"], energies["fa"] / energies["adder"]
+
+
 def kit_run(signoff):
     return Path(signoff) / "spec" / "kit_compare" / KIT_CORNER
 
@@ -410,15 +557,19 @@ def kit_run(signoff):
 def check_kit(signoff, scratch):
     where = KIT_CORNER
     ratios = {name: bench_figure(signoff, f"kit_compare.xnx_{name}_ratio", where) for name in ("delay", "energy")}
+    adder = {name: bench_figure(signoff, f"kit_compare.fa_{name}_ratio", where) for name in ("delay", "energy")}
     source = kit_run(signoff)
-    bench = logged_figures(source, [f"{cell}_{name}" for cell in KIT_CIRCUITS
+    bench = logged_figures(source, [f"{cell}_{name}" for cell in (*KIT_CIRCUITS, *KIT_ADDERS)
                                     for name in ("errors", "delay_ps", "energy_fj")])
     folder = scratch_copy(source, Path(scratch) / "kit")
     supply_param(folder, KIT_VDD)
 
-    lines = [transient()]
+    # The adders run beside the gates, over the longer sequence.
+    lines = [transient(max(len(PAIRS), len(TRIPLES)))]
     for cell, circuit in KIT_CIRCUITS.items():
         lines += circuit_measures(KIT_VDD, circuit, f"{cell}_")
+    for cell, circuit in KIT_ADDERS.items():
+        lines += adder_measures(KIT_VDD, circuit, f"{cell}_")
     replace_control(folder, lines)
     results = printed(ngspice(folder), measure_names(lines), folder / "run.sp")
 
@@ -442,6 +593,25 @@ def check_kit(signoff, scratch):
             compare(f"kit_compare.{cell}_energy_fj {where}", bench[f"{cell}_energy_fj"], 1e15 * energies[cell],
                     relative=0.03),
         ]
+
+    # energy over the 24 transitions of the adders
+    adder_span = (len(TRIPLES) - 1) * STEP
+    delays.update((cell, worst_delay(results, f"{cell}_")) for cell in KIT_ADDERS)
+    energies.update((cell, results[f"{cell}_power"] * adder_span) for cell in KIT_ADDERS)
+    adder_delay_ratio, adder_energy_ratio = adder_ratios(delays, energies)
+    logged_adder_ratios = adder_ratios({cell: bench[f"{cell}_delay_ps"] for cell in KIT_ADDERS},
+                                       {cell: bench[f"{cell}_energy_fj"] for cell in KIT_ADDERS})
+    for cell in KIT_ADDERS:
+        misses = adder_misses(results, KIT_VDD, f"{cell}_")
+        agree += [
+            compare(f"kit_compare.{cell}_errors {where}", bench[f"{cell}_errors"], 0, absolute=0),
+            compare(f"kit_compare.{cell}_errors {where} end levels", bench[f"{cell}_errors"], misses, absolute=0),
+            compare(f"kit_compare.{cell}_delay_ps {where}", bench[f"{cell}_delay_ps"], 1e12 * delays[cell],
+                    relative=0.03),
+            compare(f"kit_compare.{cell}_energy_fj {where}", bench[f"{cell}_energy_fj"], 1e15 * energies[cell],
+                    relative=0.03),
+        ]
+
     return all(agree + [
         compare(f"kit_compare.xnx_delay_ratio {where}", ratios["delay"], delay_ratio, relative=0.03),
         compare(f"kit_compare.xnx_energy_ratio {where}", ratios["energy"], energy_ratio, relative=0.03),
@@ -449,11 +619,17 @@ def check_kit(signoff, scratch):
                 relative=0.005),
         compare(f"kit_compare.xnx_energy_ratio {where} from the log", ratios["energy"], logged_ratios[1],
                 relative=0.005),
+        compare(f"kit_compare.fa_delay_ratio {where}", adder["delay"], adder_delay_ratio, relative=0.03),
+        compare(f"kit_compare.fa_energy_ratio {where}", adder["energy"], adder_energy_ratio, relative=0.03),
+        compare(f"kit_compare.fa_delay_ratio {where} from the log", adder["delay"], logged_adder_ratios[0],
+                relative=0.005),
+        compare(f"kit_compare.fa_energy_ratio {where} from the log", adder["energy"], logged_adder_ratios[1],
+                relative=0.005),
     ])
 
 
 def check_kit_fixtures(signoff, scratch):
-    return check_stand_ins(kit_run(signoff), "kit_compare", "xnx_", "kit", scratch)
+    return check_stand_ins(kit_run(signoff), "kit_compare", {"su_xnx2_1": "xnx_", "su_fa_1": "fa_"}, "kit", scratch)
 
 
 # --------------------------------------------------------------------------
@@ -496,19 +672,54 @@ def check_levels_fixture(signoff, scratch):
     return all(agree)
 
 
+# --------------------------------------------------------------------------
+# Checks
+# --------------------------------------------------------------------------
+
+CHECKS = (check_sweep, check_sweep_fixtures, check_paper, check_adder, check_adder_fixtures, check_kit,
+          check_kit_fixtures, check_levels, check_levels_fixture)
+
+
+def run_check(check, signoff, scratch):
+    # A check's lines are kept until it ends, so the report reads in the
+    # order of the checks whichever finishes first.
+    output = io.StringIO()
+    try:
+        with contextlib.redirect_stdout(output):
+            agree = check(signoff, scratch)
+    except (CrossError, OSError) as error:
+        return output.getvalue(), False, f"{check.__name__}: {error}"
+    return output.getvalue(), agree, None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="second simulation of the reported bench figures")
     parser.add_argument("--signoff", default=ROOT / "build" / "signoff" / "sumcell", type=Path)
     parser.add_argument("--scratch", default=ROOT / "build" / "cross", type=Path)
+    parser.add_argument("--jobs", default=len(os.sched_getaffinity(0)), type=int,
+                        help="checks run at once, one single-threaded ngspice each")
     args = parser.parse_args(argv)
-    try:
-        results = [check(args.signoff, args.scratch)
-                   for check in (check_sweep, check_sweep_fixtures, check_paper, check_kit, check_kit_fixtures,
-                                 check_levels, check_levels_fixture)]
-    except (CrossError, OSError) as error:
+    if args.jobs < 1:
+        parser.error("--jobs takes 1 or more")
+
+    if args.jobs == 1:
+        outcomes = [run_check(check, args.signoff, args.scratch) for check in CHECKS]
+    else:
+        with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
+            futures = [pool.submit(run_check, check, args.signoff, args.scratch) for check in CHECKS]
+            outcomes = [future.result() for future in futures]
+
+    # A check that cannot run fails the whole, after every other has reported.
+    errors = []
+    for output, _, error in outcomes:
+        print(output, end="")
+        if error:
+            errors.append(error)
+    for error in errors:
         print(f"cross: {error}", file=sys.stderr)
+    if errors:
         return 2
-    return 0 if all(results) else 1
+    return 0 if all(agree for _, agree, _ in outcomes) else 1
 
 
 if __name__ == "__main__":

@@ -306,3 +306,244 @@ def test_single_output_misses():
     assert cross_check.sweep_misses(levels, vdd, "xnor_", ["xn"]) == cross_check.STUCK_ERRORS
     with pytest.raises(CrossError, match="no level xnor_end_x_0"):
         cross_check.sweep_misses(levels, vdd, "xnor_", ["x", "xn"])
+
+
+# --------------------------------------------------------------------------
+# Adder
+# --------------------------------------------------------------------------
+
+def ideal_adder_levels(vdd, prefix="", outputs=("s", "co")):
+    levels = {}
+    for k, triple in enumerate(cross_check.TRIPLES):
+        wanted = cross_check.adder_outputs(triple)
+        levels.update({f"{prefix}end_{node}_{k}": int(level) * vdd for node, level in zip(("a", "b", "ci"), triple)})
+        levels.update({f"{prefix}end_{role}_{k}": wanted[role] * vdd for role in outputs})
+    return levels
+
+
+def test_adder_sequence_makes_every_transition_once():
+    steps = list(zip(cross_check.TRIPLES, cross_check.TRIPLES[1:]))
+    assert cross_check.TRIPLES[0] == "000"
+    assert all(sum(x != y for x, y in zip(old, new)) == 1 for old, new in steps)
+    assert len(set(steps)) == len(steps) == 24
+
+
+@pytest.mark.parametrize("bench", ["fa_sweep", "kit_compare"])
+def test_adder_benches_follow_the_sequence(bench):
+    text = (cross_check.ROOT / "benches" / f"{bench}.sp").read_text()
+    rows = [line.split() for line in text.splitlines() if line.startswith("compose seq")]
+    triples = {words[1]: words[3:] for words in rows if len(words) == 3 + len(cross_check.TRIPLES)}
+    assert ["".join(levels) for levels in zip(triples["seqa"], triples["seqb"], triples["seqc"])] == cross_check.TRIPLES
+
+
+def test_adder_transitions_time_only_switching_outputs():
+    found = list(cross_check.adder_transitions())
+    assert len(found) == 24
+    assert sum("co" in edges for _, _, _, edges in found) == 12
+    assert all(edges["s"] != edges["sn"] for _, _, _, edges in found)
+    first = found[0]
+    assert first[:3] == (1, "b", True) and first[3] == {"s": True, "sn": False}
+    carry = next(item for item in found if item[0] == 4)
+    assert carry[:3] == (4, "b", True) and carry[3]["co"] is True
+
+
+def test_adder_measures_cover_both_outputs():
+    lines = cross_check.adder_measures(1.2, cross_check.ADDER_NODES)
+    names = cross_check.measure_names(lines)
+    assert len(names) == len(set(names)) == 5 * len(cross_check.TRIPLES) + 24 + 12 + 1
+    assert "delay_co_4" in names and "delay_co_1" not in names and "delay_s_1" in names
+    assert "par('-v(vdd)*i(VDD)')" in lines[-1] and "TO=2.500000e-07" in lines[-1]
+    assert cross_check.transient(len(cross_check.TRIPLES)) == ".tran 5.000000e-12 2.500000e-07"
+
+
+def test_paper_adder_measures_time_the_complement():
+    lines = cross_check.adder_measures(1.2, cross_check.PAPER_ADDER_NODES, "paper_")
+    names = cross_check.measure_names(lines)
+    assert not [name for name in names if "_s_" in name]
+    first = next(line for line in lines if " paper_delay_sn_1 " in line)
+    assert "TRIG v(pb) VAL=0.6 RISE=1" in first and "TARG v(psn) VAL=0.6 FALL=1" in first
+    carry = next(line for line in lines if " paper_delay_co_4 " in line)
+    assert "TRIG v(pb) VAL=0.6 RISE=1" in carry and "TARG v(pco) VAL=0.6 RISE=1" in carry
+
+
+@pytest.mark.parametrize("cell", ["fa", "adder"])
+def test_kit_adder_measures(cell):
+    nodes, supply, source = cross_check.KIT_ADDERS[cell]
+    lines = cross_check.adder_measures(1.2, cross_check.KIT_ADDERS[cell], f"{cell}_")
+    delays = [line for line in lines if f" {cell}_delay_" in line]
+    assert len(delays) == 36
+    assert all(f"TARG v({nodes['s']})" in line or f"TARG v({nodes['co']})" in line for line in delays)
+    assert f"par('-v({supply})*i({source})')" in lines[-1]
+
+
+def test_adder_end_levels_count_misses():
+    vdd = 1.2
+    levels = ideal_adder_levels(vdd)
+    assert cross_check.adder_misses(levels, vdd) == 0
+    stuck = dict(levels, **{f"end_s_{k}": 0.0 for k in range(len(cross_check.TRIPLES))})
+    assert cross_check.adder_misses(stuck, vdd) == cross_check.ADDER_STUCK_ERRORS == 12
+    with pytest.raises(CrossError, match="input ci"):
+        cross_check.adder_misses(dict(levels, end_ci_7=0.0), vdd)
+
+
+@pytest.mark.parametrize("role, k, high", [("s", 1, True), ("s", 2, False), ("co", 4, True), ("co", 3, False)])
+def test_adder_miss_just_past_tenth_of_supply(role, k, high):
+    vdd = 1.2
+    levels = ideal_adder_levels(vdd)
+    assert levels[f"end_{role}_{k}"] == high * vdd
+    step = -1 if high else 1
+    inside = dict(levels, **{f"end_{role}_{k}": levels[f"end_{role}_{k}"] + step * 0.0999 * vdd})
+    past = dict(levels, **{f"end_{role}_{k}": levels[f"end_{role}_{k}"] + step * 0.1001 * vdd})
+    assert cross_check.adder_misses(inside, vdd) == 0
+    assert cross_check.adder_misses(past, vdd) == 1
+
+
+def test_paper_adder_judges_the_complement():
+    vdd = 1.2
+    levels = ideal_adder_levels(vdd, "paper_", ("sn", "co"))
+    assert cross_check.adder_misses(levels, vdd, "paper_", ("sn", "co")) == 0
+    true_sum = ideal_adder_levels(vdd, "paper_", ("s", "co"))
+    renamed = {name.replace("_end_s_", "_end_sn_"): value for name, value in true_sum.items()}
+    assert cross_check.adder_misses(renamed, vdd, "paper_", ("sn", "co")) == len(cross_check.TRIPLES)
+
+
+def test_adder_missing_level_fails():
+    levels = ideal_adder_levels(1.2)
+    del levels["end_co_24"]
+    with pytest.raises(CrossError, match="no level end_co_24"):
+        cross_check.adder_misses(levels, 1.2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_adder_worst_delay_over_sum_and_carry(order):
+    results = dict(list({"delay_s_1": 2e-10, "delay_co_4": 3e-10, "paper_delay_sn_1": 7e-10, "fa_delay_s_1": 4e-10,
+                         "fa_delay_co_4": 1e-10, "adder_delay_co_4": 5e-10, "fa_power": 9e-6}.items())[::order])
+    assert cross_check.worst_delay(results) == 3e-10
+    assert cross_check.worst_delay(results, "paper_") == 7e-10
+    assert cross_check.worst_delay(results, "fa_") == 4e-10
+    assert cross_check.worst_delay(results, "adder_") == 5e-10
+
+
+@pytest.mark.parametrize("fa, adder, delay_ratio", [(300e-12, 200e-12, 1.5), (200e-12, 300e-12, 2 / 3)])
+def test_adder_ratios_in_both_orders(fa, adder, delay_ratio):
+    ratios = cross_check.adder_ratios({"fa": fa, "adder": adder, "xnx": 1.0}, {"fa": 6.0, "adder": 4.0})
+    assert ratios == pytest.approx((delay_ratio, 1.5))
+
+
+@pytest.mark.parametrize("delays, energies", [
+    ({"fa": 3.0, "adder": 0.0}, {"fa": 3.0, "adder": 1.0}),
+    ({"fa": 3.0, "adder": 1.0}, {"fa": 3.0, "adder": -1.0}),
+])
+def test_non_positive_kit_adder_figures_fail(delays, energies):
+    with pytest.raises(CrossError, match="not positive"):
+        cross_check.adder_ratios(delays, energies)
+
+
+def test_adder_figures_have_spec_rows():
+    rows = cross_check.spec_rows(cross_check.ROOT / "signoff" / "sumcell.limits.toml")
+    for figure in ("fa_sweep.errors", "fa_sweep.delay_ps", "fa_sweep.power_uw", "fa_sweep.pdp_fj",
+                   "kit_compare.fa_delay_ratio", "kit_compare.fa_energy_ratio"):
+        assert figure in rows
+
+
+def test_adder_check_without_adder_figures_fails(tmp_path):
+    signoff = write_signoff(tmp_path / "signoff", {"figures": {"spec.xnx_sweep_delay": 4698.79}})
+    with pytest.raises(CrossError, match="no figure spec.fa_function"):
+        cross_check.check_adder(signoff, tmp_path / "scratch")
+    assert not (tmp_path / "scratch").exists()
+
+
+def test_kit_check_without_adder_ratios_fails(tmp_path):
+    values = VALUES + "xnx_kit_delay,typ_1p20V_25C,3.69067,,layout\nxnx_kit_energy,typ_1p20V_25C,1.70904,,layout\n"
+    signoff = write_signoff(tmp_path / "signoff", {"figures": {"spec.xnx_kit_delay": 3.69067,
+                                                              "spec.xnx_kit_energy": 1.70904}}, values)
+    with pytest.raises(CrossError, match="no figure spec.fa_kit_delay"):
+        cross_check.check_kit(signoff, tmp_path / "scratch")
+
+
+def test_adder_bench_point_missing_fails(tmp_path):
+    values = VALUES + "fa_sweep_delay,typ_1p20V_25C vdd=0.6,4270.28,ps,layout\n"
+    signoff = write_signoff(tmp_path, {"figures": {"spec.fa_sweep_delay": 4270.28}}, values)
+    assert cross_check.bench_figure(signoff, "fa_sweep.delay_ps", "typ_1p20V_25C vdd=0.6") == 4270.28
+    with pytest.raises(CrossError, match="no value of fa_sweep.delay_ps"):
+        cross_check.bench_figure(signoff, "fa_sweep.delay_ps", "typ_1p20V_25C vdd=1.2")
+
+
+KIT_LOG = """fa_errors = 0
+adder_errors = 0
+fa_delay_ps = 355.458
+adder_delay_ps = 241.624
+fa_energy_fj = 564.016
+adder_energy_fj = 531.594
+"""
+
+
+def test_logged_adder_figures(tmp_path):
+    (tmp_path / "run.log").write_text(KIT_LOG)
+    figures = cross_check.logged_figures(tmp_path, ["fa_delay_ps", "adder_delay_ps", "fa_energy_fj",
+                                                    "adder_energy_fj"])
+    ratios = cross_check.adder_ratios({cell: figures[f"{cell}_delay_ps"] for cell in ("fa", "adder")},
+                                      {cell: figures[f"{cell}_energy_fj"] for cell in ("fa", "adder")})
+    assert ratios == pytest.approx((355.458 / 241.624, 564.016 / 531.594))
+
+
+@pytest.mark.parametrize("log, message", [
+    (KIT_LOG.replace("adder_energy_fj = 531.594\n", ""), "no result for adder_energy_fj"),
+    (KIT_LOG.replace("531.594", "531..594"), "not a number"),
+    (KIT_LOG + "adder_energy_fj = 530.1\n", "more than once"),
+])
+def test_bad_adder_log_fails(tmp_path, log, message):
+    (tmp_path / "run.log").write_text(log)
+    with pytest.raises(CrossError, match=message):
+        cross_check.logged_figures(tmp_path, ["fa_delay_ps", "adder_energy_fj"])
+
+
+def test_stand_in_replaces_its_own_cell(tmp_path):
+    cells = ("* The cells of bench kit_compare\n.subckt su_xnx2_1 X XN A B VDD VSS\nX0 a b c d e\n.ends su_xnx2_1\n"
+             ".subckt su_fa_1 S CO A B CI VDD VSS\nX0 a b c d e\n.ends su_fa_1\n")
+    (tmp_path / "cells.spice").write_text(cells)
+    cross_check.replace_cell(tmp_path, "stand_in.sp", "su_fa_1")
+    text = (tmp_path / "cells.spice").read_text()
+    assert ".include stand_in.sp" in text and ".subckt su_xnx2_1" in text and "su_fa_1 S CO" not in text
+    with pytest.raises(CrossError, match="0 definitions of su_fa_1"):
+        cross_check.replace_cell(tmp_path, "stand_in.sp", "su_fa_1")
+
+
+# --------------------------------------------------------------------------
+# Checks together
+# --------------------------------------------------------------------------
+
+def agreeing(signoff, scratch):
+    print("agreeing ok")
+    return True
+
+
+def differing(signoff, scratch):
+    print("differing MISMATCH")
+    return False
+
+
+def unrunnable(signoff, scratch):
+    print("unrunnable started")
+    raise CrossError("no bench run (run.sp missing)")
+
+
+@pytest.mark.parametrize("checks, status", [
+    ((agreeing, agreeing), 0),
+    ((agreeing, differing), 1),
+    ((differing, agreeing), 1),
+    ((unrunnable, agreeing), 2),
+    ((agreeing, differing, unrunnable), 2),
+])
+def test_main_reports_every_check(monkeypatch, capsys, tmp_path, checks, status):
+    monkeypatch.setattr(cross_check, "CHECKS", checks)
+    assert cross_check.main(["--jobs", "1", "--signoff", str(tmp_path), "--scratch", str(tmp_path)]) == status
+    captured = capsys.readouterr()
+    lines = {agreeing: "agreeing ok", differing: "differing MISMATCH", unrunnable: "unrunnable started"}
+    assert captured.out.splitlines() == [lines[check] for check in checks]
+    assert ("unrunnable: no bench run" in captured.err) == (unrunnable in checks)
+
+
+def test_main_refuses_no_jobs(tmp_path):
+    with pytest.raises(SystemExit):
+        cross_check.main(["--jobs", "0", "--signoff", str(tmp_path)])
