@@ -12,6 +12,7 @@
 #include <regex>
 #include <set>
 #include <sstream>
+#include <tuple>
 
 #include "logic.hpp"
 
@@ -658,10 +659,57 @@ std::map<std::string, double> parse_bench_log(const std::string& text, const std
 // Notes
 // --------------------------------------------------------------------------
 
+namespace {
+
+// half the last written digit of a figure, 0.005 for "2.82" and 0.5 for "11854"
+double half_digit(const std::string& figure) {
+    const auto exponent = figure.find_first_of("eE");
+    const std::string mantissa = figure.substr(0, exponent);
+    const auto point = mantissa.find('.');
+    const int decimals = point == std::string::npos ? 0 : static_cast<int>(mantissa.size() - point - 1);
+    const int shift = exponent == std::string::npos ? 0 : std::atoi(figure.c_str() + exponent + 1);
+    return 0.5 * std::pow(10.0, shift - decimals);
+}
+
+// The article rounds its figures, so the PDP need only lie within the product of the rounding intervals.
+ArticleFigure article_figure(const std::vector<std::string>& fields, std::size_t first, const std::string& at) {
+    ArticleFigure figure;
+    if (first == 2) figure.output = fields[1];
+    figure.supply_v = fields[first];
+    figure.delay_ps = fields[first + 1];
+    figure.power_uw = fields[first + 2];
+    figure.pdp_fj = fields[first + 3];
+    to_number(figure.supply_v, at + ": supply");
+    const double delay = to_number(figure.delay_ps, at + ": delay");
+    const double power = to_number(figure.power_uw, at + ": power");
+    const double pdp = to_number(figure.pdp_fj, at + ": PDP");
+    const double delay_step = half_digit(figure.delay_ps), power_step = half_digit(figure.power_uw);
+    const double least = (delay - delay_step) * (power - power_step) * 1e-3;
+    const double most = (delay + delay_step) * (power + power_step) * 1e-3;
+    const double pdp_step = half_digit(figure.pdp_fj);
+    if (delay <= 0 || power <= 0 || least > pdp + pdp_step || most < pdp - pdp_step)
+        throw DatasheetError(at + ": PDP " + figure.pdp_fj + " fJ is not delay " + figure.delay_ps +
+                             " ps times power " + figure.power_uw + " uW");
+    return figure;
+}
+
+std::vector<std::string> words(const std::string& text) {
+    std::vector<std::string> list;
+    std::istringstream stream(text);
+    std::string word;
+    while (stream >> word) list.push_back(word);
+    return list;
+}
+
+}  // namespace
+
 DatasheetNotes parse_notes(const std::string& text, const std::string& source) {
     const std::map<std::string, std::size_t> kinds = {
-        {"title", 1}, {"design", 1}, {"group", 2}, {"reason", 1}, {"article_load_ff", 1}, {"table5", 5},
-        {"table5_note", 1}, {"levels", 2}, {"sweep", 5}, {"sweep_log", 1}, {"kit", 4}, {"kit_cell", 2}};
+        {"title", 1},          {"design", 1},     {"group", 2},          {"reason", 1},
+        {"article_load_ff", 1}, {"reference", 3}, {"reference_note", 1}, {"table5", 5},
+        {"table5_note", 1},    {"table7", 4},     {"table7_note", 1},    {"levels", 2},
+        {"sweep", 5},          {"sweep_log", 1},  {"kit", 4},            {"kit_cell", 2},
+        {"kit_circuit", 3},    {"area", 1}};
     DatasheetNotes notes;
     std::set<std::string> seen;
     std::istringstream stream(text);
@@ -683,66 +731,158 @@ DatasheetNotes parse_notes(const std::string& text, const std::string& source) {
             field = trim(field);
             if (field.empty()) throw DatasheetError(at + ": empty field in " + fields[0]);
         }
-        seen.insert(fields[0]);
-        if (fields[0] == "title") {
+        const bool again = !seen.insert(fields[0]).second;
+        const std::string& record = fields[0];
+        CellBenches& rows = notes.benches;
+        if (record == "title") {
             notes.title = fields[1];
-        } else if (fields[0] == "design") {
+        } else if (record == "design") {
             join(notes.design, fields[1]);
-        } else if (fields[0] == "group") {
-            std::istringstream devices(fields[1]);
-            DeviceGroup group;
-            std::string device;
-            while (devices >> device) group.devices.push_back(device);
-            group.role = fields[2];
-            notes.groups.push_back(group);
-        } else if (fields[0] == "levels") {
-            notes.benches.level_low = fields[1];
-            notes.benches.level_high = fields[2];
-        } else if (fields[0] == "sweep") {
-            CellBenches& rows = notes.benches;
+        } else if (record == "group") {
+            notes.groups.push_back(DeviceGroup{words(fields[1]), fields[2]});
+        } else if (record == "levels") {
+            rows.level_low = fields[1];
+            rows.level_high = fields[2];
+        } else if (record == "sweep") {
             rows.sweep_bench = fields[1];
             rows.sweep_delay = fields[2];
             rows.sweep_power = fields[3];
             rows.sweep_pdp = fields[4];
             rows.sweep_function = fields[5];
-        } else if (fields[0] == "sweep_log") {
-            std::istringstream names(fields[1]);
-            std::string name;
-            while (names >> name) notes.benches.sweep_log.push_back(name);
-        } else if (fields[0] == "kit") {
-            CellBenches& rows = notes.benches;
+        } else if (record == "sweep_log") {
+            rows.sweep_log = words(fields[1]);
+        } else if (record == "kit") {
             rows.kit_bench = fields[1];
             rows.kit_delay = fields[2];
             rows.kit_energy = fields[3];
             rows.own = fields[4];
-        } else if (fields[0] == "kit_cell") {
-            notes.benches.kit_cells.emplace_back(fields[1], fields[2]);
-        } else if (fields[0] == "reason") {
+        } else if (record == "kit_cell") {
+            rows.kit_entries.push_back(KitEntry{fields[1], fields[2], {}});
+        } else if (record == "kit_circuit") {
+            const std::vector<std::string> cells = words(fields[3]);
+            if (cells.size() < 2) throw DatasheetError(at + ": kit_circuit " + fields[2] + " names fewer than two kit cells");
+            rows.kit_entries.push_back(KitEntry{fields[1], fields[2], cells});
+        } else if (record == "area") {
+            if (again) throw DatasheetError(at + ": area given twice");
+            rows.area_row = fields[1];
+        } else if (record == "reason") {
             join(notes.reasoning, fields[1]);
-        } else if (fields[0] == "article_load_ff") {
+        } else if (record == "article_load_ff") {
             to_number(fields[1], at + ": article_load_ff");
             notes.article_load_ff = fields[1];
-        } else if (fields[0] == "table5") {
-            const ArticleFigure figure{fields[1], fields[2], fields[3], fields[4], fields[5]};
-            to_number(figure.supply_v, at + ": supply");
-            const double delay = to_number(figure.delay_ps, at + ": delay");
-            const double power = to_number(figure.power_uw, at + ": power");
-            const double pdp = to_number(figure.pdp_fj, at + ": PDP");
-            if (std::abs(delay * power * 1e-3 - pdp) > 0.01 * pdp)
-                throw DatasheetError(at + ": PDP " + figure.pdp_fj + " fJ is not delay " + figure.delay_ps +
-                                     " ps times power " + figure.power_uw + " uW");
-            notes.article.push_back(figure);
+        } else if (record == "reference") {
+            if (again) throw DatasheetError(at + ": reference given twice");
+            notes.reference.label = fields[1];
+            notes.reference.short_name = fields[2];
+            notes.reference.name = fields[3];
+        } else if (record == "reference_note") {
+            join(notes.reference.note, fields[1]);
+        } else if (record == "table5") {
+            notes.article.push_back(article_figure(fields, 2, at));
+        } else if (record == "table7") {
+            const ArticleFigure figure = article_figure(fields, 1, at);
+            for (const ArticleFigure& other : notes.article_sweep)
+                if (to_number(other.supply_v, at) == to_number(figure.supply_v, at))
+                    throw DatasheetError(at + ": table7 gives " + figure.supply_v + " V twice");
+            notes.article_sweep.push_back(figure);
+        } else if (record == "table7_note") {
+            join(notes.article_sweep_note, fields[1]);
         } else {
             join(notes.article_note, fields[1]);
         }
     }
+
+    // the levels, area and kit records and one of the article's tables may be left out
+    const std::set<std::string> optional = {"levels", "area", "kit_cell", "kit_circuit",
+                                            "table5", "table5_note", "table7", "table7_note"};
     for (const auto& [kind, count] : kinds)
-        if (!seen.count(kind)) throw DatasheetError(source + ": no " + kind + " record");
+        if (!optional.count(kind) && !seen.count(kind)) throw DatasheetError(source + ": no " + kind + " record");
+    if (!seen.count("kit_cell") && !seen.count("kit_circuit"))
+        throw DatasheetError(source + ": no kit_cell or kit_circuit record");
+    if (!seen.count("table5") && !seen.count("table7")) throw DatasheetError(source + ": no table5 or table7 record");
+    for (const std::string table : {"table5", "table7"}) {
+        if (seen.count(table) && !seen.count(table + "_note")) throw DatasheetError(source + ": no " + table + "_note record");
+        if (!seen.count(table) && seen.count(table + "_note")) throw DatasheetError(source + ": " + table + "_note without " + table);
+    }
     return notes;
 }
 
 DatasheetNotes read_notes(const std::string& path) {
     return parse_notes(read_text(path, ""), path);
+}
+
+// --------------------------------------------------------------------------
+// Limits and LEF
+// --------------------------------------------------------------------------
+
+SpecLimit parse_spec_limit(const std::string& text, const std::string& source, const std::string& row) {
+    std::istringstream stream(text);
+    std::string line;
+    int number = 0;
+    bool inside = false;
+    bool found = false;
+    SpecLimit limit;
+    std::string name;
+    std::map<std::string, std::pair<std::string, int>> keys;
+
+    // the [[spec]] table whose name is row, closed by the next table header or the end
+    auto close = [&]() {
+        if (!inside || name != row) return;
+        if (found) throw DatasheetError(source + ": spec row " + row + " given twice");
+        found = true;
+        limit.row = row;
+        if (!keys.count("max")) throw DatasheetError(source + ": spec row " + row + " has no max");
+        const auto& [value, line_of_max] = keys.at("max");
+        limit.max = to_number(value, source + ":" + std::to_string(line_of_max) + ": max");
+        if (keys.count("about")) limit.about = keys.at("about").first;
+    };
+    while (std::getline(stream, line)) {
+        ++number;
+        std::string content = trim(line);
+        if (content.empty() || content[0] == '#') continue;
+        if (content[0] == '[') {
+            close();
+            inside = content == "[[spec]]";
+            name.clear();
+            keys.clear();
+            continue;
+        }
+        if (!inside) continue;
+        const auto equals = content.find('=');
+        if (equals == std::string::npos) continue;
+        const std::string key = trim(content.substr(0, equals));
+        std::string value = trim(content.substr(equals + 1));
+        if (!value.empty() && value[0] == '"') {
+            const auto end = value.find('"', 1);
+            if (end == std::string::npos) throw DatasheetError(source + ":" + std::to_string(number) + ": unterminated string");
+            value = value.substr(1, end - 1);
+        } else {
+            value = trim(value.substr(0, value.find('#')));
+        }
+        if (key == "name") name = value;
+        keys[key] = {value, number};
+    }
+    close();
+    if (!found) throw DatasheetError(source + ": no spec row " + row);
+    return limit;
+}
+
+std::pair<double, double> parse_lef_size(const std::string& text, const std::string& source, const std::string& cell) {
+    std::istringstream stream(text);
+    std::string line;
+    int number = 0;
+    bool inside = false;
+    while (std::getline(stream, line)) {
+        ++number;
+        const std::vector<std::string> tokens = words(line);
+        if (tokens.size() >= 2 && tokens[0] == "MACRO") inside = tokens[1] == cell;
+        if (tokens.size() >= 2 && tokens[0] == "END" && tokens[1] == cell) inside = false;
+        if (!inside || tokens.empty() || tokens[0] != "SIZE") continue;
+        const std::string at = source + ":" + std::to_string(number);
+        if (tokens.size() != 5 || tokens[2] != "BY" || tokens[4] != ";") throw DatasheetError(at + ": SIZE is not 'SIZE w BY h ;'");
+        return {to_number(tokens[1], at + ": SIZE"), to_number(tokens[3], at + ": SIZE")};
+    }
+    throw DatasheetError(source + ": no SIZE of macro " + cell);
 }
 
 // --------------------------------------------------------------------------
@@ -781,10 +921,12 @@ DatasheetInputs read_datasheet_inputs(const std::string& cell, const DatasheetPa
     const std::string table = spec + "/values.csv";
     const std::vector<SpecValue> values =
         parse_spec_values(read_text(table, "run signoff run signoff/sumcell.toml first"), table);
-    for (const std::string& where : spec_points(values, rows.level_low, table))
-        inputs.levels_low.emplace_back(where, spec_value(values, rows.level_low, where, table));
-    for (const std::string& where : spec_points(values, rows.level_high, table))
-        inputs.levels_high.emplace_back(where, spec_value(values, rows.level_high, where, table));
+    if (!rows.level_low.empty()) {
+        for (const std::string& where : spec_points(values, rows.level_low, table))
+            inputs.levels_low.emplace_back(where, spec_value(values, rows.level_low, where, table));
+        for (const std::string& where : spec_points(values, rows.level_high, table))
+            inputs.levels_high.emplace_back(where, spec_value(values, rows.level_high, where, table));
+    }
 
     for (const std::string& where : spec_points(values, rows.sweep_delay, table)) {
         SweepPoint point;
@@ -810,9 +952,9 @@ DatasheetInputs read_datasheet_inputs(const std::string& cell, const DatasheetPa
     std::vector<std::string> kit_delays;
     for (const std::string& prefix : {std::string("errors"), std::string("delay_ps"), std::string("energy_fj")}) {
         names.push_back(rows.own + "_" + prefix);
-        for (const auto& [kit, name] : rows.kit_cells) names.push_back(kit + "_" + prefix);
+        for (const KitEntry& kit : rows.kit_entries) names.push_back(kit.prefix + "_" + prefix);
     }
-    for (const auto& [kit, name] : rows.kit_cells) kit_delays.push_back(kit + "_delay_ps");
+    for (const KitEntry& kit : rows.kit_entries) kit_delays.push_back(kit.prefix + "_delay_ps");
     for (const std::string& where : spec_points(values, rows.kit_delay, table)) {
         KitPoint point;
         point.where = where;
@@ -823,12 +965,19 @@ DatasheetInputs read_datasheet_inputs(const std::string& cell, const DatasheetPa
 
         // ratios of the table and figures of the log must be of one run
         double kit_energy = 0;
-        for (const auto& [kit, name] : rows.kit_cells) kit_energy += point.raw.at(kit + "_energy_fj");
+        for (const KitEntry& kit : rows.kit_entries) kit_energy += point.raw.at(kit.prefix + "_energy_fj");
         const double delay_ratio = point.raw.at(rows.own + "_delay_ps") / slower_kit_delay(point.raw, kit_delays);
         const double energy_ratio = point.raw.at(rows.own + "_energy_fj") / kit_energy;
         if (!agree(delay_ratio, point.delay_ratio) || !agree(energy_ratio, point.energy_ratio))
             throw DatasheetError(log + ": its figures give ratios other than those of " + table + " at " + where);
         inputs.kit.push_back(point);
+    }
+
+    // area limit of the specification and the outline
+    if (!rows.area_row.empty()) {
+        inputs.area_limit = parse_spec_limit(read_text(paths.limits, ""), paths.limits, rows.area_row);
+        const std::string lef = paths.lef + "/" + cell + ".lef";
+        std::tie(inputs.width, inputs.height) = parse_lef_size(read_text(lef, "run make update-views"), lef, cell);
     }
     return inputs;
 }
@@ -902,6 +1051,27 @@ std::string widths(const std::vector<const Mos*>& devices) {
     return text;
 }
 
+// "two sg13g2_xor2_1, one sg13g2_and2_1 and one sg13g2_a21o_1", in the order of first mention
+std::string cell_counts(const std::vector<std::string>& cells) {
+    static const char* const numbers[] = {"no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine"};
+    std::vector<std::pair<std::string, int>> counted;
+    for (const std::string& cell : cells) {
+        const auto found = std::find_if(counted.begin(), counted.end(), [&](const auto& entry) { return entry.first == cell; });
+        if (found == counted.end()) {
+            counted.emplace_back(cell, 1);
+        } else {
+            ++found->second;
+        }
+    }
+    std::string text;
+    for (std::size_t i = 0; i < counted.size(); ++i) {
+        const int n = counted[i].second;
+        text += (i == 0 ? "" : i + 1 == counted.size() ? " and " : ", ") +
+                (n < 10 ? std::string(numbers[n]) : std::to_string(n)) + " " + counted[i].first;
+    }
+    return text;
+}
+
 std::string corner_conditions(const LibertyLibrary& library) {
     return exact(library.voltage) + " V, " + exact(library.temperature) + " C";
 }
@@ -967,12 +1137,15 @@ void write_datasheet(std::ostream& out, const DatasheetInputs& in) {
         for (const auto& [name, expression] : functions) cells.push_back(expression.evaluate(state) ? "1" : "0");
         out << row(cells);
     }
-    const auto& low = in.levels_low[greatest_value(in.levels_low)];
-    const auto& high = in.levels_high[least_value(in.levels_high)];
-    out << "\nAt DC the highest low level of the core nodes is " << exact(low.second) << " % of VDD (at "
-        << low.first << ") and their lowest high level is " << exact(high.second) << " % of VDD (at "
-        << high.first << "), the worst over the corners of the bench (" << run << ", bench xnx_levels, spec rows "
-        << rows.level_low << " and " << rows.level_high << ").\n\n";
+    if (!rows.level_low.empty()) {
+        const auto& low = in.levels_low[greatest_value(in.levels_low)];
+        const auto& high = in.levels_high[least_value(in.levels_high)];
+        out << "\nAt DC the highest low level of the core nodes is " << exact(low.second) << " % of VDD (at "
+            << low.first << ") and their lowest high level is " << exact(high.second) << " % of VDD (at "
+            << high.first << "), the worst over the corners of the bench (" << run << ", bench xnx_levels, spec rows "
+            << rows.level_low << " and " << rows.level_high << ").\n";
+    }
+    out << "\n";
 
     // pins
     out << "## 3 Pins\n\n"
@@ -1028,7 +1201,17 @@ void write_datasheet(std::ostream& out, const DatasheetInputs& in) {
     for (const Mos& mos : in.schematic.devices)
         if (!placed.count(mos.name)) throw DatasheetError(in.paths.notes + ": device " + mos.name + " is in no group");
     out << "\n" << in.notes.reasoning << "\n\n"
-        << "The cell area is " << exact(typical.area) << " um2 in both Liberty files.\n\n";
+        << "The cell area is " << exact(typical.area) << " um2 in both Liberty files";
+    if (rows.area_row.empty()) {
+        out << ".\n\n";
+    } else {
+        const SpecLimit& limit = in.area_limit;
+        out << ", and the outline in " << code(in.paths.lef + "/" + in.cell + ".lef") << " is " << exact(in.width)
+            << " um wide and " << exact(in.height) << " um high. "
+            << (typical.area > limit.max ? "This is more than" : "This is within") << " the limit of spec row "
+            << limit.row << " in " << code(in.paths.limits) << ", at most " << exact(limit.max) << " um2"
+            << (limit.about.empty() ? "" : " (" + limit.about + ")") << ".\n\n";
+    }
 
     // delay and transition
     const std::vector<std::pair<double, double>> points = {
@@ -1075,40 +1258,56 @@ void write_datasheet(std::ostream& out, const DatasheetInputs& in) {
         out << row({corners[c], figure(most.energy * 1e3), edge, figure(sum / events.size() * 1e3) + " over " +
                                                                std::to_string(events.size())});
     }
-    std::vector<std::string> leakage_header = {"Corner"};
-    for (const auto& [when, power] : typical.leakage) leakage_header.push_back(describe_when(when) + " (pW)");
-    leakage_header.push_back("Mean (pW)");
-    out << "\nThe leakage power by input state is listed in the following table. The mean is the Liberty "
-           "cell_leakage_power.\n\n"
-        << row(leakage_header) << rule(leakage_header.size());
+    // leakage by state and corner, states across up to four and down beyond
+    std::vector<std::vector<std::string>> leakage(2);
     for (int c = 0; c < 2; ++c) {
         const LibertyCell& cell = libraries[c]->cell(in.cell);
-        std::vector<std::string> cells = {corners[c]};
         for (const auto& [when, power] : typical.leakage) {
             const auto state = std::find_if(cell.leakage.begin(), cell.leakage.end(),
                                             [&](const auto& entry) { return entry.first == when; });
             if (state == cell.leakage.end()) throw DatasheetError(library_paths[c] + ": no leakage when " + when);
-            cells.push_back(figure(state->second));
+            leakage[c].push_back(figure(state->second));
         }
-        cells.push_back(figure(cell.leakage_mean));
-        out << row(cells);
+        leakage[c].push_back(figure(cell.leakage_mean));
+    }
+    if (typical.leakage.size() <= 4) {
+        std::vector<std::string> leakage_header = {"Corner"};
+        for (const auto& [when, power] : typical.leakage) leakage_header.push_back(describe_when(when) + " (pW)");
+        leakage_header.push_back("Mean (pW)");
+        out << "\nThe leakage power by input state is listed in the following table. The mean is the Liberty "
+               "cell_leakage_power.\n\n"
+            << row(leakage_header) << rule(leakage_header.size());
+        for (int c = 0; c < 2; ++c) {
+            std::vector<std::string> cells = {corners[c]};
+            cells.insert(cells.end(), leakage[c].begin(), leakage[c].end());
+            out << row(cells);
+        }
+    } else {
+        out << "\nThe leakage power by input state is listed in the following table. The mean is the Liberty "
+               "cell_leakage_power.\n\n"
+            << row({"Input state", corners[0] + " (pW)", corners[1] + " (pW)"}) << rule(3);
+        for (std::size_t k = 0; k <= typical.leakage.size(); ++k) {
+            const std::string state = k < typical.leakage.size() ? describe_when(typical.leakage[k].first) : "Mean";
+            out << row({state, leakage[0][k], leakage[1][k]});
+        }
     }
     out << "\nBoth tables are read from the internal_power and leakage_power groups of the Liberty files ("
         << code("make char") << ").\n\n";
 
     // supply sweep
     if (in.sweep.empty()) throw DatasheetError(in.cell + ": no supply sweep");
+    const ArticleCircuit& paper = in.notes.reference;
     const std::string sweep_corner = in.sweep.front().where.substr(0, in.sweep.front().where.find(' '));
     out << "## 7 Supply Sweep\n\n"
-        << "At " << sweep_corner << " the " << rows.sweep_bench << " bench drives " << in.cell
-        << " and the article's eight-transistor core from sg13g2_buf_1 drivers, loads each output with the article's " << in.notes.article_load_ff
-        << " fF (section 4) and makes every input transition of the truth table. The core keeps the article's "
-           "Table 4 sizes scaled to the kit's gate length, with its feedback devices at twice that length. Delay "
-           "is the worst over every input transition, power the average of each circuit's own supply over the "
-           "sequence, PDP their product and errors the outputs that end a step away from their rail. The figures "
-           "are listed in the following table.\n\n"
-        << row({"Supply (V)", "Delay (ps)", "Power (uW)", "PDP (fJ)", "Errors", "Core delay (ps)",
-                "Core power (uW)", "Core PDP (fJ)", "Core errors"})
+        << "At " << sweep_corner << " the " << rows.sweep_bench << " bench drives " << in.cell << " and "
+        << paper.name << " from sg13g2_buf_1 drivers, loads each output with the article's "
+        << in.notes.article_load_ff << " fF (section 4) and makes every input transition of the truth table. "
+        << paper.note
+        << " Delay is the worst over every input transition, power the average of each circuit's own supply over "
+           "the sequence, PDP their product and errors the outputs that end a step away from their rail. The "
+           "figures are listed in the following table.\n\n"
+        << row({"Supply (V)", "Delay (ps)", "Power (uW)", "PDP (fJ)", "Errors", paper.label + " delay (ps)",
+                paper.label + " power (uW)", paper.label + " PDP (fJ)", paper.label + " errors"})
         << rule(9);
     for (const SweepPoint& point : in.sweep) {
         out << row({point.supply, figure(point.delay_ps), figure(point.power_uw), figure(point.pdp_fj),
@@ -1117,50 +1316,117 @@ void write_datasheet(std::ostream& out, const DatasheetInputs& in) {
     }
     out << "\nThe figures of " << in.cell << " come from " << run << ", spec rows " << rows.sweep_delay << ", "
         << rows.sweep_power << ", " << rows.sweep_pdp << " and " << rows.sweep_function << " at points "
-        << in.sweep.front().where << " to " << in.sweep.back().where
-        << ", and those of the core from the paper_* lines of "
-        << code(in.paths.signoff + "/spec/" + rows.sweep_bench + "/POINT/run.log") << " of the same run.\n\n"
-        << "The following figures are taken from the article's Table 5 (section 4), for its 180 nm process and "
-           "its "
-        << in.notes.article_load_ff << " fF load.\n\n"
-        << row({"Output", "Supply (V)", "Delay (ps)", "Power (uW)", "PDP (fJ)"}) << rule(5);
-    for (const ArticleFigure& figure_row : in.notes.article)
-        out << row({figure_row.output, figure_row.supply_v, figure_row.delay_ps, figure_row.power_uw, figure_row.pdp_fj});
-    out << "\n" << in.notes.article_note << "\n\n";
+        << in.sweep.front().where << " to " << in.sweep.back().where << ", and those of the " << paper.short_name
+        << " from the paper_* lines of " << code(in.paths.signoff + "/spec/" + rows.sweep_bench + "/POINT/run.log")
+        << " of the same run.\n\n";
+
+    // the article's gate at one supply
+    if (!in.notes.article.empty()) {
+        out << "The following figures are taken from the article's Table 5 (section 4), for its 180 nm process and "
+               "its "
+            << in.notes.article_load_ff << " fF load.\n\n"
+            << row({"Output", "Supply (V)", "Delay (ps)", "Power (uW)", "PDP (fJ)"}) << rule(5);
+        for (const ArticleFigure& figure_row : in.notes.article)
+            out << row({figure_row.output, figure_row.supply_v, figure_row.delay_ps, figure_row.power_uw,
+                        figure_row.pdp_fj});
+        out << "\n" << in.notes.article_note << "\n\n";
+    }
+
+    // the article's circuit over supply, its rows at the supplies of the sweep beside the cell
+    if (!in.notes.article_sweep.empty()) {
+        std::vector<std::pair<const ArticleFigure*, const SweepPoint*>> beside;
+        std::vector<const ArticleFigure*> others;
+        for (const ArticleFigure& figure_row : in.notes.article_sweep) {
+            const double supply = std::stod(figure_row.supply_v);
+            const auto point = std::find_if(in.sweep.begin(), in.sweep.end(),
+                                            [&](const SweepPoint& entry) { return std::stod(entry.supply) == supply; });
+            if (point == in.sweep.end()) {
+                others.push_back(&figure_row);
+            } else {
+                beside.emplace_back(&figure_row, &*point);
+            }
+        }
+        std::stable_sort(beside.begin(), beside.end(), [](const auto& a, const auto& b) {
+            return std::stod(a.first->supply_v) < std::stod(b.first->supply_v);
+        });
+        std::stable_sort(others.begin(), others.end(), [](const ArticleFigure* a, const ArticleFigure* b) {
+            return std::stod(a->supply_v) < std::stod(b->supply_v);
+        });
+        out << "The article's Table 7 (section 4) gives the figures of " << paper.name
+            << " over supply, for its 180 nm process and its " << in.notes.article_load_ff << " fF load.";
+        if (!beside.empty()) {
+            out << " Its rows at the supplies of the sweep are set beside the figures of " << in.cell
+                << " in the following table.\n\n"
+                << row({"Supply (V)", in.cell + " delay (ps)", "Table 7 delay (ps)", in.cell + " power (uW)",
+                        "Table 7 power (uW)", in.cell + " PDP (fJ)", "Table 7 PDP (fJ)"})
+                << rule(7);
+            for (const auto& [figure_row, point] : beside)
+                out << row({point->supply, figure(point->delay_ps), figure_row->delay_ps, figure(point->power_uw),
+                            figure_row->power_uw, figure(point->pdp_fj), figure_row->pdp_fj});
+            out << "\n" << (others.empty() ? "" : "Its other rows lie outside the sweep and are listed in the "
+                                                  "following table.");
+        } else {
+            out << " Its rows lie outside the sweep and are listed in the following table.";
+        }
+        if (!others.empty()) {
+            out << "\n\n" << row({"Supply (V)", "Delay (ps)", "Power (uW)", "PDP (fJ)"}) << rule(4);
+            for (const ArticleFigure* figure_row : others)
+                out << row({figure_row->supply_v, figure_row->delay_ps, figure_row->power_uw, figure_row->pdp_fj});
+            out << "\n";
+        } else {
+            out << " ";
+        }
+        out << in.notes.article_sweep_note << "\n\n";
+    }
 
     // kit comparison
+    const std::vector<KitEntry>& kits = rows.kit_entries;
+    const bool circuits = std::any_of(kits.begin(), kits.end(), [](const KitEntry& kit) { return !kit.cells.empty(); });
+    const std::string kind = circuits ? "kit circuit" : "kit cell";
+    auto spoken = [](const KitEntry& kit) { return kit.cells.empty() ? kit.name : "the " + kit.name; };
     std::string kit_names;
-    for (std::size_t i = 0; i < rows.kit_cells.size(); ++i)
-        kit_names += (i == 0 ? "" : i + 1 == rows.kit_cells.size() ? " and " : ", ") + rows.kit_cells[i].second;
+    for (std::size_t i = 0; i < kits.size(); ++i)
+        kit_names += (i == 0 ? "" : i + 1 == kits.size() ? " and " : ", ") + spoken(kits[i]);
     out << "## 8 Kit Comparison\n\n"
-        << "The " << rows.kit_bench << " bench runs the same sequence on " << in.cell << ", " << kit_names
-        << ", each from its own drivers as in the sweep and with the same load on every output. The delay ratio divides "
-           "the worst delay of "
-        << in.cell << " by that of the slower kit cell, and the energy ratio divides its energy over the "
-                      "sequence by the sum of the kit cells' energies. The figures are listed in the following table.\n\n";
+        << "The " << rows.kit_bench << " bench runs the same sequence on " << in.cell
+        << (kits.size() == 1 ? " and " : ", ") << kit_names
+        << ", each from its own drivers as in the sweep and with the same load on every output.";
+    for (const KitEntry& kit : kits) {
+        if (kit.cells.empty()) continue;
+        out << " The " << kit.name << " is built of " << cell_counts(kit.cells) << " on a supply of its own.";
+    }
+    if (kits.size() == 1) {
+        out << " The delay ratio divides the worst delay of " << in.cell << " by that of " << spoken(kits[0])
+            << ", and the energy ratio divides its energy over the sequence by that of " << spoken(kits[0]) << ".";
+    } else {
+        out << " The delay ratio divides the worst delay of " << in.cell << " by that of the "
+            << (kits.size() == 2 ? "slower " : "slowest ") << kind << ", and the energy ratio divides its energy "
+            << "over the sequence by the sum of the " << kind << "s' energies.";
+    }
+    out << " The figures are listed in the following table.\n\n";
     std::vector<std::string> kit_header = {"Corner", in.cell + " delay (ps)"};
-    for (const auto& [kit, name] : rows.kit_cells) kit_header.push_back(name + " delay (ps)");
+    for (const KitEntry& kit : kits) kit_header.push_back(kit.name + " delay (ps)");
     kit_header.push_back("Delay ratio");
     kit_header.push_back(in.cell + " energy (fJ)");
-    for (const auto& [kit, name] : rows.kit_cells) kit_header.push_back(name + " energy (fJ)");
+    for (const KitEntry& kit : kits) kit_header.push_back(kit.name + " energy (fJ)");
     kit_header.push_back("Energy ratio");
     out << row(kit_header) << rule(kit_header.size());
     std::vector<std::string> missed;
     for (const KitPoint& point : in.kit) {
         std::vector<std::string> cells = {point.where, figure(point.raw.at(rows.own + "_delay_ps"))};
-        for (const auto& [kit, name] : rows.kit_cells) cells.push_back(figure(point.raw.at(kit + "_delay_ps")));
+        for (const KitEntry& kit : kits) cells.push_back(figure(point.raw.at(kit.prefix + "_delay_ps")));
         cells.push_back(figure(point.delay_ratio, 3));
         cells.push_back(figure(point.raw.at(rows.own + "_energy_fj")));
-        for (const auto& [kit, name] : rows.kit_cells) cells.push_back(figure(point.raw.at(kit + "_energy_fj")));
+        for (const KitEntry& kit : kits) cells.push_back(figure(point.raw.at(kit.prefix + "_energy_fj")));
         cells.push_back(figure(point.energy_ratio, 3));
         out << row(cells);
         if (point.raw.at(rows.own + "_errors") != 0) missed.push_back(in.cell + " at " + point.where);
-        for (const auto& [kit, name] : rows.kit_cells)
-            if (point.raw.at(kit + "_errors") != 0) missed.push_back(name + " at " + point.where);
+        for (const KitEntry& kit : kits)
+            if (point.raw.at(kit.prefix + "_errors") != 0) missed.push_back(spoken(kit) + " at " + point.where);
     }
     out << "\n";
     if (missed.empty()) {
-        out << "Every cell reached its output levels in every run of the bench.";
+        out << "Every " << (circuits ? "circuit" : "cell") << " reached its output levels in every run of the bench.";
     } else {
         out << "The bench counted level errors for ";
         for (std::size_t i = 0; i < missed.size(); ++i) out << (i == 0 ? "" : ", ") << missed[i];

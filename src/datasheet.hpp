@@ -7,6 +7,7 @@
 #include <ostream>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "cdl.hpp"
@@ -148,23 +149,39 @@ struct DeviceGroup {
     std::string role;
 };
 
-// one output of the article's Table 5, figures kept as written
+// one row of the article's Table 5 or Table 7, figures kept as written
 struct ArticleFigure {
-    std::string output;
+    std::string output;     // Table 5 only
     std::string supply_v;
     std::string delay_ps;
     std::string power_uw;
     std::string pdp_fj;
 };
 
+// the article's circuit as the sweep bench builds it from kit devices
+struct ArticleCircuit {
+    std::string label;       // heads its columns of the sweep table
+    std::string short_name;  // "core"
+    std::string name;        // "the article's eight-transistor core"
+    std::string note;        // its sizes and drivers
+};
+
+// one kit cell, or a circuit of several kit cells measured as one
+struct KitEntry {
+    std::string prefix;              // of its figures in the kit log
+    std::string name;                // the kit cell, or the name of the circuit
+    std::vector<std::string> cells;  // the cells of a circuit, empty for a single kit cell
+};
+
 // spec rows and log figures of the cell's benches
 struct CellBenches {
-    std::string level_low, level_high;
+    std::string level_low, level_high;                           // empty without a levels record
     std::string sweep_bench, sweep_delay, sweep_power, sweep_pdp, sweep_function;
     std::vector<std::string> sweep_log;
     std::string kit_bench, kit_delay, kit_energy;
     std::string own;                                             // prefix of the cell's figures in the kit log
-    std::vector<std::pair<std::string, std::string>> kit_cells;  // prefix, kit cell
+    std::vector<KitEntry> kit_entries;                           // in the order of the notes
+    std::string area_row;                                        // spec row of the area limit, or empty
 };
 
 struct DatasheetNotes {
@@ -174,16 +191,31 @@ struct DatasheetNotes {
     std::vector<DeviceGroup> groups;
     std::string reasoning;
     std::string article_load_ff;
-    std::vector<ArticleFigure> article;
+    ArticleCircuit reference;
+    std::vector<ArticleFigure> article;        // Table 5, the gate at one supply
     std::string article_note;
+    std::vector<ArticleFigure> article_sweep;  // Table 7, the circuit over supply
+    std::string article_sweep_note;
 };
 
-// Tab-separated records with '#' comments. Text records of one kind are joined, and kit_cell records
-// are listed in order. A missing kind, an
-// unknown kind, a wrong field count, a figure that is no number or a Table 5 row whose PDP is not its
-// delay times its power within 1 % throws.
+// Tab-separated records with '#' comments. Text records of one kind are joined, and kit_cell and
+// kit_circuit records are listed in order. The levels and area records may be left out, and at least
+// one of Table 5 and Table 7 must be given, each with its note. A missing kind, an unknown kind, a
+// wrong field count, a figure that is no number, a supply given twice in Table 7 or an article row
+// whose PDP is not its delay times its power within the rounding of the written figures throws.
 DatasheetNotes read_notes(const std::string& path);
 DatasheetNotes parse_notes(const std::string& text, const std::string& source);
+
+// the limit (max) and about text of a [[spec]] row of a limits file. A missing row or max throws.
+struct SpecLimit {
+    std::string row;
+    double max = 0;
+    std::string about;
+};
+SpecLimit parse_spec_limit(const std::string& text, const std::string& source, const std::string& row);
+
+// width and height in um of a LEF macro's SIZE. A missing macro or SIZE throws.
+std::pair<double, double> parse_lef_size(const std::string& text, const std::string& source, const std::string& cell);
 
 // --------------------------------------------------------------------------
 // Datasheet
@@ -194,6 +226,8 @@ struct DatasheetPaths {
     std::string slow    = "lib/sumcell_slow_1p08V_125C.lib";
     std::string cells   = "cells";
     std::string signoff = "build/signoff/sumcell";
+    std::string lef     = "lef";
+    std::string limits  = "signoff/sumcell.limits.toml";
     std::string notes;  // doc/datasheets/CELL.notes unless given
 };
 
@@ -218,6 +252,8 @@ struct DatasheetInputs {
     std::vector<std::pair<std::string, double>> levels_low, levels_high;  // where, % of VDD
     std::vector<SweepPoint> sweep;
     std::vector<KitPoint> kit;
+    SpecLimit area_limit;           // read when the notes name an area row
+    double width = 0, height = 0;   // um, LEF SIZE, read with the area limit
     DatasheetNotes notes;
 };
 

@@ -156,6 +156,8 @@ const std::string NOTES =
     "group\tMN1 MP1\tinverter\n"
     "reason\tSized for the test.\n"
     "article_load_ff\t2.1\n"
+    "reference\tCore\tcore\tthe article's core\n"
+    "reference_note\tScaled for the test.\n"
     "table5\tEX-OR\t1.8\t232.62\t2.82\t0.6561\n"
     "table5_note\tRead by its labels.\n"
     "levels\tlow_row\thigh_row\n"
@@ -164,6 +166,127 @@ const std::string NOTES =
     "kit\tkit_bench\tkit_delay_row\tkit_energy_row\tcell\n"
     "kit_cell\tone\tkit_one\n"
     "kit_cell\ttwo\tkit_two\n";
+
+// --------------------------------------------------------------------------
+// Three-input, two-output cell with the article's supply sweep
+// --------------------------------------------------------------------------
+
+const std::string ADDER_NOTES =
+    "title\tTest adder\n"
+    "design\tA test adder.\n"
+    "group\tMP1 MN1\toutput inverter\n"
+    "reason\tSized for the test.\n"
+    "article_load_ff\t2.1\n"
+    "reference\tArticle adder\tarticle adder\tthe article's adder\n"
+    "reference_note\tBuilt from kit devices.\n"
+    "table7\t1.2\t734.69\t1.09\t0.8\n"
+    "table7\t1.8\t374.64\t2.73\t1.023\n"
+    "table7\t0.6\t11854\t0.23\t2.77\n"
+    "table7_note\tRead by its labels.\n"
+    "sweep\tadd_sweep\tadd_delay\tadd_power\tadd_pdp\tadd_function\n"
+    "sweep_log\tpaper_delay_ps paper_power_uw paper_pdp_fj paper_errors\n"
+    "kit\tkit_compare\tadd_kit_delay\tadd_kit_energy\tadd\n"
+    "kit_circuit\tadder\tkit adder\tsg13g2_xor2_1 sg13g2_xor2_1 sg13g2_and2_1 sg13g2_a21o_1\n"
+    "area\tadd_area\n";
+
+CellResult synthetic_adder(const Corner& corner) {
+    CellResult cell;
+    cell.cell = "su_add";
+    cell.corner = corner;
+    cell.area = 78.0192;
+    cell.ports = {"S", "CO", "A", "B", "CI"};
+    cell.function = parse_function("cell\tpin\tfunction\nsu_add\tS\t(A^B^CI)\nsu_add\tCO\t((A&B)|(A&CI)|(B&CI))\n",
+                                   "test.tsv", "su_add", {"A", "B", "CI"}, {"S", "CO"});
+    double base = 0.1;
+    for (const Arc& arc : sensitised_arcs(cell.function)) {
+        ArcTables tables;
+        tables.arc = arc;
+        tables.cell_rise = filled(base);
+        tables.cell_fall = filled(base + 0.05);
+        tables.rise_transition = filled(base / 2);
+        tables.fall_transition = filled(base / 3);
+        tables.rise_power = filled(base / 10);
+        tables.fall_power = filled(base / 20);
+        cell.arcs.push_back(tables);
+        base += 0.01;
+    }
+    cell.capacitance = {{"A", {0.003, 0.005}}, {"B", {0.002, 0.002}}, {"CI", {0.001, 0.001}}};
+    int k = 1;
+    for (const Assignment& state : input_states({"A", "B", "CI"})) cell.leakage.push_back(Leakage{state, 1e-10 * k++});
+    return cell;
+}
+
+void write_text(const fs::path& path, const std::string& text) {
+    fs::create_directories(path.parent_path());
+    std::ofstream(path) << text;
+}
+
+// Liberty, schematic, LEF, limits, notes and bench results of su_add in a scratch folder
+struct AdderScratch {
+    fs::path folder;
+    DatasheetPaths paths;
+
+    explicit AdderScratch(const std::string& name) {
+        folder = fs::temp_directory_path() / ("sumcell_datasheet_adder_" + name);
+        fs::remove_all(folder);
+        for (const Corner& corner : {Corner{"typ_1p20V_25C", "tt", 1.2, 25}, Corner{"slow_1p08V_125C", "ss", 1.08, 125}}) {
+            std::ostringstream text;
+            write_liberty(text, "sumcell_" + corner.name, corner, {synthetic_adder(corner)});
+            write_text(folder / ("sumcell_" + corner.name + ".lib"), text.str());
+        }
+        paths.typical = (folder / "sumcell_typ_1p20V_25C.lib").string();
+        paths.slow = (folder / "sumcell_slow_1p08V_125C.lib").string();
+
+        write_text(folder / "cells" / "su_add.cdl",
+                   ".SUBCKT su_add S CO A B CI VDD VSS\n"
+                   "MP1 S A VDD VDD sg13_lv_pmos m=1 w=520.00n l=130.00n ng=1\n"
+                   "MN1 S A VSS VSS sg13_lv_nmos m=1 w=400.00n l=130.00n ng=1\n"
+                   ".ENDS\n");
+        write_text(folder / "lef" / "su_add.lef", "MACRO su_add\n  CLASS CORE ;\n  SIZE 20.64 BY 3.78 ;\nEND su_add\n");
+        write_text(folder / "limits.toml",
+                   "[[spec]]\nname   = \"add_area\"\nfigure = \"su_add.area_um2\"\nmax    = 50.8032  # kit adder\n"
+                   "unit   = \"um2\"\nabout  = \"su_add area, 28 sites\"\n\n[[spec]]\nname = \"other\"\nmax = 1\n");
+        write_text(folder / "su_add.notes", ADDER_NOTES);
+        paths.cells = (folder / "cells").string();
+        paths.lef = (folder / "lef").string();
+        paths.limits = (folder / "limits.toml").string();
+        paths.notes = (folder / "su_add.notes").string();
+
+        const fs::path spec = folder / "signoff" / "spec";
+        write_text(spec / "values.csv",
+                   "row,where,value,unit,netlist\n"
+                   "add_function,typ_1p20V_25C vdd=0.6,0,,layout\n"
+                   "add_function,typ_1p20V_25C vdd=1.2,0,,layout\n"
+                   "add_delay,typ_1p20V_25C vdd=1.2,300,ps,layout\n"
+                   "add_delay,typ_1p20V_25C vdd=0.6,4000,ps,layout\n"
+                   "add_power,typ_1p20V_25C vdd=0.6,0.5,uW,layout\n"
+                   "add_power,typ_1p20V_25C vdd=1.2,2,uW,layout\n"
+                   "add_pdp,typ_1p20V_25C vdd=0.6,2,fJ,layout\n"
+                   "add_pdp,typ_1p20V_25C vdd=1.2,0.6,fJ,layout\n"
+                   "add_kit_delay,typ_1p20V_25C,2,,layout\n"
+                   "add_kit_delay,slow_1p08V_125C,2.5,,layout\n"
+                   "add_kit_energy,typ_1p20V_25C,1.5,,layout\n"
+                   "add_kit_energy,slow_1p08V_125C,1.2,,layout\n");
+        write_text(spec / "add_sweep" / "typ_1p20V_25C_vdd_0.6" / "run.log",
+                   "paper_delay_ps = 3000\npaper_power_uw = 0.25\npaper_pdp_fj = 0.75\npaper_errors = 2\n");
+        write_text(spec / "add_sweep" / "typ_1p20V_25C_vdd_1.2" / "run.log",
+                   "paper_delay_ps = 200\npaper_power_uw = 0.5\npaper_pdp_fj = 0.1\npaper_errors = 0\n");
+        write_text(spec / "kit_compare" / "typ_1p20V_25C" / "run.log",
+                   "add_errors = 0\nadder_errors = 0\nadd_delay_ps = 300\nadder_delay_ps = 150\n"
+                   "add_energy_fj = 150\nadder_energy_fj = 100\n");
+        write_text(spec / "kit_compare" / "slow_1p08V_125C" / "run.log",
+                   "add_errors = 0\nadder_errors = 1\nadd_delay_ps = 500\nadder_delay_ps = 200\n"
+                   "add_energy_fj = 120\nadder_energy_fj = 100\n");
+        paths.signoff = (folder / "signoff").string();
+    }
+
+    void edit(const fs::path& path, const std::string& from, const std::string& to) const {
+        std::ifstream in(path);
+        std::stringstream text;
+        text << in.rdbuf();
+        std::ofstream(path) << replaced(text.str(), from, to);
+    }
+};
 
 }  // namespace
 
@@ -367,8 +490,10 @@ TEST(notes_need_every_record_and_a_consistent_table) {
     CHECK_EQUAL(notes.article[0].delay_ps, "232.62");
     CHECK_EQUAL(notes.benches.sweep_function, "function_row");
     CHECK(notes.benches.sweep_log == std::vector<std::string>({"paper_delay_ps", "paper_errors"}));
-    CHECK_EQUAL(notes.benches.kit_cells.size(), std::size_t(2));
-    CHECK_EQUAL(notes.benches.kit_cells[1].second, "kit_two");
+    CHECK_EQUAL(notes.benches.kit_entries.size(), std::size_t(2));
+    CHECK_EQUAL(notes.benches.kit_entries[1].name, "kit_two");
+    CHECK(notes.benches.kit_entries[1].cells.empty());
+    CHECK_EQUAL(notes.reference.short_name, "core");
     CHECK_THROWS(DatasheetError, parse_notes(replaced(NOTES, "reason\tSized for the test.\n", ""), "n.notes"),
                  "no reason record");
     CHECK_THROWS(DatasheetError, parse_notes(replaced(NOTES, "0.6561", "0.7561"), "n.notes"),
@@ -384,6 +509,79 @@ TEST(notes_need_every_record_and_a_consistent_table) {
     CHECK_THROWS(DatasheetError, parse_notes(replaced(NOTES, "\tpdp_row\tfunction_row", "\tpdp_row"), "n.notes"),
                  "sweep takes 5");
     CHECK_THROWS(DatasheetError, read_notes(FIXTURE + "/none.notes"), "cannot open");
+}
+
+TEST(notes_read_table7_and_a_kit_circuit) {
+    const DatasheetNotes notes = parse_notes(ADDER_NOTES, "n.notes");
+    CHECK(notes.article.empty());
+    CHECK_EQUAL(notes.article_sweep.size(), std::size_t(3));
+    CHECK_EQUAL(notes.article_sweep[2].delay_ps, "11854");
+    CHECK_EQUAL(notes.article_sweep_note, "Read by its labels.");
+    CHECK(notes.benches.level_low.empty());
+    CHECK_EQUAL(notes.benches.area_row, "add_area");
+    CHECK_EQUAL(notes.benches.kit_entries.size(), std::size_t(1));
+    CHECK_EQUAL(notes.benches.kit_entries[0].prefix, "adder");
+    CHECK_EQUAL(notes.benches.kit_entries[0].cells.size(), std::size_t(4));
+    CHECK_EQUAL(notes.reference.label, "Article adder");
+    CHECK_EQUAL(notes.reference.note, "Built from kit devices.");
+
+    // the article rounds 2.726 fJ at 0.6 V to 2.77 through its power of 0.23 uW
+    CHECK_THROWS(DatasheetError, parse_notes(replaced(ADDER_NOTES, "\t0.23\t2.77", "\t0.23\t2.97"), "n.notes"),
+                 "PDP 2.97 fJ is not delay 11854 ps times power 0.23 uW");
+    CHECK_THROWS(DatasheetError, parse_notes(replaced(ADDER_NOTES, "\t374.64\t", "\t374.6x\t"), "n.notes"),
+                 "'374.6x' is not a number");
+    CHECK_THROWS(DatasheetError, parse_notes(replaced(ADDER_NOTES, "table7\t1.8\t", "table7\t1.2\t"), "n.notes"),
+                 "table7 gives 1.2 V twice");
+    CHECK_THROWS(DatasheetError, parse_notes(replaced(ADDER_NOTES, "\t1.09\t0.8\n", "\t1.09\n"), "n.notes"),
+                 "table7 takes 4 tab-separated fields, found 3");
+    CHECK_THROWS(DatasheetError, parse_notes(replaced(ADDER_NOTES, "table7_note\tRead by its labels.\n", ""), "n.notes"),
+                 "no table7_note record");
+    CHECK_THROWS(DatasheetError, parse_notes(replaced(NOTES, "table5\tEX-OR", "table7_note\tx\ntable5\tEX-OR"), "n.notes"),
+                 "table7_note without table7");
+    CHECK_THROWS(DatasheetError, parse_notes(replaced(replaced(replaced(replaced(ADDER_NOTES,
+                 "table7\t1.2\t734.69\t1.09\t0.8\n", ""), "table7\t1.8\t374.64\t2.73\t1.023\n", ""),
+                 "table7\t0.6\t11854\t0.23\t2.77\n", ""), "table7_note\tRead by its labels.\n", ""), "n.notes"),
+                 "no table5 or table7 record");
+    CHECK_THROWS(DatasheetError,
+                 parse_notes(replaced(ADDER_NOTES, "sg13g2_xor2_1 sg13g2_xor2_1 sg13g2_and2_1 sg13g2_a21o_1", "sg13g2_xor2_1"),
+                             "n.notes"),
+                 "names fewer than two kit cells");
+    CHECK_THROWS(DatasheetError, parse_notes(replaced(ADDER_NOTES, "\tkit adder\t", "\t"), "n.notes"),
+                 "kit_circuit takes 3 tab-separated fields, found 2");
+    CHECK_THROWS(DatasheetError,
+                 parse_notes(replaced(ADDER_NOTES, "kit_circuit\tadder\tkit adder\tsg13g2_xor2_1 sg13g2_xor2_1 "
+                                                   "sg13g2_and2_1 sg13g2_a21o_1\n", ""), "n.notes"),
+                 "no kit_cell or kit_circuit record");
+    CHECK_THROWS(DatasheetError, parse_notes(replaced(ADDER_NOTES, "reference_note\tBuilt from kit devices.\n", ""), "n.notes"),
+                 "no reference_note record");
+    CHECK_THROWS(DatasheetError, parse_notes(replaced(ADDER_NOTES, "\tarticle adder\t", "\t"), "n.notes"),
+                 "reference takes 3 tab-separated fields, found 2");
+    CHECK_THROWS(DatasheetError, parse_notes(ADDER_NOTES + "area\tother_area\n", "n.notes"), "area given twice");
+}
+
+TEST(spec_limit_and_lef_size) {
+    const std::string limits = "[[corner]]\nname = \"typ\"\n\n[[spec]]\nname  = \"a_area\"\nmax   = 29.0304\n"
+                               "about = \"a area, 16 sites # of the kit\"  # pair\n\n[[spec]]\nname = \"b_area\"\n"
+                               "min = 3\n";
+    const SpecLimit limit = parse_spec_limit(limits, "l.toml", "a_area");
+    CHECK(near(limit.max, 29.0304));
+    CHECK_EQUAL(limit.about, "a area, 16 sites # of the kit");
+    CHECK_THROWS(DatasheetError, parse_spec_limit(limits, "l.toml", "typ"), "no spec row typ");
+    CHECK_THROWS(DatasheetError, parse_spec_limit(limits, "l.toml", "b_area"), "spec row b_area has no max");
+    CHECK_THROWS(DatasheetError, parse_spec_limit(replaced(limits, "29.0304", "29.03x"), "l.toml", "a_area"),
+                 "l.toml:6: max: '29.03x' is not a number");
+    CHECK_THROWS(DatasheetError, parse_spec_limit(limits + "[[spec]]\nname = \"a_area\"\nmax = 1\n", "l.toml", "a_area"),
+                 "spec row a_area given twice");
+
+    const std::string lef = "MACRO one\n  SIZE 7.68 BY 3.78 ;\nEND one\nMACRO two\n  SIZE 20.64 BY 3.78 ;\nEND two\n";
+    CHECK(near(parse_lef_size(lef, "c.lef", "two").first, 20.64));
+    CHECK(near(parse_lef_size(lef, "c.lef", "one").first, 7.68));
+    CHECK(near(parse_lef_size(lef, "c.lef", "one").second, 3.78));
+    CHECK_THROWS(DatasheetError, parse_lef_size(lef, "c.lef", "three"), "no SIZE of macro three");
+    CHECK_THROWS(DatasheetError, parse_lef_size(replaced(lef, "20.64 BY", "20.64 by"), "c.lef", "two"),
+                 "c.lef:5: SIZE is not");
+    CHECK_THROWS(DatasheetError, parse_lef_size(replaced(lef, "20.64 BY", "2O.64 BY"), "c.lef", "two"),
+                 "'2O.64' is not a number");
 }
 
 // --------------------------------------------------------------------------
@@ -434,7 +632,7 @@ TEST(datasheet_missing_inputs_fail) {
         scratch.paths.notes = (scratch.folder / "none.notes").string();
         CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_xnx2_1", scratch.paths), "none.notes: cannot open");
     }
-    CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_fa_1", DatasheetPaths{}), "su_fa_1.notes: cannot open");
+    CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_none_1", DatasheetPaths{}), "su_none_1.notes: cannot open");
 }
 
 TEST(datasheet_missing_bench_figures_fail) {
@@ -481,4 +679,87 @@ TEST(datasheet_needs_a_group_for_every_device) {
 
     std::ofstream(scratch.paths.notes) << replaced(text.str(), "MPX MNX MPXN MNXN", "MPX MNX MPXN MNXN MT1");
     CHECK_THROWS(DatasheetError, page(read_datasheet_inputs("su_xnx2_1", scratch.paths)), "MT1 is in two groups");
+}
+
+TEST(datasheet_of_a_three_input_cell) {
+    const AdderScratch scratch("page");
+    const DatasheetInputs inputs = read_datasheet_inputs("su_add", scratch.paths);
+    CHECK(inputs.levels_low.empty());
+    CHECK(near(inputs.area_limit.max, 50.8032));
+    CHECK(near(inputs.width, 20.64));
+
+    const std::string text = page(inputs);
+    CHECK(text.find("| A | B | CI | S | CO |") != std::string::npos);
+    CHECK(text.find("| 0 | 1 | 1 | 0 | 1 |") != std::string::npos);
+    CHECK(text.find("| 1 | 1 | 1 | 1 | 1 |") != std::string::npos);
+    CHECK(text.find("At DC") == std::string::npos);
+    CHECK(text.find("| S | output | `((A^B)^CI)` |") != std::string::npos);
+    CHECK(text.find("| 1 | 1 | 1 | 1 | 1 |\n\n## 3 Pins") != std::string::npos);
+    CHECK(text.find("| CI | input |  | 1 | 1 |") != std::string::npos);
+    CHECK(text.find("outline in `" + scratch.paths.lef + "/su_add.lef` is 20.64 um wide and 3.78 um high. This is more "
+                    "than the limit of spec row add_area") != std::string::npos);
+    CHECK(text.find("at most 50.8032 um2 (su_add area, 28 sites).") != std::string::npos);
+    CHECK(text.find("| Input state | typ_1p20V_25C (pW) | slow_1p08V_125C (pW) |") != std::string::npos);
+    CHECK(text.find("| A high, B high, CI high | 800 | 800 |") != std::string::npos);
+    CHECK(text.find("| Mean | 450 | 450 |") != std::string::npos);
+    CHECK(text.find("over 24 |") != std::string::npos);
+
+    CHECK(text.find("drives su_add and the article's adder from sg13g2_buf_1 drivers") != std::string::npos);
+    CHECK(text.find("| Article adder delay (ps) |") != std::string::npos);
+    CHECK(text.find("| 0.6 | 4000 | 0.5 | 2 | 0 | 3000 | 0.25 | 0.75 | 2 |") != std::string::npos);
+    CHECK(text.find("those of the article adder from the paper_* lines") != std::string::npos);
+    CHECK(text.find("Table 5") == std::string::npos);
+    CHECK(text.find("| 0.6 | 4000 | 11854 | 0.5 | 0.23 | 2 | 2.77 |") != std::string::npos);
+    CHECK(text.find("| 0.6 | 4000 | 11854") < text.find("| 1.2 | 300 | 734.69 | 2 | 1.09 | 0.6 | 0.8 |"));
+    CHECK(text.find("| 1.2 | 300 | 734.69 | 2 | 1.09 | 0.6 | 0.8 |") != std::string::npos);
+    CHECK(text.find("Table 7 (section 4) gives the figures of the article's adder over supply") != std::string::npos);
+    CHECK(text.find("Its other rows lie outside the sweep") != std::string::npos);
+    CHECK(text.find("| 1.8 | 374.64 | 2.73 | 1.023 |\n\nRead by its labels.") != std::string::npos);
+
+    CHECK(text.find("on su_add and the kit adder, each") != std::string::npos);
+    CHECK(text.find("The kit adder is built of two sg13g2_xor2_1, one sg13g2_and2_1 and one sg13g2_a21o_1")
+          != std::string::npos);
+    CHECK(text.find("by that of the kit adder, and the energy ratio") != std::string::npos);
+    CHECK(text.find("| Corner | su_add delay (ps) | kit adder delay (ps) | Delay ratio |") != std::string::npos);
+    CHECK(text.find("| typ_1p20V_25C | 300 | 150 | 2 | 150 | 100 | 1.5 |") != std::string::npos);
+    CHECK(text.find("level errors for the kit adder at slow_1p08V_125C") != std::string::npos);
+}
+
+TEST(datasheet_of_a_three_input_cell_missing_inputs_fail) {
+    {
+        AdderScratch scratch("no_lef");
+        fs::remove(scratch.folder / "lef" / "su_add.lef");
+        CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_add", scratch.paths), "su_add.lef: cannot open");
+    }
+    {
+        AdderScratch scratch("no_limit");
+        scratch.edit(scratch.folder / "limits.toml", "\"add_area\"", "\"fa_area\"");
+        CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_add", scratch.paths), "no spec row add_area");
+    }
+    {
+        AdderScratch scratch("no_adder_energy");
+        scratch.edit(scratch.folder / "signoff" / "spec" / "kit_compare" / "slow_1p08V_125C" / "run.log",
+                     "adder_energy_fj = 100\n", "");
+        CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_add", scratch.paths),
+                     "no line 'adder_energy_fj = number'");
+    }
+    {
+        AdderScratch scratch("no_paper_power");
+        scratch.edit(scratch.folder / "signoff" / "spec" / "add_sweep" / "typ_1p20V_25C_vdd_1.2" / "run.log",
+                     "paper_power_uw = 0.5\n", "paper_power_uw = \n");
+        CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_add", scratch.paths),
+                     "no line 'paper_power_uw = number'");
+    }
+    {
+        AdderScratch scratch("no_cell");
+        scratch.paths.typical = scratch.paths.slow;
+        scratch.edit(scratch.paths.slow, "cell (su_add)", "cell (su_other)");
+        CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_add", scratch.paths), "no cell su_add");
+    }
+    {
+        AdderScratch scratch("other_run");
+        scratch.edit(scratch.folder / "signoff" / "spec" / "kit_compare" / "typ_1p20V_25C" / "run.log",
+                     "adder_delay_ps = 150", "adder_delay_ps = 160");
+        CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_add", scratch.paths), "ratios other than");
+    }
 }
