@@ -2,11 +2,11 @@
 
 SumCellTestChip is a small standard-cell library and test die for IHP SG13G2. Its cells are the dual-output feedback XOR/XNOR gate and the transmission-gate full adder of the low-power adder article ("Optimising power consumption and delay in full-adder design based on CMOS technology", sections 3 and 4), re-sized to sg13_lv devices at L 0.13 um and 1.2 V, together with latch-array and CAM bits built on the same XOR/XNOR, a footer sleep switch and the CAM periphery.
 
-Every cell starts from a hand-written CDL schematic in `cells/`. The generator `sumcell` (C++17, standard library only) reads the schematic and the rule table `rules/sg13g2_rules.tsv`, which `rules/write_rules.py` writes from the kit's DRC deck, and draws the cell in the frame of sg13g2_stdcell. A cell's recipe gives only the order of its devices. The generator folds each device into the fingers that its row leaves room for, shares diffusion between neighbours and routes the nets in a channel of Metal1 tracks between the rows, so that a resize is an edit of the schematic and a rebuild. A width that cannot be drawn is refused with a message that names the device. It writes GDSII, a canonical polygon dump and the LEF abstract. The cells abut the kit's own cells and are judged by the kit's DRC and LVS through `signoff`.
+Every cell starts from a hand-written CDL schematic in `cells/`. The generator `sumcell` (C++17, standard library only) reads the schematic and the rule table `rules/sg13g2_rules.tsv`, which `rules/write_rules.py` writes from the kit's DRC deck, and draws the cell in the frame of sg13g2_stdcell. A cell's recipe gives only the order of its devices. The generator folds each device into the fingers that its row leaves room for, shares diffusion between neighbours and routes the nets in a channel of Metal1 tracks between the rows, so that a resize is an edit of the schematic and a rebuild. A recipe may name up to two nets that run in Metal2 over the rows instead, and may draw a cell as several rows side by side joined in Metal2, as su_fa_1 does. A width that cannot be drawn is refused with a message that names the device. It writes GDSII, a canonical polygon dump and the LEF abstract. The cells abut the kit's own cells and are judged by the kit's DRC and LVS through `signoff`.
 
 ## 1 Status
 
-The generator, the rule table, the characteriser and su_xnx2_1 are built, with its Liberty at both library corners, its Verilog model and its datasheet. The other cells, the routed block and the die are not built yet. Every item that is not built or not met is a row of `signoff/pending`, which CI prints. Some widths that the kit allows are still refused by the generator; they are listed there too. The design and sizing of su_xnx2_1 are described in the su_xnx2_1 Design Notes.
+The generator, the rule table, the characteriser, su_xnx2_1 and su_fa_1 are built, each with its Liberty at both library corners, its Verilog model and its datasheet. su_fa_1 is 43 sites wide, over the 28 sites of its area row, which stays open in the pending list. The other cells, the routed block and the die are not built yet. Every item that is not built or not met is a row of `signoff/pending`, which CI prints. Some widths that the kit allows are still refused by the generator; they are listed there too. The design and sizing of su_xnx2_1 are described in the su_xnx2_1 Design Notes.
 
 ## 2 Tools
 
