@@ -20,19 +20,23 @@ namespace {
 // The output inverters sit at the ends, each beside half of the feedback pair. The pass devices come
 // next, and the input inverter pair sits in the middle, so that A and B meet the channel in the centre.
 // B joins its gates above the PMOS row, over the input pair.
-CellView build_xnx2(const RuleTable& rules, const Subckt& schematic, RowReport* report) {
-    RowSpec spec;
-    spec.cell    = "su_xnx2_1";
-    spec.slots   = {
-        {"MPXN", "MNXN"},
+std::vector<Slot> core_slots(const Slot& on_x_core, const Slot& on_xn_core) {
+    return {
+        on_x_core,
         {"MT7", "MT8"},
         {"MT1", "MT4"},
         {"MPA2", "MNA2"},
         {"MPA1", "MNA1"},
         {"MT3", "MT2"},
         {"MT5", "MT6"},
-        {"MPX", "MNX"},
+        on_xn_core,
     };
+}
+
+CellView build_xnx2(const RuleTable& rules, const Subckt& schematic, RowReport* report) {
+    RowSpec spec;
+    spec.cell    = "su_xnx2_1";
+    spec.slots   = core_slots({"MPXN", "MNXN"}, {"MPX", "MNX"});
     spec.inputs  = {"A", "B"};
     spec.outputs = {"X", "XN"};
     spec.over    = {"B"};
@@ -77,16 +81,7 @@ CellView build_fa(const RuleTable& rules, const Subckt& schematic, RowReport* re
 
     RowSpec gate;
     gate.cell    = "su_fa_1_gate";
-    gate.slots   = {
-        {"MPPN", "MNPN"},
-        {"MT7", "MT8"},
-        {"MT1", "MT4"},
-        {"MPA2", "MNA2"},
-        {"MPA1", "MNA1"},
-        {"MT3", "MT2"},
-        {"MT5", "MT6"},
-        {"MPP", "MNP"},
-    };
+    gate.slots   = core_slots({"MPPN", "MNPN"}, {"MPP", "MNP"});
     gate.inputs  = {"A", "B"};
     gate.outputs = {"p", "pn"};
     gate.over    = {"B"};

@@ -2272,20 +2272,13 @@ CellView join_rows(const RuleTable& rules, const std::string& name, const std::v
 
     // the joins keep the Metal2 space to the other nets' wiring, and the Via1 space
     for (const auto& [net, rects] : added)
-        for (const Rect& mine : rects) {
-            for (const auto& [other, theirs] : wiring)
-                if (other != net)
+        for (const Rect& mine : rects)
+            for (const auto* group : {&wiring, &added})
+                for (const auto& [other, theirs] : *group)
                     for (const Rect& rect : theirs)
-                        if (distance(mine, rect) < dims.m2_gap)
+                        if (other != net && distance(mine, rect) < dims.m2_gap)
                             throw LayoutError(name + ": " + net + " and " + other + ": Metal2 nearer than rule Mn_b at x " +
                                               nm(mine.x0) + " to " + nm(mine.x1) + ", y " + nm(mine.y0) + " to " + nm(mine.y1));
-            for (const auto& [other, theirs] : added)
-                if (other != net)
-                    for (const Rect& rect : theirs)
-                        if (distance(mine, rect) < dims.m2_gap)
-                            throw LayoutError(name + ": " + net + " and " + other + ": Metal2 nearer than rule Mn_b at x " +
-                                              nm(mine.x0) + " to " + nm(mine.x1) + ", y " + nm(mine.y0) + " to " + nm(mine.y1));
-        }
     Coord via_gap = rules.nm("V1_b");
     for (std::size_t i = 0; i < vias.size(); ++i)
         for (std::size_t j = i + 1; j < vias.size(); ++j) {
