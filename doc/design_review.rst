@@ -44,8 +44,10 @@ The findings of the first review are listed in the following table.
        stage for all ten cells. The die's own signoff runs outside CI.
      - ``.ci/run`` printing each stage's minutes, measured again on two cores
        whenever cells are added.
-     - Built for su_xnx2_1: 5 by 5 grids with points added at bends and the
-       characterisation stage timed in ``.ci/run``. Die signoff not built yet
+     - Built for su_xnx2_1 and su_fa_1: 5 by 5 grids with points added at
+       bends and the characterisation stage timed in ``.ci/run``. The two
+       cells take 8.2 of the 25 minutes on two cores, so the ten cells may
+       not fit (``plan:weakness:char_budget``). Die signoff not built yet
        (``plan:run:die_signoff``).
    * - DR-2
      - high
@@ -120,8 +122,7 @@ The findings of the first review are listed in the following table.
        1.2 V at the typical corner.
      - xnx_function and fa_function, and the no_regeneration fault.
      - Built for su_xnx2_1 (row xnx_function with bench xnx_sweep, fault
-       no_regeneration). fa_function not built yet
-       (``sumcell:spec:fa_function``).
+       no_regeneration) and su_fa_1 (row fa_function with bench fa_sweep).
    * - DR-10
      - low
      - An outline area equal to the kit area (29.0304 um2 for su_xnx2_1)
