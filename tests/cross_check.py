@@ -287,30 +287,37 @@ def transient(steps=len(PAIRS)):
     return f".tran {GRID:.6e} {steps * STEP:.6e}"
 
 
-def circuit_measures(vdd, circuit, prefix=""):
+def step_measures(vdd, circuit, prefix, steps, roles, crossings):
+    """End levels of every step, 50 % delays of the crossings (step, pin, rising, {output: rising}) and the
+    supply power after the settling step."""
     nodes, supply, source = circuit
     half = vdd / 2
     lines = []
 
     # levels at the end of each step
-    for k in range(len(PAIRS)):
-        for role in ("a", "b", "x", "xn"):
+    for k in range(steps):
+        for role in roles:
             if role in nodes:
                 at = (k + 1) * STEP - GRID
                 lines.append(f".meas tran {prefix}end_{role}_{k} FIND v({nodes[role]}) AT={at:.6e}")
 
-    # 50 % crossings after each single-input transition
-    for k, pin, rising, odd in transitions():
+    # 50 % crossings of each output that switches
+    for k, pin, rising, edges in crossings:
         trigger = f"TRIG v({nodes[pin]}) VAL={half:.6g} {'RISE' if rising else 'FALL'}=1 TD={k * STEP:.6e}"
-        for role, high in (("x", odd), ("xn", not odd)):
+        for role, high in edges.items():
             if role in nodes:
                 target = f"TARG v({nodes[role]}) VAL={half:.6g} {'RISE' if high else 'FALL'}=1 TD={k * STEP:.6e}"
                 lines.append(f".meas tran {prefix}delay_{role}_{k} {trigger} {target}")
 
-    # supply power over the twelve transitions, without the settling step
+    # supply power over the transitions, without the settling step
     lines.append(f".meas tran {prefix}power AVG par('-v({supply})*i({source})') "
-                 f"FROM={STEP:.6e} TO={len(PAIRS) * STEP:.6e}")
+                 f"FROM={STEP:.6e} TO={steps * STEP:.6e}")
     return lines
+
+
+def circuit_measures(vdd, circuit, prefix=""):
+    crossings = ((k, pin, rising, {"x": odd, "xn": not odd}) for k, pin, rising, odd in transitions())
+    return step_measures(vdd, circuit, prefix, len(PAIRS), ("a", "b", "x", "xn"), crossings)
 
 
 def sweep_measures(vdd):
@@ -449,29 +456,7 @@ def adder_run(signoff):
 
 
 def adder_measures(vdd, circuit, prefix=""):
-    nodes, supply, source = circuit
-    half = vdd / 2
-    lines = []
-
-    # levels at the end of each step
-    for k in range(len(TRIPLES)):
-        for role in ("a", "b", "ci", "s", "sn", "co"):
-            if role in nodes:
-                at = (k + 1) * STEP - GRID
-                lines.append(f".meas tran {prefix}end_{role}_{k} FIND v({nodes[role]}) AT={at:.6e}")
-
-    # 50 % crossings of each output that switches
-    for k, pin, rising, edges in adder_transitions():
-        trigger = f"TRIG v({nodes[pin]}) VAL={half:.6g} {'RISE' if rising else 'FALL'}=1 TD={k * STEP:.6e}"
-        for role, high in edges.items():
-            if role in nodes:
-                target = f"TARG v({nodes[role]}) VAL={half:.6g} {'RISE' if high else 'FALL'}=1 TD={k * STEP:.6e}"
-                lines.append(f".meas tran {prefix}delay_{role}_{k} {trigger} {target}")
-
-    # supply power over the 24 transitions, without the settling step
-    lines.append(f".meas tran {prefix}power AVG par('-v({supply})*i({source})') "
-                 f"FROM={STEP:.6e} TO={len(TRIPLES) * STEP:.6e}")
-    return lines
+    return step_measures(vdd, circuit, prefix, len(TRIPLES), ("a", "b", "ci", "s", "sn", "co"), adder_transitions())
 
 
 def adder_misses(levels, vdd, prefix="", outputs=("s", "co")):

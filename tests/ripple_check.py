@@ -6,7 +6,6 @@ import argparse
 import math
 import re
 import shutil
-import subprocess
 import sys
 from collections import namedtuple
 from pathlib import Path
@@ -15,7 +14,7 @@ import energy_check
 from cross_check import (ROOT, SWEEP_CORNER, SWEEP_VDD, CrossError, measure_names, ngspice, printed, supply_param,
                          sweep_run)
 from energy_check import EnergyError
-from sta_check import OTHER_LINES, ROW, SLEW_SHARE, compare
+from sta_check import OTHER_LINES, ROW, SLEW_SHARE, compare, sta_output
 
 CELL = "su_fa_1"
 PORTS = ("S", "CO", "A", "B", "CI", "VDD", "VSS")
@@ -337,19 +336,7 @@ def run_sta(liberty, scratch, slew=SLEW, load=LOAD):
     verilog.write_text(netlist())
     script = folder / "run.tcl"
     script.write_text(sta_script(Path(liberty).resolve(), verilog.resolve(), slew, load))
-    try:
-        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script.resolve())], cwd=folder,
-                                capture_output=True, text=True, errors="replace", timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise CrossError("sta is not on the PATH")
-    except subprocess.TimeoutExpired:
-        raise CrossError(f"{script}: no result within {TIMEOUT} s")
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise CrossError(f"{script}: sta exit status {result.returncode}, see run.log")
-    if result.stderr.strip():
-        raise CrossError(f"sta: {result.stderr.strip().splitlines()[0]}")
-    return sta_chains(result.stdout, slew, load)
+    return sta_chains(sta_output(script, TIMEOUT), slew, load)
 
 
 # --------------------------------------------------------------------------

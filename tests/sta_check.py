@@ -291,19 +291,25 @@ def run_sta(liberties, slew, load, scratch):
     verilog.write_text(netlist())
     script = folder / "run.tcl"
     script.write_text(sta_script(liberties, verilog.resolve(), slew, load))
+    return sta_arcs(sta_output(script), load)
+
+
+def sta_output(script, timeout=TIMEOUT):
+    """Standard output of OpenSTA on a script, run in the script's folder, which keeps run.log."""
+    script = Path(script).resolve()
     try:
-        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], cwd=folder,
-                                capture_output=True, text=True, errors="replace", timeout=TIMEOUT)
+        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], cwd=script.parent,
+                                capture_output=True, text=True, errors="replace", timeout=timeout)
     except FileNotFoundError:
         raise CrossError("sta is not on the PATH")
     except subprocess.TimeoutExpired:
-        raise CrossError(f"{script}: no result within {TIMEOUT} s")
-    (folder / "run.log").write_text(result.stdout + result.stderr)
+        raise CrossError(f"{script}: no result within {timeout} s")
+    (script.parent / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise CrossError(f"{script}: sta exit status {result.returncode}, see run.log")
     if result.stderr.strip():
         raise CrossError(f"sta: {result.stderr.strip().splitlines()[0]}")
-    return sta_arcs(result.stdout, load)
+    return result.stdout
 
 
 # --------------------------------------------------------------------------

@@ -528,6 +528,17 @@ TEST(notes_read_table7_and_a_kit_circuit) {
     // the article rounds 2.726 fJ at 0.6 V to 2.77 through its power of 0.23 uW
     CHECK_THROWS(DatasheetError, parse_notes(replaced(ADDER_NOTES, "\t0.23\t2.77", "\t0.23\t2.97"), "n.notes"),
                  "PDP 2.97 fJ is not delay 11854 ps times power 0.23 uW");
+
+    // 11854 ps and 0.23 uW, each within half its last digit, give 2.6670 to 2.7858 fJ, and a PDP of two
+    // decimals is within 0.005 fJ of its value: 2.67 and 2.79 are the last that pass
+    for (const char* pdp : {"2.67", "2.79"})
+        CHECK_EQUAL(parse_notes(replaced(ADDER_NOTES, "\t0.23\t2.77", std::string("\t0.23\t") + pdp), "n.notes")
+                        .article_sweep[2].pdp_fj,
+                    std::string(pdp));
+    CHECK_THROWS(DatasheetError, parse_notes(replaced(ADDER_NOTES, "\t0.23\t2.77", "\t0.23\t2.66"), "n.notes"),
+                 "PDP 2.66 fJ is not delay 11854 ps times power 0.23 uW");
+    CHECK_THROWS(DatasheetError, parse_notes(replaced(ADDER_NOTES, "\t0.23\t2.77", "\t0.23\t2.80"), "n.notes"),
+                 "PDP 2.80 fJ is not delay 11854 ps times power 0.23 uW");
     CHECK_THROWS(DatasheetError, parse_notes(replaced(ADDER_NOTES, "\t374.64\t", "\t374.6x\t"), "n.notes"),
                  "'374.6x' is not a number");
     CHECK_THROWS(DatasheetError, parse_notes(replaced(ADDER_NOTES, "table7\t1.8\t", "table7\t1.2\t"), "n.notes"),
