@@ -195,3 +195,74 @@ The cases of the second review are listed in the following table.
      - The characterised arc, and a cam_search case that captures MATCH before
        evaluation.
      - Not built yet (``review:ml_view``).
+
+4 Third Review, the Layout Engine
+=================================
+
+The third review read the layout engine of SumCellTestChip Architecture,
+section 4, against the kit's rule values, three kit cells and the ORFS platform
+files. Its fixes are built into the grid engine (``src/place.cpp``,
+``src/route.cpp`` and ``src/engine.cpp``), which is unit-tested but does not
+draw the library's cells yet. The row engine still draws su_xnx2_1 and su_fa_1,
+and the pending row ``plan:engine:grid`` gives the reason.
+
+The findings of the third review are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 25 25 17 18
+
+   * - ID
+     - Severity
+     - Case
+     - Fix
+     - Covered by
+     - Status
+   * - DR-14
+     - high
+     - Cell Metal2 on a track beside a rail comes within 0.10 um of the Via1
+       pad of the block's power grid.
+     - Metal2 tracks of the grid keep the rule table's band (Mn_e from the
+       rail, 0.46 um from the cell edge).
+     - ``tracks_and_metal2_band_come_from_the_rule_table`` and
+       ``engine_draws_an_inverter_the_same_way_twice_and_keeps_metal2_off_the_rails``.
+     - Built in the grid engine; the routed block is not built
+       (``plan:engine:grid``, ``plan:block:routed``).
+   * - DR-15
+     - high
+     - A bare Via1 landing free of OBS has no room for the router's Metal2
+       pad, and a fixed landing meets the platform's tracks in one site
+       position of seven.
+     - Pins are Metal1 spans that hold two Via1 landings in every placement
+       and flip, with cell Metal2 kept off the router's pad along the pin.
+     - ``pin_needs_two_landings_in_every_placement``, worked by hand at
+       1105 nm.
+     - Built in the grid engine; not yet checked in a routed block
+       (``plan:engine:grid``).
+   * - DR-16
+     - high
+     - At the kit's widths no Metal1 track fits beside the rails or between
+       full contact straps.
+     - One contact per terminal is required; the router places it on any
+       track inside the finger and runs Metal1 over the rest of the
+       diffusion.
+     - The grid engine's inverter and NAND3 tests.
+     - Built in the grid engine (``plan:engine:grid``).
+   * - DR-17
+     - high
+     - A device under 0.30 um gets no contact.
+     - A dogbone pad of Activ on the row's first track, with the gate moved to
+       Gat_d from the pad.
+     - ``fold_draws_the_least_width_and_refuses_a_finger_under_it``.
+     - Built in the grid engine; su_xnx2_1 at the least widths is not drawn
+       by it yet (``plan:engine:grid``).
+   * - DR-18
+     - medium
+     - With the order fixed before routing, an added site cannot cure a cut
+       crossed by more nets than it has tracks.
+     - A failed route goes back to the ranked orders with the failing cut's
+       density as a bound, and a site is added at an order's most congested
+       cut only after every order has failed at that width.
+     - ``router_negotiates_two_nets_apart``; no test yet in which the first
+       order fails and the second routes.
+     - Partly built (``plan:engine:grid``).

@@ -23,7 +23,7 @@ WANTED_RULES = [
     "CntB_a1",
     "M1_a", "M1_b", "M1_c", "M1_c1", "M1_d", "M1_e",
     "V1_a", "V1_b", "V1_c", "V1_c1",
-    "Mn_a", "Mn_b", "Mn_c", "Mn_d",
+    "Mn_a", "Mn_b", "Mn_c", "Mn_d", "Mn_e",
     "pSD_a", "pSD_b", "pSD_c", "pSD_c1", "pSD_d", "pSD_d1", "pSD_i", "pSD_j", "pSD_k",
     "NW_a", "NW_b", "NW_c", "NW_d", "NW_e", "NW_f",
 ]

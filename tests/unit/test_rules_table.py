@@ -22,8 +22,8 @@ TABLE = ROOT / "rules" / "sg13g2_rules.tsv"
 # Mn_c1 is absent from the kit's rule values and comes last, from the maximal deck
 EXPECTED_RULES = """
     grid Act_a Act_b Act_c Act_d Gat_a Gat_b Gat_c Gat_d Gat_e Cnt_a Cnt_b Cnt_c Cnt_d Cnt_e Cnt_f Cnt_g1 Cnt_g2
-    CntB_a1 M1_a M1_b M1_c M1_c1 M1_d M1_e V1_a V1_b V1_c V1_c1 Mn_a Mn_b Mn_c Mn_d pSD_a pSD_b pSD_c pSD_c1 pSD_d pSD_d1 pSD_i
-    pSD_j pSD_k NW_a NW_b NW_c NW_d NW_e NW_f Mn_c1
+    CntB_a1 M1_a M1_b M1_c M1_c1 M1_d M1_e V1_a V1_b V1_c V1_c1 Mn_a Mn_b Mn_c Mn_d Mn_e pSD_a pSD_b pSD_c pSD_c1 pSD_d pSD_d1
+    pSD_i pSD_j pSD_k NW_a NW_b NW_c NW_d NW_e NW_f Mn_c1
 """.split()
 M2_C1 = ('output("M2.c1", "Min. Metal2 endcap enclosure of Via1 (For vias at Metal2 corners at least one side '
          'must be treated as an endcap and for the other sides rule M2.c can be applied.) = 0.05")')

@@ -1,0 +1,280 @@
+// ==========================================================================
+// test_engine.cpp  order search, grid router and grid engine
+// ==========================================================================
+#include <algorithm>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "cdl.hpp"
+#include "check.hpp"
+#include "engine.hpp"
+#include "gds.hpp"
+#include "place.hpp"
+#include "route.hpp"
+#include "rules.hpp"
+
+using namespace sumcell;
+
+namespace {
+
+const char* NAND3 = R"(* three-input NAND
+.SUBCKT nand3 Y A B C VDD VSS
+*.PININFO A:I B:I C:I Y:O VDD:B VSS:B
+MPA Y A VDD VDD sg13_lv_pmos m=1 w=1120.00n l=130.00n ng=1
+MPB Y B VDD VDD sg13_lv_pmos m=1 w=1120.00n l=130.00n ng=1
+MPC Y C VDD VDD sg13_lv_pmos m=1 w=1120.00n l=130.00n ng=1
+MNA Y A n1 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MNB n1 B n2 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MNC n2 C VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+.ENDS
+)";
+
+const char* INVERTER = R"(* inverter
+.SUBCKT inv Y A VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MP Y A VDD VDD sg13_lv_pmos m=1 w=1120.00n l=130.00n ng=1
+MN Y A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+.ENDS
+)";
+
+const RuleTable& table() {
+    static const RuleTable rules = RuleTable::load("rules/sg13g2_rules.tsv");
+    return rules;
+}
+
+std::string with_device(const std::string& name, const std::string& model, const std::string& size) {
+    return ".SUBCKT one D G S VDD VSS\n*.PININFO G:I D:O S:O VDD:B VSS:B\n" + name + " D G S " +
+           (model == "sg13_lv_pmos" ? "VDD" : "VSS") + " " + model + " " + size + "\n.ENDS\n";
+}
+
+std::vector<Finger> fold(const std::string& text, Coord band = 1000) {
+    return fold_devices(parse_cdl(text, "test.cdl"), band, band, table().nm("Act_a"), table().nm("grid"));
+}
+
+std::vector<int> sequence_of(const Order& order) {
+    std::vector<int> out;
+    for (const Column& column : order.columns)
+        for (int row : {PMOS, NMOS}) {
+            out.push_back(column.finger[row]);
+            out.push_back(column.flip[row]);
+        }
+    return out;
+}
+
+std::string gds_of(const CellView& view, const std::string& name) {
+    std::ostringstream out;
+    write_gds(out, name, *view.cell);
+    return out.str();
+}
+
+}  // namespace
+
+// --------------------------------------------------------------------------
+// Folding
+// --------------------------------------------------------------------------
+
+TEST(fold_keeps_one_finger_up_to_the_band_and_two_just_past_it) {
+    CHECK_EQUAL(fold(with_device("M1", "sg13_lv_pmos", "m=1 w=1000.00n l=130.00n ng=1")).size(), std::size_t(1));
+    std::vector<Finger> past = fold(with_device("M1", "sg13_lv_pmos", "m=1 w=1005.00n l=130.00n ng=1"));
+    CHECK_EQUAL(past.size(), std::size_t(2));
+    CHECK_EQUAL(past[0].width + past[1].width, Coord(1005));
+}
+
+TEST(fold_takes_three_fingers_and_an_ng_that_does_not_divide_the_width) {
+    std::vector<Finger> three = fold(with_device("M1", "sg13_lv_nmos", "m=1 w=2900.00n l=130.00n ng=1"));
+    CHECK_EQUAL(three.size(), std::size_t(3));
+    std::vector<Finger> uneven = fold(with_device("M1", "sg13_lv_nmos", "m=1 w=1000.00n l=130.00n ng=3"));
+    CHECK_EQUAL(uneven.size(), std::size_t(3));
+    CHECK_EQUAL(uneven[0].width, Coord(335));
+    CHECK_EQUAL(uneven[2].width, Coord(330));
+    std::vector<Finger> copies = fold(with_device("M1", "sg13_lv_nmos", "m=2 w=400.00n l=130.00n ng=1"));
+    CHECK_EQUAL(copies.size(), std::size_t(2));
+}
+
+TEST(fold_draws_the_least_width_and_refuses_a_finger_under_it) {
+    std::vector<Finger> least = fold(with_device("MT6", "sg13_lv_nmos", "m=1 w=150.00n l=130.00n ng=1"));
+    CHECK_EQUAL(least.size(), std::size_t(1));
+    CHECK_EQUAL(least[0].width, Coord(150));
+    CHECK_THROWS(LayoutError, fold(with_device("MT6", "sg13_lv_nmos", "m=1 w=290.00n l=130.00n ng=2")), "MT6");
+    CHECK_THROWS(LayoutError, fold(with_device("MT6", "sg13_lv_nmos", "m=1 w=290.00n l=130.00n ng=2")), "Act_a");
+}
+
+// --------------------------------------------------------------------------
+// Order search
+// --------------------------------------------------------------------------
+
+TEST(search_finds_a_nand3_order_without_a_break) {
+    SearchResult result = search_orders(fold(NAND3, 1240), SearchLimits{});
+    CHECK(result.complete);
+    CHECK(!result.orders.empty());
+    CHECK_EQUAL(result.orders.front().breaks, 0);
+    CHECK_EQUAL(result.orders.front().columns.size(), std::size_t(3));
+    for (std::size_t k = 1; k < result.orders.front().columns.size(); ++k)
+        for (int row : {PMOS, NMOS})
+            CHECK(joins(fold(NAND3, 1240), result.orders.front().columns[k - 1], result.orders.front().columns[k], row));
+}
+
+// the inverters are interchangeable, so several orders rank equal; the same one must come first every run
+TEST(search_picks_equal_orders_the_same_way_every_run) {
+    std::string two = ".SUBCKT two Y Z A B VDD VSS\n*.PININFO A:I B:I Y:O Z:O VDD:B VSS:B\n"
+                      "MP1 Y A VDD VDD sg13_lv_pmos m=1 w=800.00n l=130.00n ng=1\n"
+                      "MN1 Y A VSS VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1\n"
+                      "MP2 Z B VDD VDD sg13_lv_pmos m=1 w=800.00n l=130.00n ng=1\n"
+                      "MN2 Z B VSS VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1\n.ENDS\n";
+    SearchResult first  = search_orders(fold(two), SearchLimits{});
+    SearchResult second = search_orders(fold(two), SearchLimits{});
+    CHECK(first.complete);
+    CHECK_EQUAL(first.orders.front().breaks, 0);
+    CHECK(first.orders.size() == second.orders.size());
+    for (std::size_t k = 0; k < std::min(first.orders.size(), second.orders.size()); ++k)
+        CHECK(sequence_of(first.orders[k]) == sequence_of(second.orders[k]));
+}
+
+TEST(search_stops_at_its_count) {
+    SearchLimits limits;
+    limits.visits = 1;
+    CHECK_THROWS(LayoutError, search_orders(fold(NAND3, 1240), limits), "count");
+}
+
+// --------------------------------------------------------------------------
+// Router
+// --------------------------------------------------------------------------
+
+namespace {
+
+// Metal1 nodes 0, 1, 2 in a row at x 0, 1000, 2000 joined by edges 3 and 4; Metal2 nodes 5 and 6 over 0 and
+// 2, joined by edge 7; Via1 8 and 9 at 0 and 2
+std::vector<Resource> strip(bool middle_barred) {
+    std::vector<Resource> res(10);
+    auto node = [&](int id, int layer, Coord x) {
+        res[id].node = true;
+        res[id].x    = x;
+        res[id].shapes.push_back({layer, Rect(x - 100, -100, x + 100, 100)});
+    };
+    auto edge = [&](int id, int a, int b, int layer, double cost) {
+        res[id].a    = a;
+        res[id].b    = b;
+        res[id].cost = cost;
+        res[id].x    = (res[a].x + res[b].x) / 2;
+        if (layer >= 0) res[id].shapes.push_back({layer, Rect(res[a].x, -100, res[b].x, 100)});
+    };
+    node(0, R_METAL1, 0);
+    node(1, R_METAL1, 1000);
+    node(2, R_METAL1, 2000);
+    node(5, R_METAL2, 0);
+    node(6, R_METAL2, 2000);
+    edge(3, 0, 1, R_METAL1, 1);
+    edge(4, 1, 2, R_METAL1, 1);
+    edge(7, 5, 6, R_METAL2, 4);
+    edge(8, 0, 5, -1, 4);
+    edge(9, 2, 6, -1, 4);
+    res[1].barred = middle_barred;
+    return res;
+}
+
+Spacing spacing() {
+    Spacing s;
+    s.between[R_METAL1][R_METAL1] = 180;
+    s.between[R_METAL2][R_METAL2] = 210;
+    return s;
+}
+
+bool uses(const RouteResult& result, int net, int r) {
+    return std::find(result.used[net].begin(), result.used[net].end(), r) != result.used[net].end();
+}
+
+}  // namespace
+
+TEST(router_prefers_metal1_and_takes_a_metal2_hop_where_metal1_is_closed) {
+    NetRequest net{"n", {{{0, {}}}, {{2, {}}}}, {}};
+    RouteResult open = Router(strip(false), spacing()).route({net}, RouteLimits{});
+    CHECK(open.routed);
+    CHECK(uses(open, 0, 1));
+    CHECK(!uses(open, 0, 7));
+    RouteResult hop = Router(strip(true), spacing()).route({net}, RouteLimits{});
+    CHECK(hop.routed);
+    CHECK(uses(hop, 0, 7));
+    CHECK(!uses(hop, 0, 1));
+}
+
+TEST(router_refuses_an_unreachable_net_by_name) {
+    std::vector<Resource> res = strip(true);
+    res[7].barred = true;
+    NetRequest net{"lost", {{{0, {}}}, {{2, {}}}}, {}};
+    RouteResult result = Router(res, spacing()).route({net}, RouteLimits{});
+    CHECK(!result.routed);
+    CHECK(result.failed == std::vector<std::string>({"lost"}));
+}
+
+// two nets want the middle node; one of them must take the Metal2 hop
+TEST(router_negotiates_two_nets_apart) {
+    std::vector<Resource> res = strip(false);
+    NetRequest one{"one", {{{0, {}}}, {{2, {}}}}, {}};
+    NetRequest two{"two", {{{1, {}}}}, {}};
+    RouteResult result = Router(res, spacing()).route({one, two}, RouteLimits{});
+    CHECK(result.routed);
+    CHECK(uses(result, 1, 1));
+    CHECK(!uses(result, 0, 1));
+    CHECK(uses(result, 0, 7));
+}
+
+TEST(gap_is_euclidean_across_a_corner) {
+    CHECK_EQUAL(gap(Rect(0, 0, 100, 100), Rect(300, 0, 400, 100)), Coord(200));
+    CHECK_EQUAL(gap(Rect(0, 0, 100, 100), Rect(130, 140, 200, 200)), Coord(50));
+    CHECK_EQUAL(gap(Rect(0, 0, 100, 100), Rect(100, 50, 200, 200)), Coord(0));
+}
+
+// --------------------------------------------------------------------------
+// Engine
+// --------------------------------------------------------------------------
+
+// Worked by hand for a 10-site cell: with the origin 300 nm past a Metal2 track, a pin from 0 lands on
+// tracks at 840 and 1260 nm only once it reaches 1260 + 145 - 300 = 1105 nm.
+TEST(pin_needs_two_landings_in_every_placement) {
+    CHECK(pin_reaches_two_tracks(table(), 0, 1105, 4800));
+    CHECK(!pin_reaches_two_tracks(table(), 0, 1100, 4800));
+    CHECK(!pin_reaches_two_tracks(table(), 0, 200, 4800));
+}
+
+TEST(tracks_and_metal2_band_come_from_the_rule_table) {
+    std::vector<Coord> tracks = track_heights(table());
+    CHECK_EQUAL(tracks.size(), std::size_t(7));
+    CHECK_EQUAL(tracks.back(), Coord(3780 - 220 - 220 - 80));
+    CHECK_EQUAL(tracks[1] - tracks[0], Coord(80 + 50 + 180 + 95 + 10));
+    CHECK_EQUAL(metal2_band(table()).first, Coord(220 + 240));
+    CHECK_EQUAL(metal2_band(table()).second, Coord(3780 - 460));
+}
+
+TEST(engine_draws_an_inverter_the_same_way_twice_and_keeps_metal2_off_the_rails) {
+    Subckt schematic = parse_cdl(INVERTER, "test.cdl");
+    CellView first  = build_cell_from(table(), schematic, Recipe{});
+    CellView second = build_cell_from(table(), schematic, Recipe{});
+    CHECK(gds_of(first, "inv") == gds_of(second, "inv"));
+    CHECK_EQUAL(first.width % 480, Coord(0));
+    auto band = metal2_band(table());
+    for (const auto& [layer, shapes] : first.cell->flattened()) {
+        if (!(layer == table().layer("Metal2.drawing"))) continue;
+        for (const Polygon& polygon : shapes.polygons) {
+            CHECK(polygon.bbox().y0 >= band.first);
+            CHECK(polygon.bbox().y1 <= band.second);
+        }
+    }
+}
+
+TEST(engine_draws_a_nand3) {
+    BuildReport report;
+    CellView view = build_cell_from(table(), parse_cdl(NAND3, "test.cdl"), Recipe{}, &report);
+    CHECK_EQUAL(view.pins.size(), std::size_t(6));
+    CHECK(report.search_complete);
+    CHECK(view.width <= 10 * 480);
+}
+
+TEST(engine_refuses_a_long_gate_and_a_wrong_bulk_naming_the_device) {
+    std::string longer = std::string(INVERTER);
+    longer.replace(longer.find("l=130.00n"), 9, "l=260.00n");
+    CHECK_THROWS(LayoutError, build_cell_from(table(), parse_cdl(longer, "test.cdl"), Recipe{}), "MP: gate length");
+    std::string bulk = std::string(INVERTER);
+    bulk.replace(bulk.find("VDD sg13_lv_pmos"), 3, "VSS");
+    CHECK_THROWS(LayoutError, build_cell_from(table(), parse_cdl(bulk, "test.cdl"), Recipe{}), "MP: bulk VSS");
+}

@@ -8,6 +8,8 @@ Every cell starts from a hand-written CDL schematic in `cells/`. The generator `
 
 The generator, the rule table, the characteriser, su_xnx2_1 and su_fa_1 are built, each with its Liberty at both library corners, its Verilog model and its datasheet. su_fa_1 is 43 sites wide, over the 28 sites of its area row, which stays open in the pending list. The other cells, the routed block and the die are not built yet. Every item that is not built or not met is a row of `signoff/pending`, which CI prints. Some widths that the kit allows are still refused by the generator; they are listed there too. The design and sizing of su_xnx2_1 are described in the su_xnx2_1 Design Notes.
 
+The grid engine of the architecture's section 4 (gate columns placed by search in `src/place.cpp`, a negotiated-congestion router on poly, Metal1 and Metal2 in `src/route.cpp`, and the drawing in `src/engine.cpp`) is built and unit-tested, but `sumcell build` still draws both cells with the row engine (`src/row.cpp`), because the grid engine does not yet route su_fa_1 in one row. The pending row `plan:engine:grid` gives the state.
+
 ## 2 Tools
 
 The project needs the following tools on the machine. They are not installed by the project.
