@@ -235,8 +235,8 @@ The findings of the third review are listed in the following table.
        position of seven.
      - Pins are Metal1 spans that hold two Via1 landings in every placement
        and flip, with cell Metal2 kept off the router's pad along the pin.
-     - ``pin_needs_two_landings_in_every_placement``, worked by hand at
-       1105 nm.
+     - ``pin_needs_two_landings_in_every_placement`` at 1105 nm, with its
+       arithmetic in the test.
      - Built in the grid engine; not yet checked in a routed block
        (``plan:engine:grid``).
    * - DR-16

@@ -101,6 +101,7 @@ struct Dims {
         metal2_high = height - metal2_low;
         router_via_end  = via_half + rules.nm("V1_c1");
         router_pad_half = round_up(static_cast<Coord>(std::ceil(rules.area_nm2("Mn_d") / (2 * m2_half))), grid) / 2;
+        // a pin keeps the router's pad, whichever way it runs, clear of the power grid's pads
         pin_low  = rail_half + rules.nm("Mn_b") + router_pad_half;
         pin_high = height - pin_low;
 

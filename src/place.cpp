@@ -282,6 +282,16 @@ struct Searcher {
         }
     }
 
+    // a column at the end of the sequence, with its cut
+    void push(const Column& column) {
+        place(column, +1);
+        sequence.push_back(column);
+        breaks += column.gap;
+        int open = done() ? 0 : open_nets();
+        cuts.push_back(open);
+        density = std::max(density, open);
+    }
+
     int open_nets() const {
         int open = 0;
         for (int net = 0; net < nets; ++net)
@@ -445,12 +455,7 @@ struct Searcher {
         for (const Column& column : choices()) {
             if (result.visited >= limits.visits) return;
             int saved_breaks = breaks, saved_density = density;
-            place(column, +1);
-            sequence.push_back(column);
-            breaks += column.gap;
-            int open = done() ? 0 : open_nets();
-            cuts.push_back(open);
-            density = std::max(density, open);
+            push(column);
             if (!pruned(breaks + bound())) walk();
             cuts.pop_back();
             sequence.pop_back();
@@ -583,14 +588,7 @@ struct Searcher {
         std::vector<Column> best = sequence;
         for (std::size_t depth = 0; depth < best.size() && !stopped; ++depth) {
             reset();
-            for (std::size_t k = 0; k < depth; ++k) {
-                place(best[k], +1);
-                sequence.push_back(best[k]);
-                breaks += best[k].gap;
-                int open = open_nets();
-                cuts.push_back(open);
-                density = std::max(density, open);
-            }
+            for (std::size_t k = 0; k < depth; ++k) push(best[k]);
             std::vector<Column> options = choices();
             for (const Column& column : options) {
                 if (column.finger[0] == best[depth].finger[0] && column.finger[1] == best[depth].finger[1] &&
@@ -601,13 +599,8 @@ struct Searcher {
                 std::vector<bool> saved_used = used;
                 std::vector<int> saved_incidence = placed_incidence;
                 int saved_breaks = breaks, saved_density = density;
-                place(column, +1);
-                sequence.push_back(column);
-                breaks += column.gap;
-                int open = done() ? 0 : open_nets();
-                cuts.push_back(open);
-                density = std::max(density, open);
-                if (open <= limits.most_density && complete_best() && !stopped) record();
+                push(column);
+                if (cuts.back() <= limits.most_density && complete_best() && !stopped) record();
                 sequence = saved_sequence;
                 cuts = saved_cuts;
                 used = saved_used;

@@ -219,6 +219,32 @@ TEST(router_negotiates_two_nets_apart) {
     CHECK(uses(result, 0, 7));
 }
 
+// Net one runs along Metal1 through node 1; net two has one terminal whose contact may stand on node 1 or on
+// node 10 above it. Two gives up node 1, the only track that one has left, and takes node 10.
+TEST(router_moves_a_contact_off_the_track_another_net_needs) {
+    std::vector<Resource> res = strip(false);
+    res[7].barred = true;  // no Metal2 hop for net one
+    Resource above;
+    above.node = true;
+    above.x    = 1000;
+    above.shapes.push_back({R_METAL1, Rect(900, 900, 1100, 1100)});
+    res.push_back(above);  // 10
+    Resource low_contact, high_contact;
+    low_contact.shapes.push_back({R_CONT, Rect(920, -80, 1080, 80)});
+    low_contact.shapes.push_back({R_METAL1, Rect(920, -130, 1080, 130)});
+    high_contact.shapes.push_back({R_CONT, Rect(920, 920, 1080, 1080)});
+    high_contact.shapes.push_back({R_METAL1, Rect(920, 870, 1080, 1130)});
+    res.push_back(low_contact);   // 11
+    res.push_back(high_contact);  // 12
+    NetRequest one{"one", {{{0, {}}}, {{2, {}}}}, {}};
+    NetRequest two{"two", {{{1, {11}}, {10, {12}}}}, {}};
+    RouteResult result = Router(res, spacing()).route({one, two}, RouteLimits{});
+    CHECK(result.routed);
+    CHECK(uses(result, 0, 1));
+    CHECK(uses(result, 1, 12));
+    CHECK(!uses(result, 1, 11));
+}
+
 TEST(gap_is_euclidean_across_a_corner) {
     CHECK_EQUAL(gap(Rect(0, 0, 100, 100), Rect(300, 0, 400, 100)), Coord(200));
     CHECK_EQUAL(gap(Rect(0, 0, 100, 100), Rect(130, 140, 200, 200)), Coord(50));
@@ -229,8 +255,8 @@ TEST(gap_is_euclidean_across_a_corner) {
 // Engine
 // --------------------------------------------------------------------------
 
-// Worked by hand for a 10-site cell: with the origin 300 nm past a Metal2 track, a pin from 0 lands on
-// tracks at 840 and 1260 nm only once it reaches 1260 + 145 - 300 = 1105 nm.
+// A 10-site cell placed 300 nm past a Metal2 track: a pin from 0 lands on the tracks at 840 and 1260 nm
+// (placed) only once it reaches 1260 + 145 - 300 = 1105 nm, 145 nm being the Via1 cut and its end cap.
 TEST(pin_needs_two_landings_in_every_placement) {
     CHECK(pin_reaches_two_tracks(table(), 0, 1105, 4800));
     CHECK(!pin_reaches_two_tracks(table(), 0, 1100, 4800));
