@@ -305,14 +305,7 @@ RouteResult Router::route(const std::vector<NetRequest>& nets, const RouteLimits
                 joined[best_terminal] = true;
             }
 
-            // edges that close the gaps between the net's own shapes
-            for (std::size_t k = 0; k < result.used[net].size(); ++k) {
-                int r = result.used[net][k];
-                for (auto [other, edge] : closable_[r])
-                    if (in_tree[other] && edge >= 0 && !in_tree[edge]) add(edge);
-            }
-
-            // the pin: a span joined to the tree, whose keep-out holds none of the net's own Metal2
+            // the pin: the cheapest span to join, where a keep-out over the net's own Metal2 costs most
             if (!request.pins.empty() && !unreachable.count(request.name)) {
                 spread();
                 double best = unusable;
@@ -345,6 +338,8 @@ RouteResult Router::route(const std::vector<NetRequest>& nets, const RouteLimits
                     for (int r : request.pins[chosen].keep_out) keep[r][net] = 1;
                 }
             }
+
+            // edges that close the gaps between the net's own shapes
             for (std::size_t k = 0; k < result.used[net].size(); ++k) {
                 int r = result.used[net][k];
                 for (auto [other, edge] : closable_[r])
