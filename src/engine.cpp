@@ -33,7 +33,7 @@ struct Dims {
     Coord track_step;  // least step between routing tracks in x, as between a gate and its contact
     Coord break_pitch, edge, m1_half, m1_cap, via_half, via_m1_side, via_m1_end, m2_half, m2_end, cont_poly_activ;
     Coord poly_activ, height, site, rail_half, n_bottom, p_top, n_top, p_bottom, n_primary, p_primary, channel;
-    Coord router_via_end, router_pad_half;
+    Coord router_via_end, router_pad_half, metal2_track;
     std::vector<Coord> tracks;
     Coord metal2_low, metal2_high, pin_low, pin_high;
     Spacing spacing;
@@ -64,6 +64,7 @@ struct Dims {
         poly_activ      = rules.nm("Gat_d");
         height          = frame.height;
         site            = frame.site;
+        metal2_track    = frame.track;
         rail_half       = frame.rail_half;
         n_bottom        = frame.n_bottom;
         p_top           = frame.p_top;
@@ -136,7 +137,6 @@ struct Geometry {
     std::vector<Coord> gate_x, left_x, right_x;  // per column
     std::vector<std::pair<Coord, Coord>> range[2];  // per column and row, the finger's Activ in y
     std::vector<Coord> xs;                      // routing tracks in x
-    std::vector<Coord> boundaries;              // x of each slot boundary, for added sites
     Coord width = 0;
 };
 
@@ -197,7 +197,6 @@ Geometry place_columns(const Dims& dims, const std::vector<Finger>& fingers, con
         geo.xs.push_back(all[i]);
         if (i + 1 == all.size()) break;
         Coord step = all[i + 1] - all[i];
-        geo.boundaries.push_back((all[i] + all[i + 1]) / 2);
         int extra = static_cast<int>(step / dims.track_step) - 1;
         for (int e = 1; e <= extra; ++e)
             geo.xs.push_back(all[i] + (step * e / (extra + 1)) / dims.grid * dims.grid);
@@ -494,7 +493,8 @@ Plan plan_terminals(const Dims& dims, const std::vector<Finger>& fingers, const 
 // Pins
 // --------------------------------------------------------------------------
 
-bool reaches_two(const Dims& dims, Coord track, Coord site, Coord x0, Coord x1, Coord width) {
+bool reaches_two(const Dims& dims, Coord x0, Coord x1, Coord width) {
+    Coord track = dims.metal2_track, site = dims.site;
     Coord lowest = x0 + dims.router_via_end, highest = x1 - dims.router_via_end;
     if (highest < lowest) return false;
     for (int flip : {0, 1})
@@ -703,7 +703,7 @@ Attempt attempt(const RuleTable& rules, const Dims& dims, const Subckt& schemati
             for (std::size_t a = 0; a < xs.size(); ++a)
                 for (std::size_t b = a + 1; b < xs.size() && b < a + 8; ++b) {
                     Coord x0 = xs[a] - dims.m1_half, x1 = xs[b] + dims.m1_half;
-                    if (!reaches_two(dims, 420, dims.site, x0, x1, geo.width)) continue;
+                    if (!reaches_two(dims, x0, x1, geo.width)) continue;
                     Span span;
                     for (std::size_t i = a; i <= b; ++i) {
                         span.parts.push_back(grid.m1.at({int(i), int(j)}));
@@ -750,9 +750,8 @@ Attempt attempt(const RuleTable& rules, const Dims& dims, const Subckt& schemati
         return out;
     }
 
-    // shapes of every net, with same-net gaps closed
+    // shapes of every net
     std::map<int, std::vector<Rect>> by_layer[R_LAYERS];  // layer -> net -> rects
-    std::vector<std::pair<Coord, Coord>> contacts_at;
     std::set<std::pair<int, Coord>> gate_contact;  // column, y
     std::vector<Rect> pads;
     for (std::size_t net = 0; net < routed.used.size(); ++net) {
@@ -814,11 +813,13 @@ Attempt attempt(const RuleTable& rules, const Dims& dims, const Subckt& schemati
                     out.failure = "a notch of net " + order_of_nets[net] + " at x = " + um(rects[a].x0) + " um";
                     return out;
                 }
+            // a supply's pieces count with its rail, which the frame draws
+            std::vector<Rect> pieces = rects;
             if (rule.layer == R_METAL1 && is_power(order_of_nets[net])) {
                 Coord rail_y = order_of_nets[net] == "VDD" ? dims.height : 0;
-                rects.push_back(Rect(0, rail_y - dims.rail_half, geo.width, rail_y + dims.rail_half));
+                pieces.push_back(Rect(0, rail_y - dims.rail_half, geo.width, rail_y + dims.rail_half));
             }
-            for (const auto& group : islands(rects))
+            for (const auto& group : islands(pieces))
                 if (union_area(group) < rule.area) {
                     out.failure = "a piece of " + std::string(rule.layer == R_METAL1 ? "Metal1" : "Metal2") + " of " +
                                   order_of_nets[net] + " at x = " + um(group.front().x0) + " um is under the least area";
@@ -851,12 +852,7 @@ Attempt attempt(const RuleTable& rules, const Dims& dims, const Subckt& schemati
     const Layer* target[R_LAYERS] = {&layers.metal1, &layers.metal2, &layers.cont, &layers.via1, &layers.gatpoly};
     for (int layer = 0; layer < R_LAYERS; ++layer)
         for (const auto& [net, rects] : by_layer[layer])
-            for (const Rect& rect : rects) {
-                if (layer == R_METAL1 && is_power(order_of_nets[net]) &&
-                    (rect.y0 <= -dims.rail_half || rect.y1 >= dims.height + dims.rail_half) && rect.width() == geo.width)
-                    continue;  // the rail, drawn with the frame
-                cell->add(*target[layer], rect);
-            }
+            for (const Rect& rect : rects) cell->add(*target[layer], rect);
 
     // pins
     for (std::size_t net = 0; net < routed.used.size(); ++net) {
@@ -884,7 +880,7 @@ Attempt attempt(const RuleTable& rules, const Dims& dims, const Subckt& schemati
                            routed.used[net].end())
                     ++b;
                 Rect span(xs[a] - dims.m1_half, ys[j] - dims.m1_half, xs[b] + dims.m1_half, ys[j] + dims.m1_half);
-                if (reaches_two(dims, 420, dims.site, span.x0, span.x1, geo.width) && (!found || span.width() > best.width())) {
+                if (reaches_two(dims, span.x0, span.x1, geo.width) && (!found || span.width() > best.width())) {
                     best  = span;
                     found = true;
                 }
@@ -944,7 +940,7 @@ std::pair<Coord, Coord> metal2_band(const RuleTable& rules) {
 
 bool pin_reaches_two_tracks(const RuleTable& rules, Coord x0, Coord x1, Coord width) {
     Dims dims(rules);
-    return reaches_two(dims, 420, dims.site, x0, x1, width);
+    return reaches_two(dims, x0, x1, width);
 }
 
 CellView build_cell_from(const RuleTable& rules, const Subckt& schematic, const Recipe& recipe, BuildReport* report) {
