@@ -44,8 +44,11 @@ build/bin/unit_tests: $(OBJECTS) $(TEST_OBJECTS)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ $^
 
-views: build/bin/sumcell rules/sg13g2_rules.tsv $(CELLS:%=cells/%.cdl)
-	build/bin/sumcell build --rules rules/sg13g2_rules.tsv --cells cells --out build $(CELLS)
+# each cell is drawn again only when its schematic, the rule table or the generator changed
+views: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: build/bin/sumcell rules/sg13g2_rules.tsv cells/%.cdl
+	build/bin/sumcell build --rules rules/sg13g2_rules.tsv --cells cells --out build $*
 
 # --------------------------------------------------------------------------
 # Characterisation

@@ -201,10 +201,11 @@ The cases of the second review are listed in the following table.
 
 The third review read the layout engine of SumCellTestChip Architecture,
 section 4, against the kit's rule values, three kit cells and the ORFS platform
-files. Its fixes are built into the grid engine (``src/place.cpp``,
-``src/route.cpp`` and ``src/engine.cpp``), which is unit-tested but does not
-draw the library's cells yet. The row engine still draws su_xnx2_1 and su_fa_1,
-and the pending row ``plan:engine:grid`` gives the reason.
+files. Its fixes are built into the layout engine (``src/place.cpp``,
+``src/route.cpp`` and ``src/engine.cpp``), which draws su_xnx2_1 and su_fa_1
+in place of the row engine that it replaced.
+DR-19 and DR-20 were found while su_fa_1 was routed on the engine, after the
+review.
 
 The findings of the third review are listed in the following table.
 
@@ -226,8 +227,7 @@ The findings of the third review are listed in the following table.
        rail, 0.46 um from the cell edge).
      - ``tracks_and_metal2_band_come_from_the_rule_table`` and
        ``engine_draws_an_inverter_the_same_way_twice_and_keeps_metal2_off_the_rails``.
-     - Built in the grid engine; the routed block is not built
-       (``plan:engine:grid``, ``plan:block:routed``).
+     - Built; the routed block is not built (``plan:block:routed``).
    * - DR-15
      - high
      - A bare Via1 landing free of OBS has no room for the router's Metal2
@@ -237,8 +237,7 @@ The findings of the third review are listed in the following table.
        and flip, with cell Metal2 kept off the router's pad along the pin.
      - ``pin_needs_two_landings_in_every_placement`` at 1105 nm, with its
        arithmetic in the test.
-     - Built in the grid engine; not yet checked in a routed block
-       (``plan:engine:grid``).
+     - Built; not yet checked in a routed block (``plan:block:routed``).
    * - DR-16
      - high
      - At the kit's widths no Metal1 track fits beside the rails or between
@@ -246,23 +245,43 @@ The findings of the third review are listed in the following table.
      - One contact per terminal is required; the router places it on any
        track inside the finger and runs Metal1 over the rest of the
        diffusion.
-     - The grid engine's inverter and NAND3 tests.
-     - Built in the grid engine (``plan:engine:grid``).
+     - The engine's inverter and NAND3 tests, and su_xnx2_1 with every PMOS
+       at 1.12 um and every NMOS at 0.74 um in the resize sweep of the
+       commit that replaced the row engine.
+     - Built.
    * - DR-17
      - high
      - A device under 0.30 um gets no contact.
      - A dogbone pad of Activ on the row's first track, with the gate moved to
        Gat_d from the pad.
-     - ``fold_draws_the_least_width_and_refuses_a_finger_under_it``.
-     - Built in the grid engine; su_xnx2_1 at the least widths is not drawn
-       by it yet (``plan:engine:grid``).
+     - ``fold_draws_the_least_width_and_refuses_a_finger_under_it``, and
+       su_xnx2_1 with every device at 0.15 um in the resize sweep.
+     - Built.
    * - DR-18
      - medium
      - With the order fixed before routing, an added site cannot cure a cut
        crossed by more nets than it has tracks.
-     - A failed route goes back to the ranked orders with the failing cut's
-       density as a bound, and a site is added at an order's most congested
-       cut only after every order has failed at that width.
-     - ``router_negotiates_two_nets_apart``; no test yet in which the first
-       order fails and the second routes.
-     - Partly built (``plan:engine:grid``).
+     - A failed order widens its gate sides by one Metal1 step where its
+       nets met, up to 12 sites over its tightest width, and then the next
+       ranked order takes over.
+     - ``engine_routes_the_second_order_where_the_first_fails``.
+     - Partly built: the failing cut's track supply is not given to the
+       search as a bound (``plan:engine:retry_bound``).
+   * - DR-19
+     - high
+     - Gate and diffusion columns one Metal1 pitch apart (0.34 um) make
+       su_fa_1 32 sites before any routing room, over its 28-site row.
+     - Columns start at the contact rule (0.255 um), and a side widens to
+       the Metal1 pitch only where the route needs it. Shapes of one net
+       closer than the spacing rule are joined by the edge that covers the
+       gap, or kept apart as a notch.
+     - ``router_closes_a_gap_by_the_edge_that_covers_it_and_refuses_a_notch``.
+     - Built; su_fa_1 still needs 37 sites (``spec:fa_area``).
+   * - DR-20
+     - medium
+     - A net that routes past its own contact not yet joined leaves a notch
+       there, and the contact can no longer be joined.
+     - While a terminal with one contact is not joined, what would come
+       too near that contact is closed to its net.
+     - ``router_keeps_a_net_from_shutting_out_its_own_contact``.
+     - Built.

@@ -30,6 +30,7 @@ bool is_power(const std::string& net) { return net == "VDD" || net == "VSS"; }
 
 struct Dims {
     Coord grid, gate_half, cont_half, pad_half, poly_pad_half, contact_side, dogbone_side, activ_reach, endcap;
+    Coord side_step;  // what widens a gate's side from the contact rule to one Metal1 pitch
     Coord track_step;  // least step between routing tracks in x, as between a gate and its contact
     Coord break_pitch, edge, m1_half, m1_cap, via_half, via_m1_side, via_m1_end, m2_half, m2_end, cont_poly_activ;
     Coord poly_activ, height, site, rail_half, n_bottom, p_top, n_top, p_bottom, n_primary, p_primary, channel;
@@ -45,9 +46,11 @@ struct Dims {
         cont_half       = rules.nm("Cnt_a") / 2;
         pad_half        = cont_half + rules.nm("Cnt_c");
         poly_pad_half   = cont_half + rules.nm("Cnt_d");
-        // Gate and diffusion columns stand at least one Metal1 pitch apart, so that a strap in a diffusion
-        // column passes the poly contact of the gate beside it.
-        contact_side    = std::max(gate_half + rules.nm("Cnt_f") + cont_half, rules.nm("M1_a") + rules.nm("M1_b"));
+        // Gate and diffusion columns stand as close as a diffusion contact allows. Where the router needs
+        // room, a side widens by side_step to one Metal1 pitch, so that a strap in the diffusion column
+        // passes the gate's poly contact.
+        contact_side    = gate_half + rules.nm("Cnt_f") + cont_half;
+        side_step       = std::max<Coord>(grid, rules.nm("M1_a") + rules.nm("M1_b") - contact_side);
         dogbone_side    = std::max(contact_side, gate_half + rules.nm("Gat_d") + pad_half);
         activ_reach     = std::max<Coord>(0, rules.nm("Act_c") - rules.nm("Cnt_f") - cont_half);
         track_step      = gate_half + rules.nm("Cnt_f") + cont_half;
@@ -117,13 +120,15 @@ struct Dims {
         spacing.cut[R_VIA1]                 = rules.nm("V1_b");
     }
 
+    // a finger narrower than a contact's pad is centred on its row's first track, on the drawing grid
     std::pair<Coord, Coord> finger_range(int row, Coord width) const {
+        Coord half = width / 2 / grid * grid;
         if (row == NMOS) {
-            if (width < 2 * pad_half) return {n_primary - width / 2, n_primary - width / 2 + width};
+            if (width < 2 * pad_half) return {n_primary - half, n_primary - half + width};
             Coord bottom = std::max(n_bottom, n_primary + pad_half - width);
             return {bottom, bottom + width};
         }
-        if (width < 2 * pad_half) return {p_primary - width / 2, p_primary - width / 2 + width};
+        if (width < 2 * pad_half) return {p_primary - half, p_primary - half + width};
         Coord top = std::min(p_top, p_primary - pad_half + width);
         return {top - width, top};
     }
@@ -597,6 +602,7 @@ struct Attempt {
     std::string failure;
     std::vector<std::string> nets;
     Coord cut = 0;
+    std::map<Coord, int> congestion;
     CellView view;
     int metal2_nets = 0;
     std::vector<std::string> metal2;
@@ -701,7 +707,7 @@ Attempt attempt(const RuleTable& rules, const Dims& dims, const Subckt& schemati
         for (std::size_t j = 0; j < ys.size(); ++j) {
             if (ys[j] < dims.pin_low || ys[j] > dims.pin_high) continue;
             for (std::size_t a = 0; a < xs.size(); ++a)
-                for (std::size_t b = a + 1; b < xs.size() && b < a + 8; ++b) {
+                for (std::size_t b = a + 1; b < xs.size(); ++b) {
                     Coord x0 = xs[a] - dims.m1_half, x1 = xs[b] + dims.m1_half;
                     if (!reaches_two(dims, x0, x1, geo.width)) continue;
                     Span span;
@@ -742,6 +748,7 @@ Attempt attempt(const RuleTable& rules, const Dims& dims, const Subckt& schemati
     if (!routed.routed) {
         out.nets = routed.failed;
         out.cut  = routed.cut;
+        out.congestion = routed.congestion;
         std::ostringstream text;
         text << "nets";
         for (const auto& net : routed.failed) text << " " << net;
@@ -903,9 +910,11 @@ Attempt attempt(const RuleTable& rules, const Dims& dims, const Subckt& schemati
     return out;
 }
 
-// the boundary between slots nearest to x
-int boundary_at(const Dims& dims, const std::vector<Finger>& fingers, const Order& order,
-                const std::map<int, Coord>& added, Coord x) {
+// Boundaries that widen after a failed route: conflicts are summed at the boundary nearest each, a
+// boundary counts as less congested for every step it has taken already, and every boundary within half
+// of the most congested widens by one step. Without conflicts, the middle widens.
+std::vector<int> widen_at(const Dims& dims, const std::vector<Finger>& fingers, const Order& order,
+                          const std::map<int, Coord>& added, const std::map<Coord, int>& congestion) {
     Geometry geo = place_columns(dims, fingers, order, added);
     std::vector<Coord> slots;
     for (std::size_t k = 0; k < order.columns.size(); ++k) {
@@ -913,16 +922,31 @@ int boundary_at(const Dims& dims, const std::vector<Finger>& fingers, const Orde
         slots.push_back(geo.gate_x[k]);
         slots.push_back(geo.right_x[k]);
     }
-    int best = 0;
-    Coord distance = 1 << 30;
-    for (std::size_t i = 0; i + 1 < slots.size(); ++i) {
-        Coord mid = (slots[i] + slots[i + 1]) / 2;
-        if (std::llabs(mid - x) < distance) {
-            distance = std::llabs(mid - x);
-            best = static_cast<int>(i);
+    auto nearest = [&](Coord x) {
+        int best = 0;
+        Coord distance = 1 << 30;
+        for (std::size_t i = 0; i + 1 < slots.size(); ++i) {
+            Coord mid = (slots[i] + slots[i + 1]) / 2;
+            if (std::llabs(mid - x) < distance) {
+                distance = std::llabs(mid - x);
+                best = static_cast<int>(i);
+            }
         }
+        return best;
+    };
+    if (congestion.empty()) return {nearest(geo.width / 2)};
+    std::map<int, double> value;
+    for (const auto& [x, count] : congestion) value[nearest(x)] += count;
+    double most = 0;
+    for (auto& [boundary, total] : value) {
+        auto taken = added.find(boundary);
+        total /= 1.0 + (taken == added.end() ? 0 : static_cast<double>(taken->second / dims.side_step));
+        most = std::max(most, total);
     }
-    return best;
+    std::vector<int> chosen;
+    for (const auto& [boundary, total] : value)
+        if (total >= most / 2) chosen.push_back(boundary);
+    return chosen;
 }
 
 }  // namespace
@@ -954,6 +978,12 @@ CellView build_cell_from(const RuleTable& rules, const Subckt& schematic, const 
             throw LayoutError(mos.name + ": bulk " + mos.bulk + "; a " + (mos.pmos() ? "PMOS" : "NMOS") +
                               " body stays on " + (mos.pmos() ? "VDD" : "VSS"));
     }
+    std::map<std::string, int> uses;
+    for (const Mos& mos : schematic.devices)
+        for (const std::string* net : {&mos.gate, &mos.source, &mos.drain}) ++uses[*net];
+    for (const std::string& port : schematic.ports) ++uses[port];
+    for (const Mos& mos : schematic.devices)
+        if (uses[mos.gate] < 2) throw LayoutError(mos.name + ": gate net " + mos.gate + " connects to nothing else");
     std::vector<Finger> fingers = fold_devices(schematic, dims.p_top - dims.p_bottom, dims.n_top - dims.n_bottom,
                                                rules.nm("Act_a"), dims.grid);
     SearchLimits limits;
@@ -961,37 +991,45 @@ CellView build_cell_from(const RuleTable& rules, const Subckt& schematic, const 
     limits.keep   = recipe.orders;
     SearchResult search = search_orders(fingers, limits);
 
-    // every ranked order at one width before a site is added, each order at its own congested cut
-    std::vector<std::map<int, Coord>> added(search.orders.size());
+    // The best-ranked order is routed first; where it fails it widens where its nets met, until it passes
+    // its tightest width by more than most_sites sites, and then the next order takes over.
+    std::size_t count = search.orders.size();
+    std::vector<std::map<int, Coord>> added(count);
+    std::vector<Coord> tightest(count), width(count);
+    for (std::size_t o = 0; o < count; ++o)
+        tightest[o] = width[o] = place_columns(dims, fingers, search.orders[o], added[o]).width;
     std::string last_failure;
     int tried = 0;
-    for (int sites = 0; sites <= recipe.most_sites; ++sites) {
-        for (std::size_t o = 0; o < search.orders.size(); ++o) {
-            const Order& order = search.orders[o];
-            ++tried;
-            Attempt result = attempt(rules, dims, schematic, recipe, fingers, order, added[o]);
-            if (result.routed) {
-                if (report) {
-                    report->fingers         = fingers;
-                    report->order           = order;
-                    report->search_complete = search.complete;
-                    report->visited         = search.visited;
-                    report->orders_tried    = tried;
-                    report->added_sites     = sites;
-                    report->contacts        = result.contacts;
-                    report->metal2_nets     = result.metal2_nets;
-                    report->metal2          = result.metal2;
-                }
-                return std::move(result.view);
+    while (tried < recipe.attempts) {
+        std::size_t o = count;
+        for (std::size_t k = 0; k < count && o == count; ++k)
+            if (width[k] <= tightest[k] + recipe.most_sites * dims.site) o = k;
+        if (o == count) break;
+        const Order& order = search.orders[o];
+        ++tried;
+        Attempt result = attempt(rules, dims, schematic, recipe, fingers, order, added[o]);
+        if (result.routed) {
+            if (report) {
+                report->fingers         = fingers;
+                report->order           = order;
+                report->search_complete = search.complete;
+                report->visited         = search.visited;
+                report->orders_tried    = tried;
+                report->rank            = static_cast<int>(o);
+                report->added_sites     = static_cast<int>((width[o] - tightest[o]) / dims.site);
+                report->contacts        = result.contacts;
+                report->metal2_nets     = result.metal2_nets;
+                report->metal2          = result.metal2;
             }
-            last_failure = result.failure;
-            Coord cut = result.nets.empty() ? place_columns(dims, fingers, order, added[o]).width / 2 : result.cut;
-            added[o][boundary_at(dims, fingers, order, added[o], cut)] += dims.site;
+            return std::move(result.view);
         }
+        last_failure = result.failure;
+        for (int boundary : widen_at(dims, fingers, order, added[o], result.congestion)) added[o][boundary] += dims.side_step;
+        width[o] = place_columns(dims, fingers, order, added[o]).width;
     }
     std::ostringstream text;
-    text << schematic.name << ": " << last_failure << "; " << tried << " orders tried with up to " << recipe.most_sites
-         << " added sites";
+    text << schematic.name << ": " << last_failure << "; " << tried << " routes tried, up to " << recipe.most_sites
+         << " sites past the tightest width";
     throw LayoutError(text.str());
 }
 

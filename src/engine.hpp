@@ -12,17 +12,25 @@
 #include "lef.hpp"
 #include "place.hpp"
 #include "route.hpp"
-#include "row.hpp"
 #include "rules.hpp"
 
 namespace sumcell {
+
+// a drawn cell with its size and pins
+struct CellView {
+    std::unique_ptr<Cell> cell;
+    Coord width  = 0;
+    Coord height = 0;
+    std::vector<PinInfo> pins;
+};
 
 // what a recipe may fix; everything else follows from the schematic and the rule table
 struct Recipe {
     std::vector<std::string> pins;  // pin order of the LEF, inputs and outputs
     long visits    = 400000;        // count of the order search
-    int orders     = 6;             // ranked orders tried before a site is added
-    int most_sites = 12;            // sites added before the cell is refused
+    int orders     = 3;             // ranked orders that the router tries, one after the other
+    int most_sites = 12;            // sites past an order's tightest width before it is dropped
+    int attempts   = 60;            // routes tried before the cell is refused
 };
 
 // choices the engine made, for the datasheet and the tests
@@ -31,7 +39,8 @@ struct BuildReport {
     Order order;
     bool search_complete = false;
     long visited = 0;
-    int orders_tried = 0;
+    int orders_tried = 0;  // routes tried
+    int rank = 0;          // the routed order's place among the ranked orders, 0 for the best
     int added_sites  = 0;
     int contacts     = 0;
     int metal2_nets  = 0;

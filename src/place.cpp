@@ -20,6 +20,21 @@ namespace sumcell {
 // Folding
 // --------------------------------------------------------------------------
 
+namespace {
+
+// a device takes at most this many fingers, which holds 4 um in the narrowest band many times over
+constexpr int most_fingers = 16;
+
+}  // namespace
+
+std::vector<Coord> finger_widths(Coord total, int fingers, Coord grid) {
+    if (fingers < 1 || grid <= 0 || total % grid != 0) throw LayoutError("finger widths of an off-grid total");
+    Coord units = total / grid;
+    std::vector<Coord> widths;
+    for (int i = 0; i < fingers; ++i) widths.push_back((units / fingers + (i < units % fingers ? 1 : 0)) * grid);
+    return widths;
+}
+
 std::vector<Finger> fold_devices(const Subckt& schematic, Coord p_band, Coord n_band, Coord least, Coord grid) {
     std::vector<Finger> fingers;
     for (const Mos& mos : schematic.devices) {
@@ -29,6 +44,9 @@ std::vector<Finger> fold_devices(const Subckt& schematic, Coord p_band, Coord n_
         if (total % grid != 0)
             throw LayoutError(mos.name + ": width " + std::to_string(total) + " nm is off the " +
                               std::to_string(grid) + " nm grid");
+        if (count > most_fingers)
+            throw LayoutError(mos.name + ": width " + std::to_string(total) + " nm needs " + std::to_string(count) +
+                              " fingers; the engine draws at most " + std::to_string(most_fingers) + " a device");
         std::vector<Coord> widths = finger_widths(total, count, grid);
         if (widths.back() < least)
             throw LayoutError(mos.name + ": " + std::to_string(count) + " fingers of " + std::to_string(widths.back()) +

@@ -8,7 +8,6 @@
 
 #include "cdl.hpp"
 #include "geometry.hpp"
-#include "row.hpp"
 
 namespace sumcell {
 
@@ -21,6 +20,9 @@ struct Finger {
     std::string gate, left, right;
     Coord width = 0;
 };
+
+// widths of f fingers on the layout grid that add up to total, the larger ones first
+std::vector<Coord> finger_widths(Coord total, int fingers, Coord grid);
 
 // Each device in the fewest fingers that its row's band holds, never fewer than ng times m. Throws
 // LayoutError naming the device and rule Act_a when a finger would be narrower than the least Activ.

@@ -37,6 +37,26 @@ bool overlaps_strictly(const Rect& a, const Rect& b) {
     return a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1;
 }
 
+// the region between two rectangles that do not touch: the strip where their projections overlap, or the
+// corner box between them
+Rect between(const Rect& a, const Rect& b) {
+    Coord x0 = std::min(a.x1, b.x1), x1 = std::max(a.x0, b.x0);
+    Coord y0 = std::min(a.y1, b.y1), y1 = std::max(a.y0, b.y0);
+    if (x0 > x1) {
+        x0 = std::max(a.x0, b.x0);
+        x1 = std::min(a.x1, b.x1);
+    }
+    if (y0 > y1) {
+        y0 = std::max(a.y0, b.y0);
+        y1 = std::min(a.y1, b.y1);
+    }
+    return Rect(x0, y0, x1, y1);
+}
+
+bool contains(const Rect& outer, const Rect& inner) {
+    return outer.x0 <= inner.x0 && outer.y0 <= inner.y0 && outer.x1 >= inner.x1 && outer.y1 >= inner.y1;
+}
+
 constexpr double unusable = std::numeric_limits<double>::infinity();
 
 }  // namespace
@@ -68,6 +88,7 @@ Router::Router(std::vector<Resource> resources, const Spacing& spacing)
     }
     struct Near {
         int r, s, layer;
+        Rect one, two;
     };
     std::vector<Near> near_pairs;
     std::sort(order.begin(), order.end(), [&](int a, int b) { return box[a].x0 < box[b].x0 || (box[a].x0 == box[b].x0 && a < b); });
@@ -78,12 +99,17 @@ Router::Router(std::vector<Resource> resources, const Spacing& spacing)
             if (box[s].x0 >= box[r].x1 + reach) break;
             bool conflict = false, cut = false, joined = false;
             int near_layer = -1;
+            Rect near_one, near_two;
             for (const Shape& one : resources_[r].shapes)
                 for (const Shape& two : resources_[s].shapes) {
                     Coord space = spacing.between[one.layer][two.layer];
                     if (space > 0 && too_close(one.rect, two.rect, space)) {
                         conflict = true;
-                        if (one.layer == two.layer && !touching(one.rect, two.rect)) near_layer = one.layer;
+                        if (one.layer == two.layer && !touching(one.rect, two.rect)) {
+                            near_layer = one.layer;
+                            near_one   = one.rect;
+                            near_two   = two.rect;
+                        }
                     }
                     if (one.layer == two.layer && touching(one.rect, two.rect)) joined = true;
                     if (one.layer == two.layer && spacing.cut[one.layer] > 0 &&
@@ -97,7 +123,7 @@ Router::Router(std::vector<Resource> resources, const Spacing& spacing)
             if (conflict) {
                 conflicts_[r].push_back(s);
                 conflicts_[s].push_back(r);
-                if (!joined && near_layer >= 0) near_pairs.push_back({r, s, near_layer});
+                if (!joined && near_layer >= 0) near_pairs.push_back({r, s, near_layer, near_one, near_two});
             }
             if (cut) {
                 cut_conflicts_[r].push_back(s);
@@ -111,18 +137,42 @@ Router::Router(std::vector<Resource> resources, const Spacing& spacing)
         adjacent_[res.a].push_back({static_cast<int>(r), res.b});
         adjacent_[res.b].push_back({static_cast<int>(r), res.a});
     }
-    for (const auto& [r, s, layer] : near_pairs) {
-        int a = resources_[r].anchor[layer], b = resources_[s].anchor[layer];
-        if (a < 0 || b < 0) continue;  // edges: their nodes' pairs stand for them
+    for (auto& list : conflicts_) std::sort(list.begin(), list.end());
+    for (const Near& pair : near_pairs) {
+        int a = resources_[pair.r].anchor[pair.layer], b = resources_[pair.s].anchor[pair.layer];
+        // a pad and the node it stands on
+        if (a >= 0 && a == b) {
+            closable_[pair.r].push_back({pair.s, -1});
+            closable_[pair.s].push_back({pair.r, -1});
+            continue;
+        }
+        // two pads whose nodes an edge joins: the edge, with the fill that the caller draws
         int edge = -1;
-        for (auto [e, other] : adjacent_[a])
-            if (other == b) edge = e;
-        if (a == b || edge >= 0) {
-            closable_[r].push_back({s, edge});
-            closable_[s].push_back({r, edge});
+        if (a >= 0 && b >= 0)
+            for (auto [e, other] : adjacent_[a])
+                if (other == b) edge = e;
+        // an edge near both whose shape covers the gap between them closes it
+        Rect region = between(pair.one, pair.two);
+        const auto& left = conflicts_[pair.r];
+        const auto& right = conflicts_[pair.s];
+        for (std::size_t i = 0, j = 0; i < left.size() && j < right.size() && edge < 0;) {
+            if (left[i] < right[j]) { ++i; continue; }
+            if (right[j] < left[i]) { ++j; continue; }
+            const Resource& candidate = resources_[left[i]];
+            if (!candidate.node && candidate.a >= 0 && !candidate.pad)
+                for (const Shape& shape : candidate.shapes)
+                    if (shape.layer == pair.layer && contains(shape.rect, region) && touching(shape.rect, pair.one) &&
+                        touching(shape.rect, pair.two))
+                        edge = left[i];
+            ++i;
+            ++j;
+        }
+        if (edge >= 0) {
+            closable_[pair.r].push_back({pair.s, edge});
+            closable_[pair.s].push_back({pair.r, edge});
         } else {
-            notch_[r].push_back(s);
-            notch_[s].push_back(r);
+            notch_[pair.r].push_back(pair.s);
+            notch_[pair.s].push_back(pair.r);
         }
     }
 }
@@ -166,9 +216,11 @@ RouteResult Router::route(const std::vector<NetRequest>& nets, const RouteLimits
         return total;
     };
 
+    int fewest = 0, fewest_at = 0;  // least shared resources after a round, and that round
     for (int iteration = 0; iteration < limits.iterations; ++iteration) {
         result.iterations = iteration + 1;
         std::set<std::string> unreachable;
+        std::map<Coord, int> stranded;  // x of terminals out of reach
         for (int net = 0; net < net_count; ++net) {
             const NetRequest& request = nets[net];
             // rip up
@@ -178,6 +230,14 @@ RouteResult Router::route(const std::vector<NetRequest>& nets, const RouteLimits
             std::vector<bool> in_tree(count, false);
             std::vector<int> own_cut(count, 0), own_near(count, 0);
             std::vector<bool> landing(count, false);
+            // Shapes that would leave a notch beside a terminal's contact not yet joined: closed where the
+            // terminal has one candidate, dearer where it has more, so the net does not shut itself out.
+            std::vector<int> guard(count, 0), wary(count, 0);
+            auto watch = [&](std::size_t t, int sign) {
+                for (const Candidate& candidate : request.terminals[t])
+                    for (int part : candidate.parts)
+                        for (int other : notch_[part]) (request.terminals[t].size() == 1 ? guard : wary)[other] += sign;
+            };
             auto add = [&](int r) {
                 if (in_tree[r]) return;
                 in_tree[r] = true;
@@ -194,8 +254,8 @@ RouteResult Router::route(const std::vector<NetRequest>& nets, const RouteLimits
                     return unusable;
                 if (request.metal1_only && upper[r]) return unusable;
                 if (closed[r] && closed_to_all_but[r] != net) return unusable;
-                if (landing[r]) return unusable;
-                return (res.cost + history[r]) * (1.0 + present_factor * others(net, r));
+                if (landing[r] || guard[r]) return unusable;
+                return (res.cost + history[r] + 4.0 * wary[r]) * (1.0 + present_factor * others(net, r));
             };
             auto parts_cost = [&](const std::vector<int>& parts) {
                 double total = 0;
@@ -204,6 +264,7 @@ RouteResult Router::route(const std::vector<NetRequest>& nets, const RouteLimits
             };
 
             std::vector<bool> joined(request.terminals.size(), false);
+            for (std::size_t t = 0; t < request.terminals.size(); ++t) watch(t, +1);
             if (!request.terminals.empty()) {
                 std::size_t first = 0;
                 for (std::size_t t = 1; t < request.terminals.size(); ++t)
@@ -221,6 +282,7 @@ RouteResult Router::route(const std::vector<NetRequest>& nets, const RouteLimits
                     unreachable.insert(request.name);
                     continue;
                 }
+                watch(first, -1);
                 add(chosen->node);
                 for (int r : chosen->parts) add(r);
                 joined[first] = true;
@@ -298,8 +360,12 @@ RouteResult Router::route(const std::vector<NetRequest>& nets, const RouteLimits
                 }
                 if (!chosen) {
                     unreachable.insert(request.name);
+                    for (std::size_t t = 0; t < request.terminals.size(); ++t)
+                        if (!joined[t])
+                            for (const Candidate& candidate : request.terminals[t]) ++stranded[resources_[candidate.node].x];
                     break;
                 }
+                watch(best_terminal, -1);
                 join_path(chosen->node);
                 for (int r : chosen->parts) add(r);
                 joined[best_terminal] = true;
@@ -349,15 +415,16 @@ RouteResult Router::route(const std::vector<NetRequest>& nets, const RouteLimits
 
         // conflicts left
         std::set<std::string> failed = unreachable;
-        std::map<Coord, int> congestion;
+        std::map<Coord, int> congestion = stranded;
         for (int net = 0; net < net_count; ++net)
             for (int r : result.used[net])
                 if (others(net, r) > 0 || keep[r][net]) {
                     failed.insert(nets[net].name);
-                    history[r] += 1.0;
+                    history[r] += limits.history;
                     ++congestion[resources_[r].x];
                 }
         result.failed.assign(failed.begin(), failed.end());
+        result.congestion = congestion;
         if (!congestion.empty()) {
             auto most = std::max_element(congestion.begin(), congestion.end(),
                                          [](const auto& a, const auto& b) { return a.second < b.second; });
@@ -365,6 +432,14 @@ RouteResult Router::route(const std::vector<NetRequest>& nets, const RouteLimits
         }
         if (failed.empty()) {
             result.routed = true;
+            return result;
+        }
+        int shared = 0;
+        for (const auto& [x, count] : congestion) shared += count;
+        if (iteration == 0 || shared < fewest) {
+            fewest = shared;
+            fewest_at = iteration;
+        } else if (iteration - fewest_at >= limits.stall) {
             return result;
         }
         present_factor = std::min(present_factor * 1.5, 1000.0);

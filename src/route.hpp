@@ -3,6 +3,7 @@
 // ==========================================================================
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -56,11 +57,14 @@ struct RouteResult {
     std::vector<std::vector<int>> used;  // per net, the resources it takes
     std::vector<std::string> failed;     // nets still in conflict, or with a terminal out of reach
     Coord cut = 0;                       // x of the most congested place
+    std::map<Coord, int> congestion;     // x -> resources in conflict there, and terminals out of reach
     int iterations = 0;
 };
 
 struct RouteLimits {
-    int iterations = 100;
+    int iterations = 200;    // rounds of rip-up and re-route
+    double history = 5.0;    // cost added to a resource for every round that ends with it shared
+    int stall      = 200;    // rounds without fewer shared resources before the router gives up
 };
 
 // spacing[a][b]: the least distance between shapes on layers a and b of different nets, 0 where the

@@ -205,6 +205,8 @@ TEST(router_refuses_an_unreachable_net_by_name) {
     RouteResult result = Router(res, spacing()).route({net}, RouteLimits{});
     CHECK(!result.routed);
     CHECK(result.failed == std::vector<std::string>({"lost"}));
+    // the stranded terminal counts as congestion at its x, where the engine widens the cell
+    CHECK(result.congestion.count(2000) == 1);
 }
 
 // two nets want the middle node; one of them must take the Metal2 hop
@@ -243,6 +245,80 @@ TEST(router_moves_a_contact_off_the_track_another_net_needs) {
     CHECK(uses(result, 0, 1));
     CHECK(uses(result, 1, 12));
     CHECK(!uses(result, 1, 11));
+}
+
+// A vertical edge 250 nm from a node of the same net: the horizontal edge between them covers the gap, so
+// the pair is closable by it. Two vertical edges 250 nm apart have no edge that covers their gap: a notch.
+TEST(router_closes_a_gap_by_the_edge_that_covers_it_and_refuses_a_notch) {
+    std::vector<Resource> res(8);
+    auto node = [&](int id, Coord x, Coord y) {
+        res[id].node = true;
+        res[id].x    = x;
+        res[id].shapes.push_back({R_METAL1, Rect(x - 100, y - 100, x + 100, y + 100)});
+    };
+    auto edge = [&](int id, int a, int b, Rect rect) {
+        res[id].a = a;
+        res[id].b = b;
+        res[id].shapes.push_back({R_METAL1, rect});
+    };
+    node(0, 0, 0);       // P
+    node(1, 0, 1000);    // Q
+    node(2, 250, 0);     // R
+    node(3, 250, 1000);  // S
+    edge(4, 0, 1, Rect(-100, 0, 100, 1000));    // P-Q
+    edge(5, 2, 3, Rect(150, 0, 350, 1000));     // R-S
+    edge(6, 0, 2, Rect(0, -100, 250, 100));     // P-R
+    edge(7, 1, 3, Rect(0, 900, 250, 1100));     // Q-S
+    Router router(res, spacing());
+    auto closable_by = [&](int r, int other) {
+        for (auto [s, e] : router.closable(r))
+            if (s == other) return e;
+        return -2;
+    };
+    CHECK_EQUAL(closable_by(4, 2), 6);   // P-Q and R, by P-R
+    CHECK_EQUAL(closable_by(5, 0), 6);   // R-S and P, by P-R
+    CHECK_EQUAL(closable_by(4, 5), -2);  // the two verticals: a notch
+    NetRequest net{"n", {{{0, {}}}, {{3, {}}}}, {}};
+    RouteResult result = router.route({net}, RouteLimits{});
+    CHECK(result.routed);
+    CHECK(!(uses(result, 0, 4) && uses(result, 0, 5)));
+}
+
+// Net n joins A and B and then T, whose only contact comes within 180 nm of M, the cheap way from A to B.
+// Taking M first would shut T out; the router keeps off M until T is joined and goes round by N.
+TEST(router_keeps_a_net_from_shutting_out_its_own_contact) {
+    std::vector<Resource> res(11);
+    auto node = [&](int id, Coord x, Coord y) {
+        res[id].node = true;
+        res[id].x    = x;
+        res[id].shapes.push_back({R_METAL1, Rect(x - 100, y - 100, x + 100, y + 100)});
+        res[id].anchor[R_METAL1] = id;
+    };
+    auto edge = [&](int id, int a, int b, Rect rect, double cost) {
+        res[id].a    = a;
+        res[id].b    = b;
+        res[id].cost = cost;
+        res[id].shapes.push_back({R_METAL1, rect});
+    };
+    node(0, 0, 0);        // A
+    node(1, 1000, 0);     // M
+    node(2, 2000, 0);     // B
+    node(3, 1000, 3000);  // N
+    node(8, 1200, 1000);  // T
+    edge(4, 0, 1, Rect(0, -100, 1000, 100), 1);
+    edge(5, 1, 2, Rect(1000, -100, 2000, 100), 1);
+    edge(6, 0, 3, Rect(0, 2900, 1000, 3100), 10);
+    edge(7, 3, 2, Rect(1000, 2900, 2000, 3100), 10);
+    edge(9, 8, 2, Rect(1200, 900, 2000, 1100), 1);
+    res[10].shapes.push_back({R_METAL1, Rect(1120, 170, 1280, 1080)});  // T's contact, 70 nm above M
+    res[10].pad = true;
+    res[10].anchor[R_METAL1] = 8;
+    NetRequest net{"n", {{{0, {}}}, {{2, {}}}, {{8, {10}}}}, {}};
+    RouteResult result = Router(res, spacing()).route({net}, RouteLimits{});
+    CHECK(result.routed);
+    CHECK(uses(result, 0, 3));
+    CHECK(!uses(result, 0, 1));
+    CHECK(uses(result, 0, 10));
 }
 
 TEST(gap_is_euclidean_across_a_corner) {
@@ -303,4 +379,48 @@ TEST(engine_refuses_a_long_gate_and_a_wrong_bulk_naming_the_device) {
     std::string bulk = std::string(INVERTER);
     bulk.replace(bulk.find("VDD sg13_lv_pmos"), 3, "VSS");
     CHECK_THROWS(LayoutError, build_cell_from(table(), parse_cdl(bulk, "test.cdl"), Recipe{}), "MP: bulk VSS");
+}
+
+// A NOR-AND gate and an inverter, found among random small gates: with no site to add, the best-ranked
+// order does not route at its width and the next one does. With one order only, the cell is refused.
+TEST(engine_routes_the_second_order_where_the_first_fails) {
+    const char* gates = R"(* an OR-AND-invert and an inverter
+.SUBCKT retry Y A B C VDD VSS
+*.PININFO A:I B:I C:I Y:O VDD:B VSS:B
+MPA0 s0 A VDD VDD sg13_lv_pmos m=1 w=520.00n l=130.00n ng=1
+MPB0 n0 C s0 VDD sg13_lv_pmos m=1 w=520.00n l=130.00n ng=1
+MNA0 n0 A VSS VSS sg13_lv_nmos m=1 w=400.00n l=130.00n ng=1
+MNB0 n0 C VSS VSS sg13_lv_nmos m=1 w=400.00n l=130.00n ng=1
+MPI1 Y B VDD VDD sg13_lv_pmos m=1 w=520.00n l=130.00n ng=1
+MNI1 Y B VSS VSS sg13_lv_nmos m=1 w=400.00n l=130.00n ng=1
+.ENDS
+)";
+    Subckt schematic = parse_cdl(gates, "retry.cdl");
+    Recipe recipe;
+    recipe.most_sites = 0;
+    BuildReport report;
+    CellView view = build_cell_from(table(), schematic, recipe, &report);
+    CHECK_EQUAL(report.rank, 1);
+    CHECK(report.orders_tried >= 2);
+    CHECK(view.width > 0);
+    recipe.orders = 1;
+    CHECK_THROWS(LayoutError, build_cell_from(table(), schematic, recipe), "did not route");
+}
+
+// Fingers of 295 and 245 nm, odd multiples of the 5 nm grid and narrower than a contact's pad, are centred on
+// their track: every shape still lands on the drawing grid (a resize draw found Activ off it).
+TEST(engine_keeps_narrow_fingers_of_odd_widths_on_the_grid) {
+    std::string text = std::string(INVERTER);
+    text.replace(text.find("w=1120.00n"), 10, "w=295.00n");
+    text.replace(text.find("w=740.00n"), 9, "w=245.00n");
+    CellView view = build_cell_from(table(), parse_cdl(text, "test.cdl"), Recipe{});
+    Coord grid = table().nm("grid");
+    int shapes = 0;
+    for (const auto& [layer, found] : view.cell->flattened())
+        for (const Polygon& polygon : found.polygons) {
+            Rect box = polygon.bbox();
+            for (Coord value : {box.x0, box.y0, box.x1, box.y1}) CHECK_EQUAL(value % grid, Coord(0));
+            ++shapes;
+        }
+    CHECK(shapes > 10);
 }

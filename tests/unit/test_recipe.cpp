@@ -1,5 +1,5 @@
 // ==========================================================================
-// test_recipe.cpp  CDL reader, folding and su_xnx2_1 recipe refusals
+// test_recipe.cpp  CDL reader, folding and su_xnx2_1 drawn by the engine
 // ==========================================================================
 #include <fstream>
 #include <map>
@@ -12,7 +12,7 @@
 #include "cells.hpp"
 #include "check.hpp"
 #include "devices.hpp"
-#include "row.hpp"
+#include "engine.hpp"
 #include "rules.hpp"
 
 using namespace sumcell;
@@ -51,7 +51,7 @@ std::string edited(const std::string& pattern, const std::string& replacement) {
     return std::regex_replace(std::string(XNX), std::regex(pattern), replacement);
 }
 
-CellView build(const std::string& text, RowReport* report = nullptr) {
+CellView build(const std::string& text, BuildReport* report = nullptr) {
     Subckt schematic = parse_cdl(text, "test.cdl");
     return build_cell("su_xnx2_1", table(), schematic, report);
 }
@@ -119,84 +119,61 @@ TEST(cdl_reads_ng_and_m) {
 }
 
 // --------------------------------------------------------------------------
-// Recipe
+// su_xnx2_1 on the engine
 // --------------------------------------------------------------------------
 
+namespace {
+
+int fingers_of(const BuildReport& report, const std::string& device) {
+    int count = 0;
+    for (const auto& finger : report.fingers) count += finger.device == device;
+    return count;
+}
+
+// the test schematic, drawn once for the tests that only read it
+const CellView& drawn(BuildReport* report = nullptr) {
+    static BuildReport kept;
+    static const CellView view = build(XNX, &kept);
+    if (report) *report = kept;
+    return view;
+}
+
+}  // namespace
+
 TEST(recipe_draws_the_test_schematic) {
-    RowReport report;
-    CellView view = build(XNX, &report);
-    CHECK_EQUAL(view.width, Coord(14 * 480));
+    BuildReport report;
+    const CellView& view = drawn(&report);
+    CHECK(view.width <= Coord(16 * 480));
     CHECK_EQUAL(view.height, Coord(3780));
     CHECK_EQUAL(view.pins.size(), std::size_t(6));
     CHECK_EQUAL(view.pins[0].name, std::string("X"));
-    for (const auto& [name, count] : report.fingers) CHECK_EQUAL(count, 1);
+    CHECK_EQUAL(view.pins[3].name, std::string("B"));
+    for (const auto& mos : parse_cdl(XNX, "test.cdl").devices) CHECK_EQUAL(fingers_of(report, mos.name), 1);
+    CHECK_EQUAL(report.order.columns.size(), std::size_t(8));
 }
 
-// MPX stands at the cell's end beside the top track: one finger up to the room the channel leaves, more
-// just past it
-TEST(recipe_folds_just_past_the_single_finger_band) {
-    RowReport first;
-    build(XNX, &first);
-    Coord room = first.room.at("MPX");
-    CHECK(room > 700);
-    auto with = [&](Coord width) {
-        RowReport report;
-        build(edited("MPX (.*) w=700.00n", "MPX $1 w=" + std::to_string(width) + ".00n"), &report);
-        return report.fingers.at("MPX");
-    };
-    CHECK_EQUAL(with(room), 1);
-    CHECK(with(room + 5) >= 2);
-}
-
-TEST(recipe_folds_into_three_fingers) {
-    RowReport first;
-    build(XNX, &first);
-    Coord width = 2 * first.room.at("MPX") + 10;
-    RowReport report;
-    build(edited("MPX (.*) w=700.00n", "MPX $1 w=" + std::to_string(width) + ".00n"), &report);
-    CHECK_EQUAL(report.fingers.at("MPX"), 3);
+// MPX at 4 um folds in its band and the cell still builds
+TEST(recipe_folds_a_wide_device_and_builds) {
+    BuildReport report;
+    CellView view = build(edited("MPX (.*) w=700.00n", "MPX $1 w=4000.00n"), &report);
+    CHECK(fingers_of(report, "MPX") >= 3);
+    CHECK(view.width > drawn().width);
 }
 
 TEST(recipe_draws_an_uneven_ng_and_m) {
-    RowReport report;
-    CellView view = build(edited("MPX (.*) w=700.00n l=130.00n ng=1", "MPX $1 w=1000.00n l=130.00n ng=3"), &report);
-    CHECK(report.fingers.at("MPX") >= 3);
-    CHECK(view.width > 0);
-    RowReport copies;
-    build(edited("MPXN (.*) m=1 w=700.00n", "MPXN $1 m=2 w=400.00n"), &copies);
-    CHECK(copies.fingers.at("MPXN") >= 2);
-}
-
-// MPA1 sits under the poly that joins B and MT2 in the middle of the NMOS row, where the channel leaves
-// the least room
-TEST(recipe_folds_devices_in_the_middle) {
-    RowReport pmos;
-    build(edited("MPA1 (.*) w=520.00n", "MPA1 $1 w=1120.00n"), &pmos);
-    CHECK(pmos.fingers.at("MPA1") >= 2);
-    CHECK_EQUAL(pmos.width, Coord(16 * 480));
-    RowReport nmos;
-    build(edited("MT2 (.*) w=500.00n", "MT2 $1 w=800.00n"), &nmos);
-    CHECK(nmos.fingers.at("MT2") >= 2);
-}
-
-TEST(recipe_refuses_a_device_it_does_not_place) {
-    std::string text = edited("\\.ENDS", "MEXTRA x_core B an VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1\n.ENDS");
-    CHECK_THROWS(LayoutError, build(text), "MEXTRA: in the schematic but not placed");
-}
-
-TEST(recipe_refuses_a_missing_device) {
-    CHECK_THROWS(CdlError, build(edited("MT5 .*\n", "")), "no device MT5");
+    BuildReport report;
+    build(edited("MPX (.*) w=700.00n l=130.00n ng=1", "MPX $1 w=1000.00n l=130.00n ng=3"), &report);
+    CHECK(fingers_of(report, "MPX") >= 3);
 }
 
 // a refusal names the device that was changed and the rule or room that stops it
 TEST(recipe_refuses_a_resize_naming_the_device) {
-    CHECK_THROWS(LayoutError, build(edited("MT8 (.*) w=300.00n", "MT8 $1 w=145.00n")), "MT8: w=145n");
+    CHECK_THROWS(LayoutError, build(edited("MT8 (.*) w=300.00n", "MT8 $1 w=145.00n")), "MT8: 1 fingers of 145 nm");
     CHECK_THROWS(LayoutError, build(edited("MT8 (.*) w=300.00n", "MT8 $1 w=145.00n")), "rule Act_a");
-    CHECK_THROWS(LayoutError, build(edited("MT1 (.*) w=700.00n", "MT1 $1 w=1123.00n")), "MT1: w=1123n is off");
-    CHECK_THROWS(LayoutError, build(edited("MT1 (.*) w=700.00n", "MT1 $1 w=1123.00n")), "rule grid");
+    CHECK_THROWS(LayoutError, build(edited("MT1 (.*) w=700.00n", "MT1 $1 w=1123.00n")), "MT1: width 1123 nm is off");
     CHECK_THROWS(LayoutError, build(edited("MNX (.*) w=600.00n l=130.00n ng=1", "MNX $1 w=600.00n l=130.00n ng=5")),
-                 "MNX: w=600n over ng=5");
-    CHECK_THROWS(LayoutError, build(edited("MT4 (.*) w=500.00n", "MT4 $1 w=60000.00n")), "MT4: w=60000n");
+                 "MNX: 5 fingers of 120 nm");
+    CHECK_THROWS(LayoutError, build(edited("MT4 (.*) w=500.00n", "MT4 $1 w=60000.00n")), "MT4: width 60000 nm needs");
 }
 
 TEST(recipe_refuses_a_gate_net_it_cannot_draw) {
@@ -204,13 +181,9 @@ TEST(recipe_refuses_a_gate_net_it_cannot_draw) {
     CHECK_THROWS(LayoutError, build(edited("MNX X xn_core VSS", "MNX X xq VSS")), "MNX: gate net xq");
 }
 
-TEST(recipe_refuses_wrong_rows_lengths_and_bulks) {
-    CHECK_THROWS(LayoutError, build(edited("MT6 (.*) l=130.00n", "MT6 $1 l=260.00n")), "MT6: l=260n");
+TEST(recipe_refuses_wrong_lengths_and_bulks) {
+    CHECK_THROWS(LayoutError, build(edited("MT6 (.*) l=130.00n", "MT6 $1 l=260.00n")), "MT6: gate length 260 nm");
     CHECK_THROWS(LayoutError, build(edited("MT2 x_core B an VSS", "MT2 x_core B an VDD")), "MT2: bulk VDD");
-    CHECK_THROWS(LayoutError, build(edited("MT2 x_core B an VSS sg13_lv_nmos", "MT2 x_core B an VDD sg13_lv_pmos")),
-                 "MT2: a sg13_lv_pmos cannot sit in the NMOS row");
-    CHECK_THROWS(LayoutError, build(edited("MT4 xn_core B ab VSS", "MT4 xn_core B VDD VSS")),
-                 "MT4: diffusion on VDD cannot sit in the NMOS row");
 }
 
 // the rule_cut fault cuts Cnt_a below its rule: the cell must still build, so that the kit's deck judges it
@@ -223,15 +196,16 @@ TEST(recipe_builds_with_a_contact_cut_below_its_rule) {
     std::istringstream stream(cut);
     RuleTable rules = RuleTable::read(stream, "cut.tsv");
     CellView view = build_cell("su_xnx2_1", rules, parse_cdl(XNX, "test.cdl"));
-    CHECK_EQUAL(view.width, Coord(14 * 480));
+    CHECK(view.width > 0);
 }
 
 TEST(recipe_places_narrow_feedback_devices) {
     CellView view = build(edited("(MT[68] .*)w=300.00n", "$1w=150.00n"));
-    CHECK_EQUAL(view.width, Coord(14 * 480));
+    CHECK(view.width <= Coord(17 * 480));
 }
 
 TEST(recipe_refuses_another_cell) {
     Subckt schematic = parse_cdl(XNX, "test.cdl");
     CHECK_THROWS(LayoutError, build_cell("su_nokit_1", table(), schematic), "no layout recipe");
+    CHECK_THROWS(LayoutError, build_cell("su_fa_1", table(), schematic), "the schematic defines su_xnx2_1");
 }

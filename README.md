@@ -2,13 +2,11 @@
 
 SumCellTestChip is a small standard-cell library and test die for IHP SG13G2. Its cells are the dual-output feedback XOR/XNOR gate and the transmission-gate full adder of the low-power adder article ("Optimising power consumption and delay in full-adder design based on CMOS technology", sections 3 and 4), re-sized to sg13_lv devices at L 0.13 um and 1.2 V, together with latch-array and CAM bits built on the same XOR/XNOR, a footer sleep switch and the CAM periphery.
 
-Every cell starts from a hand-written CDL schematic in `cells/`. The generator `sumcell` (C++17, standard library only) reads the schematic and the rule table `rules/sg13g2_rules.tsv`, which `rules/write_rules.py` writes from the kit's DRC deck, and draws the cell in the frame of sg13g2_stdcell. A cell's recipe gives only the order of its devices. The generator folds each device into the fingers that its row leaves room for, shares diffusion between neighbours and routes the nets in a channel of Metal1 tracks between the rows, so that a resize is an edit of the schematic and a rebuild. A recipe may name up to two nets that run in Metal2 over the rows instead, and may draw a cell as several rows side by side joined in Metal2, as su_fa_1 does. A width that cannot be drawn is refused with a message that names the device. It writes GDSII, a canonical polygon dump and the LEF abstract. The cells abut the kit's own cells and are judged by the kit's DRC and LVS through `signoff`.
+Every cell starts from a hand-written CDL schematic in `cells/`. The generator `sumcell` (C++17, standard library only) reads the schematic and the rule table `rules/sg13g2_rules.tsv`, which `rules/write_rules.py` writes from the kit's DRC deck, and draws the cell in the frame of sg13g2_stdcell. A cell's recipe gives only the order of its pins. The generator folds each device into fingers, finds the order of the gate columns by search and routes the nets on a grid of Metal1 and Metal2 (section 4), so that a resize is an edit of the schematic and a rebuild. A width that cannot be drawn is refused with a message that names the device, and a cell that does not route is refused with the nets that did not route. It writes GDSII, a canonical polygon dump and the LEF abstract. The cells abut the kit's own cells and are judged by the kit's DRC and LVS through `signoff`.
 
 ## 1 Status
 
-The generator, the rule table, the characteriser, su_xnx2_1 and su_fa_1 are built, each with its Liberty at both library corners, its Verilog model and its datasheet. su_fa_1 is 43 sites wide, over the 28 sites of its area row, which stays open in the pending list. The other cells, the routed block and the die are not built yet. Every item that is not built or not met is a row of `signoff/pending`, which CI prints. Some widths that the kit allows are still refused by the generator; they are listed there too. The design and sizing of su_xnx2_1 are described in the su_xnx2_1 Design Notes.
-
-The grid engine of the architecture's section 4 (gate columns placed by search in `src/place.cpp`, a negotiated-congestion router on poly, Metal1 and Metal2 in `src/route.cpp`, and the drawing in `src/engine.cpp`) is built and unit-tested, but `sumcell build` still draws both cells with the row engine (`src/row.cpp`), because the grid engine does not yet route su_fa_1 in one row. The pending row `plan:engine:grid` gives the state.
+The generator, the rule table, the characteriser, su_xnx2_1 and su_fa_1 are built, each with its Liberty at both library corners, its Verilog model and its datasheet. Both cells are drawn in one row by the layout engine of section 4 below: su_xnx2_1 in 15 sites and su_fa_1 in 37 sites, over the 28 sites of its area row, which stays open in the pending list. The other cells, the routed block and the die are not built yet. Every item that is not built or not met is a row of `signoff/pending`, which CI prints. The design and sizing of su_xnx2_1 are described in the su_xnx2_1 Design Notes.
 
 ## 2 Tools
 
@@ -44,7 +42,22 @@ The datasheets in `doc/datasheets` are written by `make datasheet` from the comm
 
 The die's own sign-off (`make die-signoff`) does not fit in the CI budget and runs outside CI. The die is not built yet.
 
-## 4 Repository
+## 4 How a Cell is Drawn
+
+`sumcell build` draws every cell from its CDL and the rule table alone. The cell's recipe in `src/cells.cpp` fixes only the pin order of the LEF. The engine works in the following steps.
+
+1. **Fingers** (`src/place.cpp`). Each device is split into the fewest fingers that its row's band holds, never fewer than the CDL's ng times m. A finger under rule Act_a, or a device that needs more than 16 fingers, is refused with the device named.
+2. **Columns and order** (`src/place.cpp`). A PMOS and an NMOS finger on one gate net share a column under one straight GatPoly. A search bounded by a count of visited orders ranks the column orders by diffusion breaks, then by the most signal nets across a cut, then by net span and gate poly. The three best orders are kept.
+3. **Grid** (`src/engine.cpp`). Seven Metal1 tracks run along the cell, and the Metal2 tracks keep out of a band beside each rail for the block's power grid. A gate and the diffusion beside it start as close as the contact rule allows (0.255 um). Every terminal needs one contact, on any track inside its finger; a gate's poly contact stands where it clears every Activ.
+4. **Routing** (`src/route.cpp`). The nets are routed by negotiated congestion: every round rips up and routes each net again, and shared grid points cost more in each round. Metal1 and the contacts cost least, so Metal2 is taken only where Metal1 cannot carry a net. All cell Metal2 is OBS in the LEF. Shapes of one net that come near each other without touching are joined by the edge that covers the gap, or are kept apart.
+5. **Widening**. Where an order does not route, its gate sides widen by one step (to one Metal1 pitch) at the places where the nets met, and it is routed again. Past 12 sites over its tightest width the next order takes over. A refusal names the nets that did not route and where they met.
+6. **Pins and checks**. A pin is a Metal1 span long enough for two Via1 landings of the block router in every placement and flip. Before the cell is written, any gap of one net under the spacing rule and any piece under the least area refuse it, so no broken cell is written.
+
+The picture below shows su_fa_1 as committed, drawn by KLayout from the GDS with the kit's layer colours (`$PYTHON_EXE doc/draw_cell.py build/gds/su_fa_1.gds doc/su_fa_1.png`). The PMOS row is at the top and the NMOS row at the bottom, with the poly contacts between them.
+
+![su_fa_1 drawn by the layout engine](doc/su_fa_1.png)
+
+## 5 Repository
 
 The layout of the repository is listed in the following table.
 

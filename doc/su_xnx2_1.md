@@ -18,9 +18,7 @@ The feedback pair is weak by width only, so that the pass devices overturn it at
 
 ## 2 Layout
 
-The recipe gives only the order of the devices, from the XN end to the X end: MPXN/MNXN, MT7/MT8, MT1/MT4, MPA2/MNA2, MPA1/MNA1, MT3/MT2, MT5/MT6 and MPX/MNX, with B joined in poly above the PMOS row. The generator folds each device into the fewest fingers that fit the room its row leaves, shares diffusion between neighbours, and routes the nets in a channel of Metal1 tracks between the rows, with poly jumpers where two nets cross. MPA1 sits under the B poly, so it is drawn as three fingers of 375, 375 and 370 nm. The cell is 16 sites (7.68 um by 3.78 um), which equals the area of sg13g2_xor2_1 and sg13g2_xnor2_1 together (row xnx_area, checked by `make area`).
-
-A folded device whose two diffusions are both signals joins the fingers of one net with a Metal1 bar beside the rail. Where its fingers are too narrow to keep the other net's contacts clear of that bar, they move away from it. A device with fewer fingers than its partner in the other row carries its diffusion on to the next device's contact.
+The layout engine (README, section 4) draws the cell from its schematic; the recipe gives only the pin order. Its search finds an order of eight gate columns with two diffusion breaks, from the left: MT1/MT4, MPA2/MNA2, MPA1/MNA1, MT3/MT2, a break, MT5/MT8, MPXN/MNXN, a break, MT7/MT6 and MPX/MNX. Every device is one finger. The cell is 15 sites (7.2 um by 3.78 um), one site under the area of sg13g2_xor2_1 and sg13g2_xnor2_1 together (row xnx_area, checked by `make area`). Three nets take a Metal2 hop. These figures are from `make views` of the commit that replaced the row engine.
 
 ## 3 Sizing Study
 
@@ -48,7 +46,7 @@ The runs on the extracted layout are listed in the following table. Each layout 
 | chosen  | MPA1 1120                    | 16 | 3 / 0 / 12 / 5 | 340.7 | 2.052 | 20.5 |
 | other   | MPA1 900, MT2 400, MT4 400   | 16 | 4 / 0 / 13 / 6 | 341.8 | 2.076 | 20.8 |
 
-The layouts of sets 3 to 7 were not run. With this generator they are wider than 16 sites or refused, because MPA2 sits under the B poly and its folded fingers take more than two extra sites.
+The layouts of sets 3 to 7 were not run. With the row engine of that time they were wider than 16 sites or refused, because MPA2 sat under the B poly and its folded fingers took more than two extra sites. The layout engine that replaced it has not been run on them.
 
 ## 4 Skewed Corners
 

@@ -31,9 +31,9 @@ The signal pins are listed in the following table, read from the pin groups of b
 |---|---|---|---|---|
 | S | output | `((A^B)^CI)` | load 1 to 300 | load 1 to 300 |
 | CO | output | `(((A&B)|(A&CI))|(B&CI))` | load 1 to 300 | load 1 to 300 |
-| A | input |  | 5.473 | 5.331 |
-| B | input |  | 3.571 | 3.484 |
-| CI | input |  | 1.538 | 1.495 |
+| A | input |  | 4.526 | 4.383 |
+| B | input |  | 3.253 | 3.166 |
+| CI | input |  | 1.911 | 1.868 |
 
 ## 4 Sizes and Area
 
@@ -52,9 +52,9 @@ The device widths of the schematic `cells/su_fa_1.cdl` are listed in the followi
 | M3P, M3N, M4P, M4N | transmission gates M3 and M4, to con | 340 | 300 |
 | MPS, MNS, MPCO, MNCO | output inverters | 520 | 400 |
 
-The core T1 to T8 and its input pair keep the sizes of su_xnx2_1, whose datasheet gives the reasoning for them, and the select inverters have the sizes of its output inverters. The layout is two rows of the generator placed side by side and joined in Metal2. The multiplexer row holds the transmission gates, the CI pair, the carry inverter and the output inverters, and the gate row holds the core, its input pair and the select inverters. The select signals p and pn run on Metal2 trunks over both rows, from the select inverters of the gate row to the transmission gates of the multiplexer row, and A is joined in Metal2 from the carry inverter to the input pair.
+The core T1 to T8 and its input pair keep the sizes of su_xnx2_1, whose datasheet gives the reasoning for them, and the select inverters have the sizes of its output inverters. The layout engine draws the adder as one row of 17 gate columns in the order that its search ranks first, with six diffusion breaks. The transmission gates pair the PMOS and NMOS devices that share a gate net, M2P with M4N, M1P with M3N, M3P with M1N and M4P with M2N, so that each column has one straight gate. The cell is 37 sites, over the 28 of its area row: at its tightest the row routes with nets in conflict, and the gate sides widen where the nets meet until it routes.
 
-The cell area is 78.0192 um2 in both Liberty files, and the outline in `lef/su_fa_1.lef` is 20.64 um wide and 3.78 um high. This is more than the limit of spec row fa_area in `signoff/sumcell.limits.toml`, at most 50.8032 um2 (su_fa_1 area, 28 sites, the kit adder of two xor2_1, and2_1 and a21o_1).
+The cell area is 67.1328 um2 in both Liberty files, and the outline in `lef/su_fa_1.lef` is 17.76 um wide and 3.78 um high. This is more than the limit of spec row fa_area in `signoff/sumcell.limits.toml`, at most 50.8032 um2 (su_fa_1 area, 28 sites, the kit adder of two xor2_1, and2_1 and a21o_1).
 
 ## 5 Delay and Transition
 
@@ -62,12 +62,12 @@ The worst arc at three points of the tables is listed in the following table. De
 
 | Corner | Input slew (ns) | Load (pF) | Worst arc | Delay (ns) | Its transition (ns) | Greatest transition (ns) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 0.0186 | 0.001 | A to S rise, B low, CI low | 0.432 | 0.0299 | 0.05702 |
-| typ_1p20V_25C | 0.0966 | 0.0234 | A to S rise, B low, CI low | 0.6097 | 0.2109 | 0.2225 |
-| typ_1p20V_25C | 2.5074 | 0.3 | B to S rise, A high, CI low | 3.56 | 2.547 | 2.551 |
-| slow_1p08V_125C | 0.0186 | 0.001 | A to S rise, B low, CI low | 0.7094 | 0.04838 | 0.09165 |
-| slow_1p08V_125C | 0.0966 | 0.0234 | A to S rise, B low, CI low | 0.9678 | 0.3295 | 0.3504 |
-| slow_1p08V_125C | 2.5074 | 0.3 | B to S rise, A high, CI low | 4.812 | 3.965 | 3.971 |
+| typ_1p20V_25C | 0.0186 | 0.001 | A to S rise, B low, CI low | 0.5397 | 0.04717 | 0.06395 |
+| typ_1p20V_25C | 0.0966 | 0.0234 | A to S rise, B low, CI low | 0.7313 | 0.222 | 0.2634 |
+| typ_1p20V_25C | 2.5074 | 0.3 | B to S rise, A high, CI low | 3.702 | 2.553 | 2.567 |
+| slow_1p08V_125C | 0.0186 | 0.001 | A to S rise, B low, CI low | 0.8868 | 0.0771 | 0.1026 |
+| slow_1p08V_125C | 0.0966 | 0.0234 | A to S rise, B low, CI low | 1.168 | 0.3473 | 0.4492 |
+| slow_1p08V_125C | 2.5074 | 0.3 | B to S rise, A high, CI low | 5.03 | 3.974 | 3.979 |
 
 The table is read from the cell_rise, cell_fall and transition tables of both Liberty files (`make char`).
 
@@ -77,22 +77,22 @@ The internal energy of one input edge, summed over the outputs that switch with 
 
 | Corner | Greatest (fJ) | Input edge | Mean over input edges (fJ) |
 |---|---|---|---|
-| typ_1p20V_25C | 72.11 | A rise, B low, CI low | 33.33 over 24 |
-| slow_1p08V_125C | 57.07 | A rise, B low, CI low | 26.48 over 24 |
+| typ_1p20V_25C | 86.43 | A rise, B low, CI low | 39.08 over 24 |
+| slow_1p08V_125C | 67.98 | A rise, B low, CI low | 30.95 over 24 |
 
 The leakage power by input state is listed in the following table. The mean is the Liberty cell_leakage_power.
 
 | Input state | typ_1p20V_25C (pW) | slow_1p08V_125C (pW) |
 |---|---|---|
-| A low, B low, CI low | 365.9 | 1957 |
-| A low, B low, CI high | 374.2 | 2044 |
-| A low, B high, CI low | 403.4 | 2189 |
-| A low, B high, CI high | 432.8 | 2365 |
-| A high, B low, CI low | 410.7 | 2335 |
-| A high, B low, CI high | 391.4 | 2253 |
-| A high, B high, CI low | 469.3 | 2657 |
-| A high, B high, CI high | 428.9 | 2485 |
-| Mean | 409.6 | 2286 |
+| A low, B low, CI low | 373.6 | 1958 |
+| A low, B low, CI high | 376.8 | 2032 |
+| A low, B high, CI low | 411.1 | 2191 |
+| A low, B high, CI high | 435.4 | 2354 |
+| A high, B low, CI low | 406.2 | 2376 |
+| A high, B low, CI high | 381.8 | 2281 |
+| A high, B high, CI low | 464.8 | 2698 |
+| A high, B high, CI high | 419.3 | 2513 |
+| Mean | 408.6 | 2300 |
 
 Both tables are read from the internal_power and leakage_power groups of the Liberty files (`make char`).
 
@@ -102,13 +102,13 @@ At typ_1p20V_25C the fa_sweep bench drives su_fa_1 and the article's 16-transist
 
 | Supply (V) | Delay (ps) | Power (uW) | PDP (fJ) | Errors | Article adder delay (ps) | Article adder power (uW) | Article adder PDP (fJ) | Article adder errors |
 |---|---|---|---|---|---|---|---|---|
-| 0.6 | 5874 | 0.8262 | 4.853 | 0 | 2943 | 0.08923 | 0.2626 | 0 |
-| 0.7 | 2582 | 1.129 | 2.917 | 0 | 1240 | 0.1037 | 0.1287 | 0 |
-| 0.8 | 1484 | 1.481 | 2.199 | 0 | 708.7 | 0.1276 | 0.09046 | 0 |
-| 0.9 | 987 | 1.882 | 1.857 | 0 | 474.1 | 0.1578 | 0.07481 | 0 |
-| 1.0 | 721 | 2.332 | 1.681 | 0 | 348.9 | 0.1936 | 0.06756 | 0 |
-| 1.1 | 561.4 | 2.835 | 1.591 | 0 | 273.6 | 0.2351 | 0.06432 | 0 |
-| 1.2 | 457.2 | 3.392 | 1.551 | 0 | 224.1 | 0.2824 | 0.0633 | 0 |
+| 0.6 | 7579 | 0.9647 | 7.312 | 0 | 2943 | 0.08923 | 0.2626 | 0 |
+| 0.7 | 3351 | 1.318 | 4.418 | 0 | 1240 | 0.1037 | 0.1287 | 0 |
+| 0.8 | 1895 | 1.73 | 3.278 | 0 | 708.7 | 0.1276 | 0.09046 | 0 |
+| 0.9 | 1244 | 2.199 | 2.736 | 0 | 474.1 | 0.1578 | 0.07481 | 0 |
+| 1.0 | 900.3 | 2.729 | 2.457 | 0 | 348.9 | 0.1936 | 0.06756 | 0 |
+| 1.1 | 696.1 | 3.321 | 2.312 | 0 | 273.6 | 0.2351 | 0.06432 | 0 |
+| 1.2 | 564.1 | 3.98 | 2.245 | 0 | 224.1 | 0.2824 | 0.0633 | 0 |
 
 The figures of su_fa_1 come from `signoff run signoff/sumcell.toml`, spec rows fa_sweep_delay, fa_sweep_power, fa_sweep_pdp and fa_function at points typ_1p20V_25C vdd=0.6 to typ_1p20V_25C vdd=1.2, and those of the article adder from the paper_* lines of `build/signoff/sumcell/spec/fa_sweep/POINT/run.log` of the same run.
 
@@ -116,8 +116,8 @@ The article's Table 7 (section 4) gives the figures of the article's 16-transist
 
 | Supply (V) | su_fa_1 delay (ps) | Table 7 delay (ps) | su_fa_1 power (uW) | Table 7 power (uW) | su_fa_1 PDP (fJ) | Table 7 PDP (fJ) |
 |---|---|---|---|---|---|---|
-| 0.6 | 5874 | 11854 | 0.8262 | 0.23 | 4.853 | 2.77 |
-| 1.2 | 457.2 | 734.69 | 3.392 | 1.09 | 1.551 | 0.8 |
+| 0.6 | 7579 | 11854 | 0.9647 | 0.23 | 7.312 | 2.77 |
+| 1.2 | 564.1 | 734.69 | 3.98 | 1.09 | 2.245 | 0.8 |
 
 Its other rows lie outside the sweep and are listed in the following table.
 
@@ -135,7 +135,7 @@ The kit_compare bench runs the same sequence on su_fa_1 and the kit adder, each 
 
 | Corner | su_fa_1 delay (ps) | kit adder delay (ps) | Delay ratio | su_fa_1 energy (fJ) | kit adder energy (fJ) | Energy ratio |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 457.2 | 232.4 | 1.97 | 814.1 | 519.4 | 1.57 |
-| slow_1p08V_125C | 753.9 | 372.3 | 2.03 | 655.1 | 419.9 | 1.56 |
+| typ_1p20V_25C | 564.1 | 232.4 | 2.43 | 955.2 | 519.4 | 1.84 |
+| slow_1p08V_125C | 930.4 | 372.3 | 2.5 | 764.1 | 419.9 | 1.82 |
 
 Every circuit reached its output levels in every run of the bench. The ratios come from `signoff run signoff/sumcell.toml`, spec rows fa_kit_delay and fa_kit_energy at each corner, and the delays and energies from `build/signoff/sumcell/spec/kit_compare/CORNER/run.log` of the same run.

@@ -19,7 +19,7 @@ The outputs follow the truth table below, which is evaluated from the Liberty fu
 | 1 | 0 | 1 | 0 |
 | 1 | 1 | 0 | 1 |
 
-At DC the highest low level of the core nodes is 0.000158634 % of VDD (at slow_1p08V_125C) and their lowest high level is 99.9998 % of VDD (at slow_1p08V_125C), the worst over the corners of the bench (`signoff run signoff/sumcell.toml`, bench xnx_levels, spec rows xnx_dc_low and xnx_dc_high).
+At DC the highest low level of the core nodes is 0.000162643 % of VDD (at slow_1p08V_125C) and their lowest high level is 99.9998 % of VDD (at slow_1p08V_125C), the worst over the corners of the bench (`signoff run signoff/sumcell.toml`, bench xnx_levels, spec rows xnx_dc_low and xnx_dc_high).
 
 ## 3 Pins
 
@@ -29,8 +29,8 @@ The signal pins are listed in the following table, read from the pin groups of b
 |---|---|---|---|---|
 | X | output | `(A^B)` | load 1 to 300 | load 1 to 300 |
 | XN | output | `!(A^B)` | load 1 to 300 | load 1 to 300 |
-| A | input |  | 3.021 | 2.921 |
-| B | input |  | 3.539 | 3.451 |
+| A | input |  | 3.001 | 2.901 |
+| B | input |  | 3.506 | 3.419 |
 
 ## 4 Sizes and Area
 
@@ -46,7 +46,7 @@ The device widths of the schematic `cells/su_xnx2_1.cdl` are listed in the follo
 
 The feedback pair is made weak by width only, with MT6 and MT8 at the least Activ width and MT5 and MT7 at the width of one contact, so that the pass devices overturn it at every supply of the sweep. The article weakens these devices by doubling their length instead, but in the kit's models a longer sg13_lv device is hardly weaker at the nominal supply and stronger at the low end of the sweep, where a gate sized that way latches in a wrong state. The pass devices started from the article's Table 4 sizes scaled to the kit's gate length and were widened to fill the row. MPA1 is as wide as the kit's drive-1 PMOS, because it must pull an up against MT6 through MT2 at the fs corner. Wider inverters were faster in schematic but do not fit the row at the area of sg13g2_xor2_1 and sg13g2_xnor2_1 together (su_xnx2_1 Design Notes, section 3).
 
-The cell area is 29.0304 um2 in both Liberty files.
+The cell area is 27.216 um2 in both Liberty files.
 
 ## 5 Delay and Transition
 
@@ -54,12 +54,12 @@ The worst arc at three points of the tables is listed in the following table. De
 
 | Corner | Input slew (ns) | Load (pF) | Worst arc | Delay (ns) | Its transition (ns) | Greatest transition (ns) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 0.0186 | 0.001 | A to X rise, B low | 0.3227 | 0.04792 | 0.04793 |
-| typ_1p20V_25C | 0.0966 | 0.0234 | A to X rise, B low | 0.4659 | 0.1541 | 0.1555 |
-| typ_1p20V_25C | 2.5074 | 0.3 | B to X rise, A high | 2.917 | 1.785 | 1.785 |
-| slow_1p08V_125C | 0.0186 | 0.001 | A to X rise, B low | 0.5283 | 0.07337 | 0.07337 |
-| slow_1p08V_125C | 0.0966 | 0.0234 | A to X rise, B low | 0.7287 | 0.2394 | 0.2435 |
-| slow_1p08V_125C | 2.5074 | 0.3 | B to X rise, A high | 3.776 | 2.76 | 2.76 |
+| typ_1p20V_25C | 0.0186 | 0.001 | A to X rise, B low | 0.306 | 0.04864 | 0.04864 |
+| typ_1p20V_25C | 0.0966 | 0.0234 | A to X rise, B low | 0.4453 | 0.1533 | 0.1567 |
+| typ_1p20V_25C | 2.5074 | 0.3 | B to X rise, A high | 2.878 | 1.785 | 1.789 |
+| slow_1p08V_125C | 0.0186 | 0.001 | A to X rise, B low | 0.5019 | 0.0767 | 0.0767 |
+| slow_1p08V_125C | 0.0966 | 0.0234 | A to X rise, B low | 0.6944 | 0.2382 | 0.244 |
+| slow_1p08V_125C | 2.5074 | 0.3 | B to X rise, A high | 3.722 | 2.76 | 2.768 |
 
 The table is read from the cell_rise, cell_fall and transition tables of both Liberty files (`make char`).
 
@@ -69,15 +69,15 @@ The internal energy of one input edge, summed over the outputs that switch with 
 
 | Corner | Greatest (fJ) | Input edge | Mean over input edges (fJ) |
 |---|---|---|---|
-| typ_1p20V_25C | 33.09 | A fall, B high | 24.93 over 8 |
-| slow_1p08V_125C | 25.92 | A fall, B high | 19.35 over 8 |
+| typ_1p20V_25C | 30.65 | A fall, B high | 23.85 over 8 |
+| slow_1p08V_125C | 23.76 | A fall, B high | 18.42 over 8 |
 
 The leakage power by input state is listed in the following table. The mean is the Liberty cell_leakage_power.
 
 | Corner | A low, B low (pW) | A low, B high (pW) | A high, B low (pW) | A high, B high (pW) | Mean (pW) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | 212.2 | 270.8 | 239.1 | 297.7 | 254.9 |
-| slow_1p08V_125C | 1155 | 1476 | 1369 | 1692 | 1423 |
+| typ_1p20V_25C | 216 | 274.6 | 230.8 | 289.3 | 252.7 |
+| slow_1p08V_125C | 1156 | 1477 | 1410 | 1732 | 1444 |
 
 Both tables are read from the internal_power and leakage_power groups of the Liberty files (`make char`).
 
@@ -87,13 +87,13 @@ At typ_1p20V_25C the xnx_sweep bench drives su_xnx2_1 and the article's eight-tr
 
 | Supply (V) | Delay (ps) | Power (uW) | PDP (fJ) | Errors | Core delay (ps) | Core power (uW) | Core PDP (fJ) | Core errors |
 |---|---|---|---|---|---|---|---|---|
-| 0.6 | 4207 | 0.4805 | 2.022 | 0 | 3641 | 0.1603 | 0.5837 | 0 |
-| 0.7 | 1913 | 0.6619 | 1.266 | 0 | 1272 | 0.1667 | 0.212 | 0 |
-| 0.8 | 1104 | 0.8745 | 0.9658 | 0 | 664.7 | 0.1982 | 0.1317 | 0 |
-| 0.9 | 736.2 | 1.118 | 0.8234 | 0 | 421.1 | 0.2409 | 0.1014 | 0 |
-| 1.0 | 538.4 | 1.395 | 0.7508 | 0 | 299.7 | 0.2929 | 0.08779 | 0 |
-| 1.1 | 419 | 1.705 | 0.7144 | 0 | 230.4 | 0.354 | 0.08158 | 0 |
-| 1.2 | 340.7 | 2.052 | 0.6991 | 0 | 187 | 0.4243 | 0.07936 | 0 |
+| 0.6 | 4057 | 0.4579 | 1.858 | 0 | 3641 | 0.1603 | 0.5837 | 0 |
+| 0.7 | 1839 | 0.6306 | 1.159 | 0 | 1272 | 0.1667 | 0.212 | 0 |
+| 0.8 | 1058 | 0.8333 | 0.8813 | 0 | 664.7 | 0.1982 | 0.1317 | 0 |
+| 0.9 | 702.8 | 1.066 | 0.7492 | 0 | 421.1 | 0.2409 | 0.1014 | 0 |
+| 1.0 | 512.5 | 1.33 | 0.6816 | 0 | 299.7 | 0.2929 | 0.08779 | 0 |
+| 1.1 | 398.1 | 1.627 | 0.6475 | 0 | 230.4 | 0.354 | 0.08158 | 0 |
+| 1.2 | 323.3 | 1.958 | 0.633 | 0 | 187 | 0.4243 | 0.07936 | 0 |
 
 The figures of su_xnx2_1 come from `signoff run signoff/sumcell.toml`, spec rows xnx_sweep_delay, xnx_sweep_power, xnx_sweep_pdp and xnx_function at points typ_1p20V_25C vdd=0.6 to typ_1p20V_25C vdd=1.2, and those of the core from the paper_* lines of `build/signoff/sumcell/spec/xnx_sweep/POINT/run.log` of the same run.
 
@@ -112,7 +112,7 @@ The kit_compare bench runs the same sequence on su_xnx2_1, sg13g2_xor2_1 and sg1
 
 | Corner | su_xnx2_1 delay (ps) | sg13g2_xor2_1 delay (ps) | sg13g2_xnor2_1 delay (ps) | Delay ratio | su_xnx2_1 energy (fJ) | sg13g2_xor2_1 energy (fJ) | sg13g2_xnor2_1 energy (fJ) | Energy ratio |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 340.7 | 92.3 | 82.85 | 3.69 | 246.2 | 72.65 | 71.44 | 1.71 |
-| slow_1p08V_125C | 561 | 149.3 | 135.9 | 3.76 | 196.2 | 59.27 | 58.14 | 1.67 |
+| typ_1p20V_25C | 323.3 | 92.3 | 82.85 | 3.5 | 235 | 72.65 | 71.44 | 1.63 |
+| slow_1p08V_125C | 533 | 149.3 | 135.9 | 3.57 | 186.5 | 59.27 | 58.14 | 1.59 |
 
 Every cell reached its output levels in every run of the bench. The ratios come from `signoff run signoff/sumcell.toml`, spec rows xnx_kit_delay and xnx_kit_energy at each corner, and the delays and energies from `build/signoff/sumcell/spec/kit_compare/CORNER/run.log` of the same run.
