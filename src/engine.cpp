@@ -542,22 +542,6 @@ long double union_area(const std::vector<Rect>& rects) {
     return area;
 }
 
-// the region between two rectangles that do not touch: the strip where their projections overlap, or the
-// corner square between them
-Rect between(const Rect& a, const Rect& b) {
-    Coord x0 = std::min(a.x1, b.x1), x1 = std::max(a.x0, b.x0);
-    Coord y0 = std::min(a.y1, b.y1), y1 = std::max(a.y0, b.y0);
-    if (x0 > x1) {  // x projections overlap
-        x0 = std::max(a.x0, b.x0);
-        x1 = std::min(a.x1, b.x1);
-    }
-    if (y0 > y1) {
-        y0 = std::max(a.y0, b.y0);
-        y1 = std::min(a.y1, b.y1);
-    }
-    return Rect(x0, y0, x1, y1);
-}
-
 // true where the rectangles cover the region whole
 bool covered(const Rect& region, const std::vector<Rect>& rects) {
     if (region.empty()) return true;
@@ -978,12 +962,11 @@ CellView build_cell_from(const RuleTable& rules, const Subckt& schematic, const 
             throw LayoutError(mos.name + ": bulk " + mos.bulk + "; a " + (mos.pmos() ? "PMOS" : "NMOS") +
                               " body stays on " + (mos.pmos() ? "VDD" : "VSS"));
     }
-    std::map<std::string, int> uses;
+    // a gate net is driven from a diffusion or a port; gates alone would float
+    std::set<std::string> driven(schematic.ports.begin(), schematic.ports.end());
+    for (const Mos& mos : schematic.devices) driven.insert({mos.source, mos.drain});
     for (const Mos& mos : schematic.devices)
-        for (const std::string* net : {&mos.gate, &mos.source, &mos.drain}) ++uses[*net];
-    for (const std::string& port : schematic.ports) ++uses[port];
-    for (const Mos& mos : schematic.devices)
-        if (uses[mos.gate] < 2) throw LayoutError(mos.name + ": gate net " + mos.gate + " connects to nothing else");
+        if (!driven.count(mos.gate)) throw LayoutError(mos.name + ": gate net " + mos.gate + " connects to nothing else");
     std::vector<Finger> fingers = fold_devices(schematic, dims.p_top - dims.p_bottom, dims.n_top - dims.n_bottom,
                                                rules.nm("Act_a"), dims.grid);
     SearchLimits limits;

@@ -22,21 +22,6 @@ Coord gap(const Rect& a, const Rect& b) {
     return std::max(dx, dy);
 }
 
-namespace {
-
-bool too_close(const Rect& a, const Rect& b, Coord space) {
-    Coord dx = std::max<Coord>(0, std::max(a.x0 - b.x1, b.x0 - a.x1));
-    Coord dy = std::max<Coord>(0, std::max(a.y0 - b.y1, b.y0 - a.y1));
-    if (dx > 0 && dy > 0) return dx * dx + dy * dy < space * space;
-    return std::max(dx, dy) < space;
-}
-
-bool touching(const Rect& a, const Rect& b) { return a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1; }
-
-bool overlaps_strictly(const Rect& a, const Rect& b) {
-    return a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1;
-}
-
 // the region between two rectangles that do not touch: the strip where their projections overlap, or the
 // corner box between them
 Rect between(const Rect& a, const Rect& b) {
@@ -51,6 +36,21 @@ Rect between(const Rect& a, const Rect& b) {
         y1 = std::min(a.y1, b.y1);
     }
     return Rect(x0, y0, x1, y1);
+}
+
+namespace {
+
+bool too_close(const Rect& a, const Rect& b, Coord space) {
+    Coord dx = std::max<Coord>(0, std::max(a.x0 - b.x1, b.x0 - a.x1));
+    Coord dy = std::max<Coord>(0, std::max(a.y0 - b.y1, b.y0 - a.y1));
+    if (dx > 0 && dy > 0) return dx * dx + dy * dy < space * space;
+    return std::max(dx, dy) < space;
+}
+
+bool touching(const Rect& a, const Rect& b) { return a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1; }
+
+bool overlaps_strictly(const Rect& a, const Rect& b) {
+    return a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1;
 }
 
 bool contains(const Rect& outer, const Rect& inner) {

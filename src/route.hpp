@@ -99,4 +99,8 @@ private:
 // distance between the edges of two rectangles; 0 where they touch or overlap
 Coord gap(const Rect& a, const Rect& b);
 
+// the region between two rectangles that do not touch: the strip where their projections overlap, or the
+// corner box between them
+Rect between(const Rect& a, const Rect& b);
+
 }  // namespace sumcell

@@ -24,7 +24,9 @@ SUPPLY = 1.2
 # The simulated figure must lie within a factor of 1.5 of the hand figure,
 # so a factor of 2 either way fails. When this check was written, the hand
 # figure was 1.587 uW against 2.052 uW simulated (ratio 1.29), and the
-# contention described below accounts for most of the gap.
+# contention described below accounts for most of the gap. With the wiring of
+# the cell as the layout engine draws it, the figures are 1.548 uW and
+# 1.958 uW (ratio 1.27).
 TOLERANCE = 1.5
 
 # The written wiring of a node may differ this much from the extraction
@@ -167,12 +169,12 @@ Node = namedtuple("Node", "name load wiring gate junction channel rises")
 
 NODES = (
     #    node       load   wiring  gate   junction  channel  rises
-    Node("an",      0.000, 1.598,  2.672, 0.946,    0.308,   4),  # gates MPA2 MNA2, diffusions MPA1 MNA1 MT2 MT3
-    Node("ab",      0.000, 0.649,  1.007, 0.770,    0.308,   4),  # diffusions MPA2 MNA2 MT1 MT4
-    Node("x_core",  0.000, 4.396,  3.605, 0.591,    0.308,   4),  # gates MT5 MT8 MPXN MNXN, diffusions MT1 MT2 MT7 MT6
-    Node("xn_core", 0.000, 4.416,  3.605, 0.591,    0.308,   4),  # gates MT7 MT6 MPX MNX, diffusions MT3 MT4 MT5 MT8
-    Node("X",       2.100, 0.334,  0.599, 0.451,    0.000,   4),  # diffusions MPX MNX
-    Node("XN",      2.100, 0.349,  0.599, 0.451,    0.000,   4),  # diffusions MPXN MNXN
+    Node("an",      0.000, 1.957,  2.672, 0.946,    0.308,   4),  # gates MPA2 MNA2, diffusions MPA1 MNA1 MT2 MT3
+    Node("ab",      0.000, 0.894,  1.007, 0.770,    0.308,   4),  # diffusions MPA2 MNA2 MT1 MT4
+    Node("x_core",  0.000, 3.610,  3.605, 0.591,    0.308,   4),  # gates MT5 MT8 MPXN MNXN, diffusions MT1 MT2 MT7 MT6
+    Node("xn_core", 0.000, 3.127,  3.605, 0.591,    0.308,   4),  # gates MT7 MT6 MPX MNX, diffusions MT3 MT4 MT5 MT8
+    Node("X",       2.100, 0.488,  0.599, 0.451,    0.000,   4),  # diffusions MPX MNX
+    Node("XN",      2.100, 0.851,  0.599, 0.451,    0.000,   4),  # diffusions MPXN MNXN
 )
 
 # Left out of the hand figure:

@@ -321,6 +321,23 @@ TEST(router_keeps_a_net_from_shutting_out_its_own_contact) {
     CHECK(uses(result, 0, 10));
 }
 
+// Two nets that both need the only middle node never settle; with a stall of 5 rounds the router gives up
+// 5 rounds after its best round instead of running all 200.
+TEST(router_gives_up_after_its_stall_count) {
+    std::vector<Resource> res = strip(false);
+    res[7].barred = true;
+    NetRequest one{"one", {{{0, {}}}, {{2, {}}}}, {}};
+    NetRequest two{"two", {{{1, {}}}}, {}};
+    RouteLimits limits;
+    limits.stall = 5;
+    RouteResult result = Router(res, spacing()).route({one, two}, limits);
+    CHECK(!result.routed);
+    CHECK(result.iterations <= 7);
+    CHECK(result.iterations >= 6);
+    RouteResult full = Router(res, spacing()).route({one, two}, RouteLimits{});
+    CHECK_EQUAL(full.iterations, 200);
+}
+
 TEST(gap_is_euclidean_across_a_corner) {
     CHECK_EQUAL(gap(Rect(0, 0, 100, 100), Rect(300, 0, 400, 100)), Coord(200));
     CHECK_EQUAL(gap(Rect(0, 0, 100, 100), Rect(130, 140, 200, 200)), Coord(50));

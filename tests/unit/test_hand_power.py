@@ -68,8 +68,10 @@ def test_rises_match_the_bench_sequence():
     assert hand_power.stale_rises(hand_power.rises(a, b, first, last)) == []
 
 
+# 185.74 fJ over the six nodes' rises (33.89 + 17.16 + 46.74 + 43.95 + 20.95 + 23.05, C V^2 at 1.2 V)
+# in the 120 ns window
 def test_hand_figure():
-    assert HAND_UW == pytest.approx(1.587, abs=5e-4)
+    assert HAND_UW == pytest.approx(1.548, abs=5e-4)
 
 
 def test_junction_swing_at_zero_grading_is_the_zero_bias_value():
@@ -209,14 +211,14 @@ def test_unparsed_device_fails(tmp_path):
 
 def test_coupling_of_the_core_nodes_counts_twice():
     wiring = hand_power.extracted_wiring(CASES / "hand_power_extracted.spice")
-    assert wiring["x_core"] == pytest.approx(1.53118 + 2 * 1.43241)
+    assert wiring["x_core"] == pytest.approx(2.70244 + 2 * 0.45378)
     assert hand_power.stale_wiring(wiring) == []
 
 
 @pytest.mark.parametrize("scale, status", [(1.029, 0), (1.031, 2), (0.971, 0), (0.969, 2)])
 def test_wiring_drift_edges(tmp_path, scale, status):
     inputs(tmp_path)
-    edit(tmp_path / "extracted.spice", "Cw1 an VSS 1.598e-15", f"Cw1 an VSS {1.598e-15 * scale:.6e}")
+    edit(tmp_path / "extracted.spice", "Cw1 an VSS 1.957e-15", f"Cw1 an VSS {1.957e-15 * scale:.6e}")
     assert run(tmp_path, 2.05) == status
 
 
@@ -234,7 +236,7 @@ def test_extraction_of_another_cell_fails(tmp_path):
 
 def test_garbled_capacitance_fails(tmp_path):
     inputs(tmp_path)
-    edit(tmp_path / "extracted.spice", "1.43241e-15", "1.43241q-15")
+    edit(tmp_path / "extracted.spice", "4.5378e-16", "4.5378q-16")
     assert run(tmp_path, 2.05) == 2
 
 

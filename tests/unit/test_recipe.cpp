@@ -179,6 +179,8 @@ TEST(recipe_refuses_a_resize_naming_the_device) {
 TEST(recipe_refuses_a_gate_net_it_cannot_draw) {
     CHECK_THROWS(LayoutError, build(edited("MPA1 an A VDD", "MPA1 an Q VDD")), "MPA1: gate net Q connects to nothing else");
     CHECK_THROWS(LayoutError, build(edited("MNX X xn_core VSS", "MNX X xq VSS")), "MNX: gate net xq");
+    // two gates on one net that no diffusion or port drives
+    CHECK_THROWS(LayoutError, build(edited("(MPX|MNX) X xn_core", "$1 X xq")), "gate net xq connects to nothing else");
 }
 
 TEST(recipe_refuses_wrong_lengths_and_bulks) {
