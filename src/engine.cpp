@@ -31,7 +31,6 @@ bool is_power(const std::string& net) { return net == "VDD" || net == "VSS"; }
 struct Dims {
     Coord grid, gate_half, cont_half, pad_half, poly_pad_half, contact_side, dogbone_side, activ_reach, endcap;
     Coord side_step;  // what widens a gate's side from the contact rule to one Metal1 pitch
-    Coord track_step;  // least step between routing tracks in x, as between a gate and its contact
     Coord break_pitch, edge, m1_half, m1_cap, via_half, via_m1_side, via_m1_end, m2_half, m2_end, cont_poly_activ;
     Coord poly_activ, height, site, rail_half, n_bottom, p_top, n_top, p_bottom, n_primary, p_primary, channel;
     Coord router_via_end, router_pad_half, metal2_track;
@@ -53,7 +52,6 @@ struct Dims {
         side_step       = std::max<Coord>(grid, rules.nm("M1_a") + rules.nm("M1_b") - contact_side);
         dogbone_side    = std::max(contact_side, gate_half + rules.nm("Gat_d") + pad_half);
         activ_reach     = std::max<Coord>(0, rules.nm("Act_c") - rules.nm("Cnt_f") - cont_half);
-        track_step      = gate_half + rules.nm("Cnt_f") + cont_half;
         endcap          = rules.nm("Gat_c");
         break_pitch     = 2 * pad_half + rules.nm("Act_b");
         edge            = pad_half + (rules.nm("Act_b") + 1) / 2;
@@ -202,7 +200,7 @@ Geometry place_columns(const Dims& dims, const std::vector<Finger>& fingers, con
         geo.xs.push_back(all[i]);
         if (i + 1 == all.size()) break;
         Coord step = all[i + 1] - all[i];
-        int extra = static_cast<int>(step / dims.track_step) - 1;
+        int extra = static_cast<int>(step / dims.contact_side) - 1;  // tracks as close as a gate and its contact
         for (int e = 1; e <= extra; ++e)
             geo.xs.push_back(all[i] + (step * e / (extra + 1)) / dims.grid * dims.grid);
     }
@@ -584,8 +582,6 @@ std::vector<std::vector<Rect>> islands(const std::vector<Rect>& rects) {
 struct Attempt {
     bool routed = false;
     std::string failure;
-    std::vector<std::string> nets;
-    Coord cut = 0;
     std::map<Coord, int> congestion;
     CellView view;
     int metal2_nets = 0;
@@ -730,8 +726,6 @@ Attempt attempt(const RuleTable& rules, const Dims& dims, const Subckt& schemati
     Router router(grid.resources, dims.spacing);
     RouteResult routed = router.route(requests, RouteLimits{});
     if (!routed.routed) {
-        out.nets = routed.failed;
-        out.cut  = routed.cut;
         out.congestion = routed.congestion;
         std::ostringstream text;
         text << "nets";

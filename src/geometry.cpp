@@ -134,6 +134,20 @@ bool Rect::contains(const Rect& other) const {
     return x0 <= other.x0 && other.x1 <= x1 && y0 <= other.y0 && other.y1 <= y1;
 }
 
+Rect between(const Rect& a, const Rect& b) {
+    Coord x0 = std::min(a.x1, b.x1), x1 = std::max(a.x0, b.x0);
+    Coord y0 = std::min(a.y1, b.y1), y1 = std::max(a.y0, b.y0);
+    if (x0 > x1) {
+        x0 = std::max(a.x0, b.x0);
+        x1 = std::min(a.x1, b.x1);
+    }
+    if (y0 > y1) {
+        y0 = std::max(a.y0, b.y0);
+        y1 = std::min(a.y1, b.y1);
+    }
+    return Rect(x0, y0, x1, y1);
+}
+
 Rect bounding(const Rect& a, const Rect& b) {
     return Rect(std::min(a.x0, b.x0), std::min(a.y0, b.y0), std::max(a.x1, b.x1), std::max(a.y1, b.y1));
 }

@@ -43,6 +43,9 @@ struct Rect {
 
 Rect bounding(const Rect& a, const Rect& b);
 double distance(const Rect& a, const Rect& b);  // Euclidean gap between edges, 0 where they touch or overlap
+// the region between two rectangles that do not touch: the strip where their projections overlap, or the
+// corner box between them
+Rect between(const Rect& a, const Rect& b);
 
 struct Polygon {
     std::vector<Point> points;

@@ -22,22 +22,6 @@ Coord gap(const Rect& a, const Rect& b) {
     return std::max(dx, dy);
 }
 
-// the region between two rectangles that do not touch: the strip where their projections overlap, or the
-// corner box between them
-Rect between(const Rect& a, const Rect& b) {
-    Coord x0 = std::min(a.x1, b.x1), x1 = std::max(a.x0, b.x0);
-    Coord y0 = std::min(a.y1, b.y1), y1 = std::max(a.y0, b.y0);
-    if (x0 > x1) {
-        x0 = std::max(a.x0, b.x0);
-        x1 = std::min(a.x1, b.x1);
-    }
-    if (y0 > y1) {
-        y0 = std::max(a.y0, b.y0);
-        y1 = std::min(a.y1, b.y1);
-    }
-    return Rect(x0, y0, x1, y1);
-}
-
 namespace {
 
 bool too_close(const Rect& a, const Rect& b, Coord space) {
@@ -51,10 +35,6 @@ bool touching(const Rect& a, const Rect& b) { return a.x0 <= b.x1 && b.x0 <= a.x
 
 bool overlaps_strictly(const Rect& a, const Rect& b) {
     return a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1;
-}
-
-bool contains(const Rect& outer, const Rect& inner) {
-    return outer.x0 <= inner.x0 && outer.y0 <= inner.y0 && outer.x1 >= inner.x1 && outer.y1 >= inner.y1;
 }
 
 constexpr double unusable = std::numeric_limits<double>::infinity();
@@ -161,7 +141,7 @@ Router::Router(std::vector<Resource> resources, const Spacing& spacing)
             const Resource& candidate = resources_[left[i]];
             if (!candidate.node && candidate.a >= 0 && !candidate.pad)
                 for (const Shape& shape : candidate.shapes)
-                    if (shape.layer == pair.layer && contains(shape.rect, region) && touching(shape.rect, pair.one) &&
+                    if (shape.layer == pair.layer && shape.rect.contains(region) && touching(shape.rect, pair.one) &&
                         touching(shape.rect, pair.two))
                         edge = left[i];
             ++i;
@@ -216,7 +196,6 @@ RouteResult Router::route(const std::vector<NetRequest>& nets, const RouteLimits
         return total;
     };
 
-    int fewest = 0, fewest_at = 0;  // least shared resources after a round, and that round
     for (int iteration = 0; iteration < limits.iterations; ++iteration) {
         result.iterations = iteration + 1;
         std::set<std::string> unreachable;
@@ -432,14 +411,6 @@ RouteResult Router::route(const std::vector<NetRequest>& nets, const RouteLimits
         }
         if (failed.empty()) {
             result.routed = true;
-            return result;
-        }
-        int shared = 0;
-        for (const auto& [x, count] : congestion) shared += count;
-        if (iteration == 0 || shared < fewest) {
-            fewest = shared;
-            fewest_at = iteration;
-        } else if (iteration - fewest_at >= limits.stall) {
             return result;
         }
         present_factor = std::min(present_factor * 1.5, 1000.0);

@@ -64,7 +64,6 @@ struct RouteResult {
 struct RouteLimits {
     int iterations = 200;    // rounds of rip-up and re-route
     double history = 5.0;    // cost added to a resource for every round that ends with it shared
-    int stall      = 200;    // rounds without fewer shared resources before the router gives up
 };
 
 // spacing[a][b]: the least distance between shapes on layers a and b of different nets, 0 where the
@@ -98,9 +97,5 @@ private:
 
 // distance between the edges of two rectangles; 0 where they touch or overlap
 Coord gap(const Rect& a, const Rect& b);
-
-// the region between two rectangles that do not touch: the strip where their projections overlap, or the
-// corner box between them
-Rect between(const Rect& a, const Rect& b);
 
 }  // namespace sumcell

@@ -180,6 +180,21 @@ Spacing spacing() {
     return s;
 }
 
+// a Metal1 node 200 nm square at (x, y) that stands on itself, and an edge between two nodes
+void metal1_node(std::vector<Resource>& res, int id, Coord x, Coord y) {
+    res[id].node = true;
+    res[id].x    = x;
+    res[id].shapes.push_back({R_METAL1, Rect(x - 100, y - 100, x + 100, y + 100)});
+    res[id].anchor[R_METAL1] = id;
+}
+
+void metal1_edge(std::vector<Resource>& res, int id, int a, int b, Rect rect, double cost = 1) {
+    res[id].a    = a;
+    res[id].b    = b;
+    res[id].cost = cost;
+    res[id].shapes.push_back({R_METAL1, rect});
+}
+
 bool uses(const RouteResult& result, int net, int r) {
     return std::find(result.used[net].begin(), result.used[net].end(), r) != result.used[net].end();
 }
@@ -251,24 +266,14 @@ TEST(router_moves_a_contact_off_the_track_another_net_needs) {
 // the pair is closable by it. Two vertical edges 250 nm apart have no edge that covers their gap: a notch.
 TEST(router_closes_a_gap_by_the_edge_that_covers_it_and_refuses_a_notch) {
     std::vector<Resource> res(8);
-    auto node = [&](int id, Coord x, Coord y) {
-        res[id].node = true;
-        res[id].x    = x;
-        res[id].shapes.push_back({R_METAL1, Rect(x - 100, y - 100, x + 100, y + 100)});
-    };
-    auto edge = [&](int id, int a, int b, Rect rect) {
-        res[id].a = a;
-        res[id].b = b;
-        res[id].shapes.push_back({R_METAL1, rect});
-    };
-    node(0, 0, 0);       // P
-    node(1, 0, 1000);    // Q
-    node(2, 250, 0);     // R
-    node(3, 250, 1000);  // S
-    edge(4, 0, 1, Rect(-100, 0, 100, 1000));    // P-Q
-    edge(5, 2, 3, Rect(150, 0, 350, 1000));     // R-S
-    edge(6, 0, 2, Rect(0, -100, 250, 100));     // P-R
-    edge(7, 1, 3, Rect(0, 900, 250, 1100));     // Q-S
+    metal1_node(res, 0, 0, 0);       // P
+    metal1_node(res, 1, 0, 1000);    // Q
+    metal1_node(res, 2, 250, 0);     // R
+    metal1_node(res, 3, 250, 1000);  // S
+    metal1_edge(res, 4, 0, 1, Rect(-100, 0, 100, 1000));  // P-Q
+    metal1_edge(res, 5, 2, 3, Rect(150, 0, 350, 1000));   // R-S
+    metal1_edge(res, 6, 0, 2, Rect(0, -100, 250, 100));   // P-R
+    metal1_edge(res, 7, 1, 3, Rect(0, 900, 250, 1100));   // Q-S
     Router router(res, spacing());
     auto closable_by = [&](int r, int other) {
         for (auto [s, e] : router.closable(r))
@@ -288,28 +293,16 @@ TEST(router_closes_a_gap_by_the_edge_that_covers_it_and_refuses_a_notch) {
 // Taking M first would shut T out; the router keeps off M until T is joined and goes round by N.
 TEST(router_keeps_a_net_from_shutting_out_its_own_contact) {
     std::vector<Resource> res(11);
-    auto node = [&](int id, Coord x, Coord y) {
-        res[id].node = true;
-        res[id].x    = x;
-        res[id].shapes.push_back({R_METAL1, Rect(x - 100, y - 100, x + 100, y + 100)});
-        res[id].anchor[R_METAL1] = id;
-    };
-    auto edge = [&](int id, int a, int b, Rect rect, double cost) {
-        res[id].a    = a;
-        res[id].b    = b;
-        res[id].cost = cost;
-        res[id].shapes.push_back({R_METAL1, rect});
-    };
-    node(0, 0, 0);        // A
-    node(1, 1000, 0);     // M
-    node(2, 2000, 0);     // B
-    node(3, 1000, 3000);  // N
-    node(8, 1200, 1000);  // T
-    edge(4, 0, 1, Rect(0, -100, 1000, 100), 1);
-    edge(5, 1, 2, Rect(1000, -100, 2000, 100), 1);
-    edge(6, 0, 3, Rect(0, 2900, 1000, 3100), 10);
-    edge(7, 3, 2, Rect(1000, 2900, 2000, 3100), 10);
-    edge(9, 8, 2, Rect(1200, 900, 2000, 1100), 1);
+    metal1_node(res, 0, 0, 0);        // A
+    metal1_node(res, 1, 1000, 0);     // M
+    metal1_node(res, 2, 2000, 0);     // B
+    metal1_node(res, 3, 1000, 3000);  // N
+    metal1_node(res, 8, 1200, 1000);  // T
+    metal1_edge(res, 4, 0, 1, Rect(0, -100, 1000, 100));
+    metal1_edge(res, 5, 1, 2, Rect(1000, -100, 2000, 100));
+    metal1_edge(res, 6, 0, 3, Rect(0, 2900, 1000, 3100), 10);
+    metal1_edge(res, 7, 3, 2, Rect(1000, 2900, 2000, 3100), 10);
+    metal1_edge(res, 9, 8, 2, Rect(1200, 900, 2000, 1100));
     res[10].shapes.push_back({R_METAL1, Rect(1120, 170, 1280, 1080)});  // T's contact, 70 nm above M
     res[10].pad = true;
     res[10].anchor[R_METAL1] = 8;
@@ -319,23 +312,6 @@ TEST(router_keeps_a_net_from_shutting_out_its_own_contact) {
     CHECK(uses(result, 0, 3));
     CHECK(!uses(result, 0, 1));
     CHECK(uses(result, 0, 10));
-}
-
-// Two nets that both need the only middle node never settle; with a stall of 5 rounds the router gives up
-// 5 rounds after its best round instead of running all 200.
-TEST(router_gives_up_after_its_stall_count) {
-    std::vector<Resource> res = strip(false);
-    res[7].barred = true;
-    NetRequest one{"one", {{{0, {}}}, {{2, {}}}}, {}};
-    NetRequest two{"two", {{{1, {}}}}, {}};
-    RouteLimits limits;
-    limits.stall = 5;
-    RouteResult result = Router(res, spacing()).route({one, two}, limits);
-    CHECK(!result.routed);
-    CHECK(result.iterations <= 7);
-    CHECK(result.iterations >= 6);
-    RouteResult full = Router(res, spacing()).route({one, two}, RouteLimits{});
-    CHECK_EQUAL(full.iterations, 200);
 }
 
 TEST(gap_is_euclidean_across_a_corner) {

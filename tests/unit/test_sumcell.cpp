@@ -331,6 +331,17 @@ TEST(rect_normalises_corners) {
     CHECK(!Rect(0, 0, 10, 10).contains(Rect(0, 0, 11, 10)));
 }
 
+// the gap between two rectangles: the strip where they face each other, in either order, or the corner box
+TEST(between_two_rects_is_the_facing_strip_or_the_corner_box) {
+    const Rect left(0, 0, 100, 200), right(150, 50, 300, 400);
+    const Rect strip = between(left, right);
+    CHECK(strip.x0 == 100 && strip.x1 == 150 && strip.y0 == 50 && strip.y1 == 200);
+    const Rect back = between(right, left);
+    CHECK(back.x0 == 100 && back.x1 == 150 && back.y0 == 50 && back.y1 == 200);
+    const Rect corner = between(Rect(0, 0, 100, 100), Rect(130, 140, 200, 200));
+    CHECK(corner.x0 == 100 && corner.x1 == 130 && corner.y0 == 100 && corner.y1 == 140);
+}
+
 TEST(canonical_polygon) {
     const Polygon clockwise{{{0, 0}, {0, 100}, {0, 100}, {100, 100}, {100, 50}, {100, 0}}};
     CHECK_EQUAL(point_list(canonical(clockwise)), "0,0 100,0 100,100 0,100");
