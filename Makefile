@@ -122,7 +122,7 @@ cross: $(PYTHON)
 	$(PYTHON) tests/energy_check.py
 	$(PYTHON) tests/ripple_check.py
 
-# outside the specification: gates the skewed case that the sized cell clears, prints the other misses
+# outside the specification: gates the skewed cases that the sized cells clear, prints the other misses
 skew:
 	bash tests/skew_probe.sh
 

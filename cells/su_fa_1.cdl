@@ -6,22 +6,24 @@
 * complement pn, which drive the transmission gates M1 to M4 of the
 * article. These select sn = !S and con = !CO from the buffered inputs,
 * and output inverters restore S and CO. A second inverter on A gives the
-* carry gates their own A', so that pin A drives gates only.
+* carry gates their own A', so that pin A drives gates only. The core and the
+* select inverters carry the widths of the sizing study with the least worst
+* delay among the layouts that route (design notes of su_fa_1, section 3).
 
 .SUBCKT su_fa_1 S CO A B CI VDD VSS
 *.PININFO A:I B:I CI:I S:O CO:O VDD:B VSS:B
 
 * input inverter pair of the core, A to an to ab
 MPA1 an      A       VDD VDD sg13_lv_pmos m=1 w=1120.00n l=130.00n ng=1
-MNA1 an      A       VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
-MPA2 ab      an      VDD VDD sg13_lv_pmos m=1 w=520.00n l=130.00n ng=1
-MNA2 ab      an      VSS VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MNA1 an      A       VSS VSS sg13_lv_nmos m=1 w=900.00n l=130.00n ng=1
+MPA2 ab      an      VDD VDD sg13_lv_pmos m=1 w=1000.00n l=130.00n ng=1
+MNA2 ab      an      VSS VSS sg13_lv_nmos m=1 w=900.00n l=130.00n ng=1
 
 * pass devices, T1 to T4
-MT1  x_core  B       ab  VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
-MT2  x_core  B       an  VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
-MT3  xn_core B       an  VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
-MT4  xn_core B       ab  VSS sg13_lv_nmos m=1 w=500.00n l=130.00n ng=1
+MT1  x_core  B       ab  VDD sg13_lv_pmos m=1 w=1000.00n l=130.00n ng=1
+MT2  x_core  B       an  VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MT3  xn_core B       an  VDD sg13_lv_pmos m=1 w=1000.00n l=130.00n ng=1
+MT4  xn_core B       ab  VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 
 * feedback pair, T5 with T8 from x_core to xn_core, T7 with T6 back
 MT5  xn_core x_core  VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
@@ -30,10 +32,10 @@ MT7  x_core  xn_core VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MT6  x_core  xn_core VSS VSS sg13_lv_nmos m=1 w=150.00n l=130.00n ng=1
 
 * select inverters, p = A ^ B and pn
-MPP  p       xn_core VDD VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
-MNP  p       xn_core VSS VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
-MPPN pn      x_core  VDD VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
-MNPN pn      x_core  VSS VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
+MPP  p       xn_core VDD VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=1
+MNP  p       xn_core VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MPPN pn      x_core  VDD VDD sg13_lv_pmos m=1 w=900.00n l=130.00n ng=1
+MNPN pn      x_core  VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 
 * carry input inverter, A to ai, and carry-in pair, CI to cn to cb
 MPA3 ai      A       VDD VDD sg13_lv_pmos m=1 w=340.00n l=130.00n ng=1

@@ -276,7 +276,7 @@ The findings of the third review are listed in the following table.
        closer than the spacing rule are joined by the edge that covers the
        gap, or kept apart as a notch.
      - ``router_closes_a_gap_by_the_edge_that_covers_it_and_refuses_a_notch``.
-     - Built; su_fa_1 still needs 37 sites (``spec:fa_area``).
+     - Built; su_fa_1 still needs 38 sites after the re-size (``spec:fa_area``).
    * - DR-20
      - medium
      - A net that routes past its own contact not yet joined leaves a notch

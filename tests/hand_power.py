@@ -25,8 +25,9 @@ SUPPLY = 1.2
 # so a factor of 2 either way fails. When this check was written, the hand
 # figure was 1.587 uW against 2.052 uW simulated (ratio 1.29), and the
 # contention described below accounts for most of the gap. With the wiring of
-# the cell as the layout engine draws it, the figures are 1.548 uW and
-# 1.958 uW (ratio 1.27).
+# the cell as the layout engine draws it, the figures were 1.548 uW and
+# 1.958 uW (ratio 1.27), and with the widths of the re-sizing study they are
+# 1.777 uW and 2.091 uW (ratio 1.18).
 TOLERANCE = 1.5
 
 # The written wiring of a node may differ this much from the extraction
@@ -105,20 +106,20 @@ Device = namedtuple("Device", "name kind width drain gate source")
 
 DEVICES = (
     Device("MPA1", "p", 1.12, "an",      "A",       "VDD"),
-    Device("MNA1", "n", 0.50, "an",      "A",       "VSS"),
-    Device("MPA2", "p", 0.52, "ab",      "an",      "VDD"),
-    Device("MNA2", "n", 0.50, "ab",      "an",      "VSS"),
-    Device("MT1",  "p", 0.75, "x_core",  "B",       "ab"),
-    Device("MT2",  "n", 0.50, "x_core",  "B",       "an"),
-    Device("MT3",  "p", 0.75, "xn_core", "B",       "an"),
-    Device("MT4",  "n", 0.50, "xn_core", "B",       "ab"),
+    Device("MNA1", "n", 0.90, "an",      "A",       "VSS"),
+    Device("MPA2", "p", 1.00, "ab",      "an",      "VDD"),
+    Device("MNA2", "n", 0.90, "ab",      "an",      "VSS"),
+    Device("MT1",  "p", 1.00, "x_core",  "B",       "ab"),
+    Device("MT2",  "n", 0.74, "x_core",  "B",       "an"),
+    Device("MT3",  "p", 1.00, "xn_core", "B",       "an"),
+    Device("MT4",  "n", 0.74, "xn_core", "B",       "ab"),
     Device("MT5",  "p", 0.30, "xn_core", "x_core",  "VDD"),
     Device("MT8",  "n", 0.15, "xn_core", "x_core",  "VSS"),
     Device("MT7",  "p", 0.30, "x_core",  "xn_core", "VDD"),
     Device("MT6",  "n", 0.15, "x_core",  "xn_core", "VSS"),
-    Device("MPX",  "p", 0.75, "X",       "xn_core", "VDD"),
+    Device("MPX",  "p", 0.90, "X",       "xn_core", "VDD"),
     Device("MNX",  "n", 0.60, "X",       "xn_core", "VSS"),
-    Device("MPXN", "p", 0.75, "XN",      "x_core",  "VDD"),
+    Device("MPXN", "p", 0.90, "XN",      "x_core",  "VDD"),
     Device("MNXN", "n", 0.60, "XN",      "x_core",  "VSS"),
 )
 
@@ -169,12 +170,12 @@ Node = namedtuple("Node", "name load wiring gate junction channel rises")
 
 NODES = (
     #    node       load   wiring  gate   junction  channel  rises
-    Node("an",      0.000, 1.957,  2.672, 0.946,    0.308,   4),  # gates MPA2 MNA2, diffusions MPA1 MNA1 MT2 MT3
-    Node("ab",      0.000, 0.894,  1.007, 0.770,    0.308,   4),  # diffusions MPA2 MNA2 MT1 MT4
-    Node("x_core",  0.000, 3.610,  3.605, 0.591,    0.308,   4),  # gates MT5 MT8 MPXN MNXN, diffusions MT1 MT2 MT7 MT6
-    Node("xn_core", 0.000, 3.127,  3.605, 0.591,    0.308,   4),  # gates MT7 MT6 MPX MNX, diffusions MT3 MT4 MT5 MT8
-    Node("X",       2.100, 0.488,  0.599, 0.451,    0.000,   4),  # diffusions MPX MNX
-    Node("XN",      2.100, 0.851,  0.599, 0.451,    0.000,   4),  # diffusions MPXN MNXN
+    Node("an",      0.000, 1.957,  4.322, 1.229,    0.431,   4),  # gates MPA2 MNA2, diffusions MPA1 MNA1 MT2 MT3
+    Node("ab",      0.000, 0.894,  1.619, 1.194,    0.431,   4),  # diffusions MPA2 MNA2 MT1 MT4
+    Node("x_core",  0.000, 3.610,  4.007, 0.743,    0.431,   4),  # gates MT5 MT8 MPXN MNXN, diffusions MT1 MT2 MT7 MT6
+    Node("xn_core", 0.000, 3.127,  4.007, 0.743,    0.431,   4),  # gates MT7 MT6 MPX MNX, diffusions MT3 MT4 MT5 MT8
+    Node("X",       2.100, 0.488,  0.658, 0.496,    0.000,   4),  # diffusions MPX MNX
+    Node("XN",      2.100, 0.851,  0.658, 0.496,    0.000,   4),  # diffusions MPXN MNXN
 )
 
 # Left out of the hand figure:

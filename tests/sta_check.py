@@ -27,7 +27,9 @@ TIMEOUT = 300
 # (330.5 ps against 340.7 ps). About 1 % of that is the linear load
 # interpolation of the table and about 2 % the buffer's edge, which is
 # slower near its ends than the straight ramp of equal 20 to 80 % slew
-# that the tables were made with.
+# that the tables were made with. With the widths of the re-sizing study,
+# STA is 4.4 % below the bench (220.5 ps against 230.6 ps), inside the
+# tolerance by 0.6 %; the cause of the larger gap has not been analysed.
 TOLERANCE = 0.05
 
 # ngspice re-run against the reported figure, as in cross_check

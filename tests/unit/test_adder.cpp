@@ -114,7 +114,7 @@ TEST(adder_draws_one_row) {
 TEST(adder_refuses_a_resize_naming_the_device) {
     CHECK_THROWS(LayoutError, build(edited("M1P (.*) w=340.00n", "M1P $1 w=145.00n")), "M1P: 1 fingers of 145 nm");
     CHECK_THROWS(LayoutError, build(edited("M1P (.*) w=340.00n", "M1P $1 w=145.00n")), "rule Act_a");
-    CHECK_THROWS(LayoutError, build(edited("MT2 (.*) w=500.00n", "MT2 $1 w=60000.00n")), "MT2: width 60000 nm needs");
+    CHECK_THROWS(LayoutError, build(edited("MT2 (.*) w=740.00n", "MT2 $1 w=60000.00n")), "MT2: width 60000 nm needs");
 }
 
 TEST(adder_refuses_a_gate_net_it_cannot_draw) {

@@ -331,7 +331,7 @@ TEST(liberty_reads_the_committed_files) {
     }
     const LibertyLibrary typical = read_liberty("lib/sumcell_typ_1p20V_25C.lib");
     const LibertyArc& arc = arc_of(typical.cell("su_xnx2_1"), "X", "A", "!B");
-    CHECK(near(arc.cell_rise.at(SPECIFY_SLEW, SPECIFY_LOAD), 0.445266));
+    CHECK(near(arc.cell_rise.at(SPECIFY_SLEW, SPECIFY_LOAD), 0.338542));
 }
 
 TEST(liberty_missing_file_fails) {
@@ -617,8 +617,8 @@ TEST(datasheet_prints_the_fixture_figures) {
     CHECK(text.find("highest low level of the core nodes is 1.5 % of VDD (at slow_1p08V_125C)") != std::string::npos);
     CHECK(text.find("lowest high level is 97 % of VDD (at typ_1p20V_25C)") != std::string::npos);
     CHECK(text.find("| EX-NOR | 1.8 | 199.86 | 2.82 | 0.5637 |") != std::string::npos);
-    CHECK(text.find("| typ_1p20V_25C | 0.0966 | 0.0234 | A to X rise, B low | 0.4453 |") != std::string::npos);
-    CHECK(text.find("| MPA1, MNA1 | input inverter, A to an | 1120 | 500 |") != std::string::npos);
+    CHECK(text.find("| typ_1p20V_25C | 0.0966 | 0.0234 | A to XN fall, B high | 0.3389 |") != std::string::npos);
+    CHECK(text.find("| MPA1, MNA1 | input inverter, A to an | 1120 | 900 |") != std::string::npos);
 }
 
 TEST(datasheet_missing_inputs_fail) {

@@ -6,7 +6,7 @@ Every cell starts from a hand-written CDL schematic in `cells/`. The generator `
 
 ## 1 Status
 
-The generator, the rule table, the characteriser, su_xnx2_1 and su_fa_1 are built, each with its Liberty at both library corners, its Verilog model and its datasheet. Both cells are drawn in one row by the layout engine of section 4 below: su_xnx2_1 in 15 sites and su_fa_1 in 37 sites, over the 28 sites of its area row, which stays open in the pending list. The other cells, the routed block and the die are not built yet. Every item that is not built or not met is a row of `signoff/pending`, which CI prints. The design and sizing of su_xnx2_1 are described in the su_xnx2_1 Design Notes.
+The generator, the rule table, the characteriser, su_xnx2_1 and su_fa_1 are built, each with its Liberty at both library corners, its Verilog model and its datasheet. Both cells are drawn in one row by the layout engine of section 4 below: su_xnx2_1 in 15 sites and su_fa_1 in 38 sites, over the 28 sites of its area row, which stays open in the pending list. The other cells, the routed block and the die are not built yet. Every item that is not built or not met is a row of `signoff/pending`, which CI prints. The design and sizing of each cell, with the study that chose its widths and its errors at the skewed corners, are described in the su_xnx2_1 Design Notes and the su_fa_1 Design Notes.
 
 ## 2 Tools
 

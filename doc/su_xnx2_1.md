@@ -8,23 +8,80 @@ The device widths are listed in the following table. Every gate is 130 nm long.
 
 | Devices              | Function                      | PMOS (nm) | NMOS (nm) |
 |----------------------|-------------------------------|-----------|-----------|
-| MPA1, MNA1           | inverter A to an              | 1120      | 500       |
-| MPA2, MNA2           | inverter an to ab             | 520       | 500       |
-| MT1, MT3 / MT2, MT4  | pass devices T1 to T4         | 750       | 500       |
+| MPA1, MNA1           | inverter A to an              | 1120      | 900       |
+| MPA2, MNA2           | inverter an to ab             | 1000      | 900       |
+| MT1, MT3 / MT2, MT4  | pass devices T1 to T4         | 1000      | 740       |
 | MT5, MT7 / MT6, MT8  | feedback pair T5 to T8        | 300       | 150       |
-| MPX, MNX / MPXN, MNXN | output inverters             | 750       | 600       |
+| MPX, MNX / MPXN, MNXN | output inverters             | 900       | 600       |
 
-The feedback pair is weak by width only, so that the pass devices overturn it at every supply down to 0.6 V. MPA1 is as wide as the kit's drive-1 PMOS because it must pull an up against MT6 through MT2 at the fs corner (section 3).
+The feedback pair is weak by width only, so that the pass devices overturn it at every supply down to 0.6 V. MPA1 is as wide as the kit's drive-1 PMOS because it must pull an up against MT6 through MT2 at the fs corner. The other widths are the set of the sizing study with the least worst delay in 16 sites (section 3).
 
 ## 2 Layout
 
-The layout engine (README, section 4) draws the cell from its schematic; the recipe gives only the pin order. Its search finds an order of eight gate columns with two diffusion breaks, from the left: MT1/MT4, MPA2/MNA2, MPA1/MNA1, MT3/MT2, a break, MT5/MT8, MPXN/MNXN, a break, MT7/MT6 and MPX/MNX. Every device is one finger. The cell is 15 sites (7.2 um by 3.78 um), one site under the area of sg13g2_xor2_1 and sg13g2_xnor2_1 together (row xnx_area, checked by `make area`). Three nets take a Metal2 hop. These figures are from `make views` of the commit that replaced the row engine.
+The layout engine (README, section 4) draws the cell from its schematic; the recipe gives only the pin order. Its search finds an order of eight gate columns with two diffusion breaks, from the left: MT1/MT4, MPA2/MNA2, MPA1/MNA1, MT3/MT2, a break, MT5/MT8, MPXN/MNXN, a break, MT7/MT6 and MPX/MNX. Every device is one finger. The cell is 15 sites (7.2 um by 3.78 um), one site under the area of sg13g2_xor2_1 and sg13g2_xnor2_1 together (row xnx_area, checked by `make area`). Three nets take a Metal2 hop. These figures are from `make views` of the commit that re-sized the cell, which keeps the order and width of the layout before it.
 
 ## 3 Sizing Study
 
-The widths were chosen in two steps. Schematic runs compared candidate sets, and runs on the extracted layout checked the sets that fit in 16 sites.
+### 3.1 Runs on the Extracted Layout
 
-The schematic runs are listed in the following table. Each run is ngspice on the xnx_sweep deck that `signoff run signoff/sumcell.toml` writes for typ_1p20V_25C, with the su_xnx2_1 subcircuit replaced by its schematic and the model section and temperature changed. The decks were run for this study and are not kept. Skew errors are the deck's `errors` at 0.6 V for fs at -40 C, fs at 25 C, ss at -40 C and ss at 25 C. Energy is the deck's average power times its 10 ns step, one input event a step, leakage included.
+The widths were chosen from layouts that the layout engine drew and Magic extracted. The worst arc of the set before the study is A rising while B is low. Its path runs through five stages: an falls, ab rises, x_core rises through MT1 against MT6, xn_core falls through MT8 once x_core is high, and X rises. In that extracted run the stages took 42, 42, 125, 42 and 72 ps, so the study widened the inverter pair and the pass devices first and then tried the feedback and output devices.
+
+Each row of the following table is one run of the study harness on the generator of commit ef8a436, made on 2026-12-21. The harness wrote the widths into a copy of the schematic, drew it with `sumcell build`, extracted it with `signoff extract`, and ran ngspice on copies of the decks that `signoff run signoff/sumcell.toml` wrote for xnx_sweep at typ_1p20V_25C, with the su_xnx2_1 subcircuit replaced by the extracted one. The harness and its decks are scratch files and are not committed.
+
+- The worst delay and the energy are those of the xnx_sweep deck at 1.2 V, into 2.1 fF on each output. This deck drives the same input sequence as kit_compare, and for the set before the study it gives the same delay, 323.3 ps.
+- The delay ratio is over sg13g2_xor2_1, the slower kit cell, at 92.3 ps in kit_compare.
+- The energy is taken over the 12 steps of the sequence and is shown a step. The ratio is over sg13g2_xor2_1 plus sg13g2_xnor2_1, at 144.1 fJ in kit_compare, or 12.0 fJ a step.
+- The skew errors are the deck's `errors` at 0.6 V for fs at -40 C, fs at 25 C, ss at -40 C and ss at 25 C, as in `make skew`.
+- Every run gave 0 errors at 1.2 V and at 0.6 V at tt. Every run's highest low level on the core nodes (xnx_levels) was under 0.001 % of VDD at both corners, against the limit of 5 %.
+
+| Run | Widths changed from the set before the study (nm) | Sites | Worst delay (ps) | Delay ratio | Energy a step (fJ) | Energy ratio | Skew errors |
+|-----|-----|-----|-----|-----|-----|-----|-----|
+| base | none | 15 | 323.3 | 3.502 | 19.6 | 1.631 | 1 / 0 / 12 / 3 |
+| x1 | MPA2 MT1 MT3 1120 | 17 | 273.6 | 2.964 | 20.6 | 1.713 | 0 / 0 / 11 / 5 |
+| x2 | MNA1 MNA2 MT2 MT4 740, MPA2 MT1 MT3 1120 | 17 | 240.4 | 2.604 | 21.0 | 1.746 | 0 / 0 / 11 / 1 |
+| x3 | MNA1 MNA2 MT2 MT4 MNX MNXN 740, MPA2 MT1 MT3 MPX MPXN 1120 | 16 | 267.1 | 2.894 | 24.1 | 2.006 | 0 / 0 / 11 / 4 |
+| x4 | MNA1 MNA2 MT2 MT4 MNX MNXN 740, MPA2 MT1 MT3 MPX MPXN 1120, MT5 MT7 150 | 16 | 275.4 | 2.983 | 23.5 | 1.954 | 0 / 0 / 9 / 5 |
+| x5 | MPA2 MT1 MT3 1120, MT5 MT7 150 | 17 | 278.0 | 3.012 | 19.9 | 1.656 | 0 / 0 / 11 / 4 |
+| x6 | MT5 MT7 150 | 15 | 306.8 | 3.324 | 18.8 | 1.565 | 1 / 0 / 12 / 5 |
+| x7 | MPA2 MT1 MT3 MPX MPXN 1120, MT5 MT7 150, MNX MNXN 740 | 16 | 316.2 | 3.426 | 23.1 | 1.925 | 0 / 0 / 13 / 5 |
+| y1 | MNA1 MNA2 MT2 MT4 740, MPA2 MT1 MT3 1120, MT6 MT8 220 | 17 | 244.1 | 2.644 | 21.1 | 1.760 | 0 / 0 / 11 / 1 |
+| y2 | MNA1 MNA2 MT2 MT4 740, MPA2 MT1 MT3 1120, MT6 MT8 300 | 16 | 271.8 | 2.944 | 23.6 | 1.961 | 0 / 0 / 11 / 2 |
+| y3 | MNA1 MNA2 MT2 MT4 740, MPA2 MT1 MT3 1120, MT5 MT7 150, MT6 MT8 220 | 17 | 250.7 | 2.716 | 20.5 | 1.710 | 0 / 0 / 9 / 4 |
+| y4 | MNA1 MNA2 MT2 MT4 740, MPA2 MT1 MT3 1000 | 15 | 238.8 | 2.588 | 20.4 | 1.698 | 0 / 0 / 10 / 0 |
+| y5 | MNA1 MNA2 MT2 MT4 740, MPA2 MT1 MT3 1120, MPX MPXN 900 | 17 | 243.9 | 2.642 | 21.3 | 1.772 | 0 / 0 / 10 / 1 |
+| y6 | MNA1 MNA2 MT2 MT4 600, MPA2 MT1 MT3 1120 | 17 | 255.4 | 2.767 | 20.7 | 1.721 | 0 / 0 / 12 / 2 |
+| y8 | MNA1 MNA2 MT2 MT4 740, MPA2 MT1 MT3 1120, MPX MPXN 600, MNX MNXN 450 | 16 | 251.1 | 2.720 | 20.9 | 1.745 | 0 / 0 / 11 / 1 |
+| z1 | MNA1 MNA2 MT2 MT4 740, MPA2 MT1 MT3 1000, MT5 MT7 150 | 15 | 238.1 | 2.579 | 19.8 | 1.648 | 0 / 0 / 8 / 3 |
+| z2 | MNA1 MNA2 MT2 MT4 740, MPA2 MT1 MT3 1000, MPX MPXN 900 | 15 | 236.4 | 2.561 | 20.7 | 1.724 | 0 / 0 / 10 / 1 |
+| z4 | MNA1 MNA2 MT2 MT4 740, MPA2 1120, MT1 MT3 1000 | 16 | 236.9 | 2.566 | 20.4 | 1.703 | 0 / 0 / 11 / 0 |
+| z5 | MNA1 MNA2 MT2 MT4 740, MPA2 MT1 MT3 900 | 15 | 250.4 | 2.713 | 20.2 | 1.686 | 0 / 0 / 10 / 0 |
+| z6 | MNA1 MNA2 740, MPA2 MT1 MT3 1000 | 15 | 242.0 | 2.622 | 20.1 | 1.671 | 0 / 0 / 10 / 1 |
+| z7 | MPA1 900, MNA1 MNA2 MT2 MT4 740, MPA2 MT1 MT3 1000 | 16 | 285.8 | 3.096 | 23.2 | 1.934 | 1 / 0 / 11 / 5 |
+| z8 | MNA1 MNA2 MT2 MT4 MNX MNXN 740, MPA2 MT1 MT3 MPX MPXN 1000 | 15 | 241.1 | 2.612 | 21.3 | 1.776 | 0 / 0 / 10 / 1 |
+| z9 | MNA1 MNA2 900, MPA2 MT1 MT3 1000, MT2 MT4 740 | 15 | 233.0 | 2.525 | 20.6 | 1.715 | 0 / 0 / 10 / 0 |
+| w1 | MNA1 MNA2 MT2 MT4 740, MPA2 MT1 MT3 1000, MT8 300 | 17 | 264.9 | 2.870 | 22.6 | 1.885 | 0 / 0 / 11 / 1 |
+| w2 | MNA1 MNA2 MT2 MT4 740, MPA2 MT1 MT3 1000, MT8 220 | 15 | 242.2 | 2.624 | 20.5 | 1.704 | 0 / 0 / 11 / 1 |
+| w3 | MNA1 MNA2 MT2 MT4 740, MPA2 MT1 MT3 1000, MT5 MT7 150, MT8 300 | 15 | 241.4 | 2.616 | 20.1 | 1.676 | 0 / 0 / 8 / 3 |
+| w4 | MNA1 MNA2 MT2 MT4 740, MPA2 MT1 MT3 1000, MT5 MT7 150, MPX MPXN 900 | 15 | 241.9 | 2.620 | 20.1 | 1.674 | 0 / 0 / 8 / 3 |
+| w5 | MNA1 MNA2 MT2 MT4 740, MPA2 MT1 MT3 1000, MPX 900 | 15 | 235.0 | 2.546 | 20.5 | 1.711 | 0 / 0 / 10 / 1 |
+| w6 | MNA1 MT2 MT4 740, MPA2 MT1 MT3 1000 | 15 | 255.2 | 2.765 | 20.2 | 1.684 | 0 / 0 / 10 / 1 |
+| chosen | MNA1 MNA2 MPX MPXN 900, MPA2 MT1 MT3 1000, MT2 MT4 740 | 15 | 230.6 | 2.498 | 20.9 | 1.741 | 0 / 0 / 10 / 0 |
+| v2 | MNA1 MNA2 900, MPA2 MT1 MT3 1000, MT2 MT4 740, MT5 MT7 150 | 15 | 231.6 | 2.509 | 20.0 | 1.666 | 0 / 0 / 9 / 2 |
+| v3 | MNA1 MNA2 MT2 MT4 900, MPA2 MT1 MT3 1000 | 17 | 252.9 | 2.740 | 22.0 | 1.829 | 0 / 0 / 10 / 1 |
+| v4 | MNA1 900, MPA2 MT1 MT3 1000, MNA2 MT2 MT4 740 | 15 | 233.0 | 2.525 | 20.4 | 1.700 | 0 / 0 / 10 / 1 |
+
+The chosen set has the least worst delay of the runs in 16 sites. It is drawn in 15 sites, in the same order as the set before it. `make signoff` of the commit that re-sized the cell gives xnx_kit_delay 2.50 and xnx_kit_energy 1.74 at typ_1p20V_25C, and 2.57 and 1.71 at slow_1p08V_125C, against 3.50, 1.63, 3.57 and 1.59 before.
+
+The gains stop at about 2.5 times the kit's delay, against the 2 that the issue for this re-size expected. The following observations come from the runs above.
+
+- The five stages of the worst arc stay in every set. sg13g2_xor2_1 has two stages.
+- Wider output inverters load the core nodes, whose fall through the 150 nm feedback NMOS sets the slope into them. Output devices of 1120/740 nm (x3, x7) were 27 and 38 ps slower than the same sets with 750/600 nm (x2, x5), while output PMOS devices of 900 nm gained 2 ps (z2 over y4, the chosen set over z9).
+- A wider feedback NMOS (y2, w1) fights the pass devices harder than it helps xn_core fall. Narrower feedback PMOS devices (x6, z1, v2) save energy but cost ss at 25 C.
+- The layout adds a spread of its own. Some sets that the engine drew in 17 sites (v3, w1) or 16 sites (z7) were 20 to 50 ps slower than the nearest set in 15 sites (z9, w2, y4).
+
+### 3.2 Schematic Runs Before the Layout Engine
+
+An earlier study, made while the row engine drew the cell, compared candidate sets in schematic. Its runs are listed in the following table. Each run is ngspice on the xnx_sweep deck that `signoff run signoff/sumcell.toml` writes for typ_1p20V_25C, with the su_xnx2_1 subcircuit replaced by its schematic and the model section and temperature changed. The decks were run for this study and are not kept. Skew errors are the deck's `errors` at 0.6 V for fs at -40 C, fs at 25 C, ss at -40 C and ss at 25 C. Energy is the deck's average power times its 10 ns step, one input event a step, leakage included.
 
 | Set | MPA1/MNA1, MPA2/MNA2, pass P/N, feedback P/N, output P/N (nm) | Skew errors | Delay at 1.2 V (ps) | Power at 1.2 V (uW) | Energy a step (fJ) |
 |-----|-----|-----|-----|-----|-----|
@@ -38,22 +95,10 @@ The schematic runs are listed in the following table. Each run is ngspice on the
 
 Every set gives 0 errors at tt from 0.6 to 1.2 V. In the schematic, MPA1 must be at least 750 nm for fs at -40 C, and 725 nm already fails. No set passes ss at -40 C. About thirty further sets (feedback PMOS up to 450 nm, feedback NMOS up to 300 nm, pass devices and output inverters from 400 to 1120 nm) gave 8 to 12 errors there. The same deck with sg13g2_xor2_1 and sg13g2_xnor2_1 in place of the cell passes every skewed case and gives 105.7 ps and 1.290 uW at 1.2 V.
 
-The runs on the extracted layout are listed in the following table. Each layout was built by `sumcell` from the widths shown, and each row is one run of `signoff run signoff/sumcell.toml` (spec) and `make skew` on it. Every layout passed drc, lvs, abutment, lef and pex.
-
-| Layout | Widths changed from set 1 (nm) | Sites | Skew errors | Delay at 1.2 V (ps) | Power at 1.2 V (uW) | Energy a step (fJ) |
-|-----|-----|-----|-----|-----|-----|-----|
-| base    | none                         | 14 | 4 / 2 / 13 / 4 | 361.2 | 2.001 | 20.0 |
-| chosen  | MPA1 1120                    | 16 | 3 / 0 / 12 / 5 | 340.7 | 2.052 | 20.5 |
-| other   | MPA1 900, MT2 400, MT4 400   | 16 | 4 / 0 / 13 / 6 | 341.8 | 2.076 | 20.8 |
-
-The layouts of sets 3 to 7 were not run. With the row engine of that time they were wider than 16 sites or refused, because MPA2 sat under the B poly and its folded fingers took more than two extra sites. The layout engine that replaced it has not been run on them.
+The layouts of that study, which the row engine drew, were replaced by the runs of section 3.1.
 
 ## 4 Skewed Corners
 
-The skewed corners lie outside the specification, which sweeps supply at the typical corner only. The chosen widths clear fs at 25 C and leave three cases missing on the extracted cell. `make skew` fails when fs at 25 C misses, so that a resize cannot lose it again, and reports the other three.
+The skewed corners lie outside the specification, which sweeps supply at the typical corner only. The chosen set clears fs at -40 C, fs at 25 C and ss at 25 C on the extracted cell. Before the study, fs at -40 C missed with 1 error and ss at 25 C with 3. `make skew` gates these three cases, so that a later resize cannot lose them, and it reports ss at -40 C.
 
-The misses have the following causes, taken from waveforms of an extracted layout with MPA1 at 1120 nm and of the schematic runs.
-
-- fs at -40 C fails where the core flips while B is low (input 00 to 10, and 11 to 10). Only the PMOS pass devices MT1 and MT3 conduct then, and at slow PMOS and -40 C they pass the low level too slowly against the fast feedback NMOS, so xn_core is still at 52 % of the supply after 10 ns. Wider pass PMOS devices would help, but they do not fit in 16 sites with this generator.
-- ss at -40 C is a speed limit of the four stages from A (input inverter, second inverter, pass device against the feedback, output inverter). A run of set 3 in schematic with 20 ns steps gives no error and a worst delay of 11.9 ns, against the 10 ns step of the deck.
-- ss at 25 C passes in schematic (set 5 at 7.0 ns) and fails on the extracted cell. The parasitics add 31 % to the delay at tt and 1.2 V (361.2 ps for the base layout against 276.7 ps for set 1 in schematic).
+ss at -40 C misses with 10 errors. It is a speed limit of the five stages from A, not a logic fault. No run of the study cleared it, and in the schematic study no set cleared it either. A run of set 3 of section 3.2 in schematic with 20 ns steps gave no error and a worst delay of 11.9 ns, against the 10 ns step of the deck.

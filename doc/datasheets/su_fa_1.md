@@ -31,9 +31,9 @@ The signal pins are listed in the following table, read from the pin groups of b
 |---|---|---|---|---|
 | S | output | `((A^B)^CI)` | load 1 to 300 | load 1 to 300 |
 | CO | output | `(((A&B)|(A&CI))|(B&CI))` | load 1 to 300 | load 1 to 300 |
-| A | input |  | 4.526 | 4.383 |
-| B | input |  | 3.253 | 3.166 |
-| CI | input |  | 1.911 | 1.868 |
+| A | input |  | 4.994 | 4.82 |
+| B | input |  | 4.126 | 4.004 |
+| CI | input |  | 1.861 | 1.818 |
 
 ## 4 Sizes and Area
 
@@ -41,20 +41,20 @@ The device widths of the schematic `cells/su_fa_1.cdl` are listed in the followi
 
 | Devices | Role | PMOS width (nm) | NMOS width (nm) |
 |---|---|---|---|
-| MPA1, MNA1 | input inverter, A to an | 1120 | 500 |
-| MPA2, MNA2 | input inverter, an to ab | 520 | 500 |
-| MT1, MT2, MT3, MT4 | pass devices T1 to T4 | 750 | 500 |
+| MPA1, MNA1 | input inverter, A to an | 1120 | 900 |
+| MPA2, MNA2 | input inverter, an to ab | 1000 | 900 |
+| MT1, MT2, MT3, MT4 | pass devices T1 to T4 | 1000 | 740 |
 | MT5, MT6, MT7, MT8 | feedback pair T5 to T8 | 300 | 150 |
-| MPP, MNP, MPPN, MNPN | select inverters, p and pn | 750 | 600 |
+| MPP, MNP, MPPN, MNPN | select inverters, p and pn | 900 | 740 |
 | MPA3, MNA3 | carry inverter, A to ai | 340 | 300 |
 | MPC1, MNC1, MPC2, MNC2 | CI inverter pair, CI to cn to cb | 340 | 300 |
 | M1P, M1N, M2P, M2N | transmission gates M1 and M2, to sn | 340 | 300 |
 | M3P, M3N, M4P, M4N | transmission gates M3 and M4, to con | 340 | 300 |
 | MPS, MNS, MPCO, MNCO | output inverters | 520 | 400 |
 
-The core T1 to T8 and its input pair keep the sizes of su_xnx2_1, whose datasheet gives the reasoning for them, and the select inverters have the sizes of its output inverters. The layout engine draws the adder as one row of 17 gate columns in the order that its search ranks first, with six diffusion breaks. The transmission gates pair the PMOS and NMOS devices that share a gate net, M2P with M4N, M1P with M3N, M3P with M1N and M4P with M2N, so that each column has one straight gate. The cell is 37 sites, over the 28 of its area row: at its tightest the row routes with nets in conflict, and the gate sides widen where the nets meet until it routes.
+The core T1 to T8 and its input pair keep the sizes of su_xnx2_1, whose datasheet gives the reasoning for them. The select inverters were widened in the sizing study, which chose the set with the least worst delay among the extracted layouts that routed (su_fa_1 Design Notes, section 3). The other devices keep the widths that the row engine could route: every other set of them that the study tried either did not route or was slower. The layout engine draws the adder as one row of 17 gate columns in the order that its search ranks first, with six diffusion breaks. The transmission gates pair the PMOS and NMOS devices that share a gate net, M2P with M4N, M1P with M3N, M3P with M1N and M4P with M2N, so that each column has one straight gate. The cell is 38 sites, over the 28 of its area row: at its tightest the row routes with nets in conflict, and the gate sides widen where the nets meet until it routes.
 
-The cell area is 67.1328 um2 in both Liberty files, and the outline in `lef/su_fa_1.lef` is 17.76 um wide and 3.78 um high. This is more than the limit of spec row fa_area in `signoff/sumcell.limits.toml`, at most 50.8032 um2 (su_fa_1 area, 28 sites, the kit adder of two xor2_1, and2_1 and a21o_1).
+The cell area is 68.9472 um2 in both Liberty files, and the outline in `lef/su_fa_1.lef` is 18.24 um wide and 3.78 um high. This is more than the limit of spec row fa_area in `signoff/sumcell.limits.toml`, at most 50.8032 um2 (su_fa_1 area, 28 sites, the kit adder of two xor2_1, and2_1 and a21o_1).
 
 ## 5 Delay and Transition
 
@@ -62,12 +62,12 @@ The worst arc at three points of the tables is listed in the following table. De
 
 | Corner | Input slew (ns) | Load (pF) | Worst arc | Delay (ns) | Its transition (ns) | Greatest transition (ns) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 0.0186 | 0.001 | A to S rise, B low, CI low | 0.5397 | 0.04717 | 0.06395 |
-| typ_1p20V_25C | 0.0966 | 0.0234 | A to S rise, B low, CI low | 0.7313 | 0.222 | 0.2634 |
-| typ_1p20V_25C | 2.5074 | 0.3 | B to S rise, A high, CI low | 3.702 | 2.553 | 2.567 |
-| slow_1p08V_125C | 0.0186 | 0.001 | A to S rise, B low, CI low | 0.8868 | 0.0771 | 0.1026 |
-| slow_1p08V_125C | 0.0966 | 0.0234 | A to S rise, B low, CI low | 1.168 | 0.3473 | 0.4492 |
-| slow_1p08V_125C | 2.5074 | 0.3 | B to S rise, A high, CI low | 5.03 | 3.974 | 3.979 |
+| typ_1p20V_25C | 0.0186 | 0.001 | A to CO fall, B low, CI high | 0.3866 | 0.04976 | 0.07634 |
+| typ_1p20V_25C | 0.0966 | 0.0234 | A to CO fall, B low, CI high | 0.5682 | 0.1743 | 0.2535 |
+| typ_1p20V_25C | 2.5074 | 0.3 | B to S rise, A high, CI low | 3.242 | 2.554 | 2.554 |
+| slow_1p08V_125C | 0.0186 | 0.001 | A to S fall, B high, CI high | 0.6383 | 0.08224 | 0.2084 |
+| slow_1p08V_125C | 0.0966 | 0.0234 | A to S rise, B low, CI low | 0.9052 | 0.3477 | 0.4296 |
+| slow_1p08V_125C | 2.5074 | 0.3 | B to S rise, A high, CI low | 4.555 | 3.977 | 3.978 |
 
 The table is read from the cell_rise, cell_fall and transition tables of both Liberty files (`make char`).
 
@@ -77,22 +77,22 @@ The internal energy of one input edge, summed over the outputs that switch with 
 
 | Corner | Greatest (fJ) | Input edge | Mean over input edges (fJ) |
 |---|---|---|---|
-| typ_1p20V_25C | 86.43 | A rise, B low, CI low | 39.08 over 24 |
-| slow_1p08V_125C | 67.98 | A rise, B low, CI low | 30.95 over 24 |
+| typ_1p20V_25C | 65.24 | A fall, B high, CI high | 36.62 over 24 |
+| slow_1p08V_125C | 50.78 | A fall, B high, CI high | 29.02 over 24 |
 
 The leakage power by input state is listed in the following table. The mean is the Liberty cell_leakage_power.
 
 | Input state | typ_1p20V_25C (pW) | slow_1p08V_125C (pW) |
 |---|---|---|
-| A low, B low, CI low | 373.6 | 1958 |
-| A low, B low, CI high | 376.8 | 2032 |
-| A low, B high, CI low | 411.1 | 2191 |
-| A low, B high, CI high | 435.4 | 2354 |
-| A high, B low, CI low | 406.2 | 2376 |
-| A high, B low, CI high | 381.8 | 2281 |
-| A high, B high, CI low | 464.8 | 2698 |
-| A high, B high, CI high | 419.3 | 2513 |
-| Mean | 408.6 | 2300 |
+| A low, B low, CI low | 462.9 | 2520 |
+| A low, B low, CI high | 466.1 | 2594 |
+| A low, B high, CI low | 511 | 2803 |
+| A low, B high, CI high | 535.4 | 2967 |
+| A high, B low, CI low | 483.3 | 2732 |
+| A high, B low, CI high | 459 | 2638 |
+| A high, B high, CI low | 552.6 | 3105 |
+| A high, B high, CI high | 507.1 | 2921 |
+| Mean | 497.2 | 2785 |
 
 Both tables are read from the internal_power and leakage_power groups of the Liberty files (`make char`).
 
@@ -102,13 +102,13 @@ At typ_1p20V_25C the fa_sweep bench drives su_fa_1 and the article's 16-transist
 
 | Supply (V) | Delay (ps) | Power (uW) | PDP (fJ) | Errors | Article adder delay (ps) | Article adder power (uW) | Article adder PDP (fJ) | Article adder errors |
 |---|---|---|---|---|---|---|---|---|
-| 0.6 | 7579 | 0.9647 | 7.312 | 0 | 2943 | 0.08923 | 0.2626 | 0 |
-| 0.7 | 3351 | 1.318 | 4.418 | 0 | 1240 | 0.1037 | 0.1287 | 0 |
-| 0.8 | 1895 | 1.73 | 3.278 | 0 | 708.7 | 0.1276 | 0.09046 | 0 |
-| 0.9 | 1244 | 2.199 | 2.736 | 0 | 474.1 | 0.1578 | 0.07481 | 0 |
-| 1.0 | 900.3 | 2.729 | 2.457 | 0 | 348.9 | 0.1936 | 0.06756 | 0 |
-| 1.1 | 696.1 | 3.321 | 2.312 | 0 | 273.6 | 0.2351 | 0.06432 | 0 |
-| 1.2 | 564.1 | 3.98 | 2.245 | 0 | 224.1 | 0.2824 | 0.0633 | 0 |
+| 0.6 | 5841 | 0.9237 | 5.395 | 0 | 2943 | 0.08923 | 0.2626 | 0 |
+| 0.7 | 2577 | 1.266 | 3.262 | 0 | 1240 | 0.1037 | 0.1287 | 0 |
+| 0.8 | 1444 | 1.662 | 2.401 | 0 | 708.7 | 0.1276 | 0.09046 | 0 |
+| 0.9 | 936 | 2.112 | 1.977 | 0 | 474.1 | 0.1578 | 0.07481 | 0 |
+| 1.0 | 667.6 | 2.617 | 1.747 | 0 | 348.9 | 0.1936 | 0.06756 | 0 |
+| 1.1 | 508.8 | 3.18 | 1.618 | 0 | 273.6 | 0.2351 | 0.06432 | 0 |
+| 1.2 | 406.9 | 3.805 | 1.548 | 0 | 224.1 | 0.2824 | 0.0633 | 0 |
 
 The figures of su_fa_1 come from `signoff run signoff/sumcell.toml`, spec rows fa_sweep_delay, fa_sweep_power, fa_sweep_pdp and fa_function at points typ_1p20V_25C vdd=0.6 to typ_1p20V_25C vdd=1.2, and those of the article adder from the paper_* lines of `build/signoff/sumcell/spec/fa_sweep/POINT/run.log` of the same run.
 
@@ -116,8 +116,8 @@ The article's Table 7 (section 4) gives the figures of the article's 16-transist
 
 | Supply (V) | su_fa_1 delay (ps) | Table 7 delay (ps) | su_fa_1 power (uW) | Table 7 power (uW) | su_fa_1 PDP (fJ) | Table 7 PDP (fJ) |
 |---|---|---|---|---|---|---|
-| 0.6 | 7579 | 11854 | 0.9647 | 0.23 | 7.312 | 2.77 |
-| 1.2 | 564.1 | 734.69 | 3.98 | 1.09 | 2.245 | 0.8 |
+| 0.6 | 5841 | 11854 | 0.9237 | 0.23 | 5.395 | 2.77 |
+| 1.2 | 406.9 | 734.69 | 3.805 | 1.09 | 1.548 | 0.8 |
 
 Its other rows lie outside the sweep and are listed in the following table.
 
@@ -135,7 +135,7 @@ The kit_compare bench runs the same sequence on su_fa_1 and the kit adder, each 
 
 | Corner | su_fa_1 delay (ps) | kit adder delay (ps) | Delay ratio | su_fa_1 energy (fJ) | kit adder energy (fJ) | Energy ratio |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 564.1 | 232.4 | 2.43 | 955.2 | 519.4 | 1.84 |
-| slow_1p08V_125C | 930.4 | 372.3 | 2.5 | 764.1 | 419.9 | 1.82 |
+| typ_1p20V_25C | 406.9 | 232.4 | 1.75 | 913.3 | 519.4 | 1.76 |
+| slow_1p08V_125C | 676.7 | 372.3 | 1.82 | 733.9 | 419.9 | 1.75 |
 
 Every circuit reached its output levels in every run of the bench. The ratios come from `signoff run signoff/sumcell.toml`, spec rows fa_kit_delay and fa_kit_energy at each corner, and the delays and energies from `build/signoff/sumcell/spec/kit_compare/CORNER/run.log` of the same run.

@@ -19,7 +19,7 @@ The outputs follow the truth table below, which is evaluated from the Liberty fu
 | 1 | 0 | 1 | 0 |
 | 1 | 1 | 0 | 1 |
 
-At DC the highest low level of the core nodes is 0.000162643 % of VDD (at slow_1p08V_125C) and their lowest high level is 99.9998 % of VDD (at slow_1p08V_125C), the worst over the corners of the bench (`signoff run signoff/sumcell.toml`, bench xnx_levels, spec rows xnx_dc_low and xnx_dc_high).
+At DC the highest low level of the core nodes is 0.000136793 % of VDD (at slow_1p08V_125C) and their lowest high level is 99.9997 % of VDD (at slow_1p08V_125C), the worst over the corners of the bench (`signoff run signoff/sumcell.toml`, bench xnx_levels, spec rows xnx_dc_low and xnx_dc_high).
 
 ## 3 Pins
 
@@ -29,8 +29,8 @@ The signal pins are listed in the following table, read from the pin groups of b
 |---|---|---|---|---|
 | X | output | `(A^B)` | load 1 to 300 | load 1 to 300 |
 | XN | output | `!(A^B)` | load 1 to 300 | load 1 to 300 |
-| A | input |  | 3.001 | 2.901 |
-| B | input |  | 3.506 | 3.419 |
+| A | input |  | 3.645 | 3.514 |
+| B | input |  | 4.349 | 4.227 |
 
 ## 4 Sizes and Area
 
@@ -38,13 +38,13 @@ The device widths of the schematic `cells/su_xnx2_1.cdl` are listed in the follo
 
 | Devices | Role | PMOS width (nm) | NMOS width (nm) |
 |---|---|---|---|
-| MPA1, MNA1 | input inverter, A to an | 1120 | 500 |
-| MPA2, MNA2 | input inverter, an to ab | 520 | 500 |
-| MT1, MT2, MT3, MT4 | pass devices T1 to T4 | 750 | 500 |
+| MPA1, MNA1 | input inverter, A to an | 1120 | 900 |
+| MPA2, MNA2 | input inverter, an to ab | 1000 | 900 |
+| MT1, MT2, MT3, MT4 | pass devices T1 to T4 | 1000 | 740 |
 | MT5, MT6, MT7, MT8 | feedback pair T5 to T8 | 300 | 150 |
-| MPX, MNX, MPXN, MNXN | output inverters | 750 | 600 |
+| MPX, MNX, MPXN, MNXN | output inverters | 900 | 600 |
 
-The feedback pair is made weak by width only, with MT6 and MT8 at the least Activ width and MT5 and MT7 at the width of one contact, so that the pass devices overturn it at every supply of the sweep. The article weakens these devices by doubling their length instead, but in the kit's models a longer sg13_lv device is hardly weaker at the nominal supply and stronger at the low end of the sweep, where a gate sized that way latches in a wrong state. The pass devices started from the article's Table 4 sizes scaled to the kit's gate length and were widened to fill the row. MPA1 is as wide as the kit's drive-1 PMOS, because it must pull an up against MT6 through MT2 at the fs corner. Wider inverters were faster in schematic but do not fit the row at the area of sg13g2_xor2_1 and sg13g2_xnor2_1 together (su_xnx2_1 Design Notes, section 3).
+The feedback pair is made weak by width only, with MT6 and MT8 at the least Activ width and MT5 and MT7 at the width of one contact, so that the pass devices overturn it at every supply of the sweep. The article weakens these devices by doubling their length instead, but in the kit's models a longer sg13_lv device is hardly weaker at the nominal supply and stronger at the low end of the sweep, where a gate sized that way latches in a wrong state. MPA1 is as wide as the kit's drive-1 PMOS, because it must pull an up against MT6 through MT2 at the fs corner. The other widths are those with the least worst delay among the extracted layouts of the sizing study that fit the area of sg13g2_xor2_1 and sg13g2_xnor2_1 together (su_xnx2_1 Design Notes, section 3). Wider output inverters and a wider feedback NMOS were slower there, because they load the core nodes or fight the pass devices.
 
 The cell area is 27.216 um2 in both Liberty files.
 
@@ -54,12 +54,12 @@ The worst arc at three points of the tables is listed in the following table. De
 
 | Corner | Input slew (ns) | Load (pF) | Worst arc | Delay (ns) | Its transition (ns) | Greatest transition (ns) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 0.0186 | 0.001 | A to X rise, B low | 0.306 | 0.04864 | 0.04864 |
-| typ_1p20V_25C | 0.0966 | 0.0234 | A to X rise, B low | 0.4453 | 0.1533 | 0.1567 |
-| typ_1p20V_25C | 2.5074 | 0.3 | B to X rise, A high | 2.878 | 1.785 | 1.789 |
-| slow_1p08V_125C | 0.0186 | 0.001 | A to X rise, B low | 0.5019 | 0.0767 | 0.0767 |
-| slow_1p08V_125C | 0.0966 | 0.0234 | A to X rise, B low | 0.6944 | 0.2382 | 0.244 |
-| slow_1p08V_125C | 2.5074 | 0.3 | B to X rise, A high | 3.722 | 2.76 | 2.768 |
+| typ_1p20V_25C | 0.0186 | 0.001 | A to XN fall, B high | 0.213 | 0.04043 | 0.04346 |
+| typ_1p20V_25C | 0.0966 | 0.0234 | A to XN fall, B high | 0.3389 | 0.1176 | 0.1349 |
+| typ_1p20V_25C | 2.5074 | 0.3 | B to X rise, A high | 2.297 | 1.495 | 1.499 |
+| slow_1p08V_125C | 0.0186 | 0.001 | A to X rise, B low | 0.3503 | 0.06595 | 0.06734 |
+| slow_1p08V_125C | 0.0966 | 0.0234 | A to XN fall, B high | 0.5277 | 0.1936 | 0.2101 |
+| slow_1p08V_125C | 2.5074 | 0.3 | B to X rise, A high | 3.048 | 2.31 | 2.317 |
 
 The table is read from the cell_rise, cell_fall and transition tables of both Liberty files (`make char`).
 
@@ -69,15 +69,15 @@ The internal energy of one input edge, summed over the outputs that switch with 
 
 | Corner | Greatest (fJ) | Input edge | Mean over input edges (fJ) |
 |---|---|---|---|
-| typ_1p20V_25C | 30.65 | A fall, B high | 23.85 over 8 |
-| slow_1p08V_125C | 23.76 | A fall, B high | 18.42 over 8 |
+| typ_1p20V_25C | 33.63 | A fall, B high | 24.77 over 8 |
+| slow_1p08V_125C | 26.2 | A fall, B high | 19.26 over 8 |
 
 The leakage power by input state is listed in the following table. The mean is the Liberty cell_leakage_power.
 
 | Corner | A low, B low (pW) | A low, B high (pW) | A high, B low (pW) | A high, B high (pW) | Mean (pW) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | 216 | 274.6 | 230.8 | 289.3 | 252.7 |
-| slow_1p08V_125C | 1156 | 1477 | 1410 | 1732 | 1444 |
+| typ_1p20V_25C | 295 | 364.3 | 297.6 | 366.9 | 331 |
+| slow_1p08V_125C | 1685 | 2058 | 1734 | 2107 | 1896 |
 
 Both tables are read from the internal_power and leakage_power groups of the Liberty files (`make char`).
 
@@ -87,13 +87,13 @@ At typ_1p20V_25C the xnx_sweep bench drives su_xnx2_1 and the article's eight-tr
 
 | Supply (V) | Delay (ps) | Power (uW) | PDP (fJ) | Errors | Core delay (ps) | Core power (uW) | Core PDP (fJ) | Core errors |
 |---|---|---|---|---|---|---|---|---|
-| 0.6 | 4057 | 0.4579 | 1.858 | 0 | 3641 | 0.1603 | 0.5837 | 0 |
-| 0.7 | 1839 | 0.6306 | 1.159 | 0 | 1272 | 0.1667 | 0.212 | 0 |
-| 0.8 | 1058 | 0.8333 | 0.8813 | 0 | 664.7 | 0.1982 | 0.1317 | 0 |
-| 0.9 | 702.8 | 1.066 | 0.7492 | 0 | 421.1 | 0.2409 | 0.1014 | 0 |
-| 1.0 | 512.5 | 1.33 | 0.6816 | 0 | 299.7 | 0.2929 | 0.08779 | 0 |
-| 1.1 | 398.1 | 1.627 | 0.6475 | 0 | 230.4 | 0.354 | 0.08158 | 0 |
-| 1.2 | 323.3 | 1.958 | 0.633 | 0 | 187 | 0.4243 | 0.07936 | 0 |
+| 0.6 | 3207 | 0.4977 | 1.596 | 0 | 3641 | 0.1603 | 0.5837 | 0 |
+| 0.7 | 1428 | 0.6844 | 0.9772 | 0 | 1272 | 0.1667 | 0.212 | 0 |
+| 0.8 | 805.3 | 0.9019 | 0.7263 | 0 | 664.7 | 0.1982 | 0.1317 | 0 |
+| 0.9 | 524.1 | 1.15 | 0.6028 | 0 | 421.1 | 0.2409 | 0.1014 | 0 |
+| 1.0 | 374.6 | 1.43 | 0.5356 | 0 | 299.7 | 0.2929 | 0.08779 | 0 |
+| 1.1 | 285.6 | 1.743 | 0.4977 | 0 | 230.4 | 0.354 | 0.08158 | 0 |
+| 1.2 | 230.6 | 2.091 | 0.4821 | 0 | 187 | 0.4243 | 0.07936 | 0 |
 
 The figures of su_xnx2_1 come from `signoff run signoff/sumcell.toml`, spec rows xnx_sweep_delay, xnx_sweep_power, xnx_sweep_pdp and xnx_function at points typ_1p20V_25C vdd=0.6 to typ_1p20V_25C vdd=1.2, and those of the core from the paper_* lines of `build/signoff/sumcell/spec/xnx_sweep/POINT/run.log` of the same run.
 
@@ -112,7 +112,7 @@ The kit_compare bench runs the same sequence on su_xnx2_1, sg13g2_xor2_1 and sg1
 
 | Corner | su_xnx2_1 delay (ps) | sg13g2_xor2_1 delay (ps) | sg13g2_xnor2_1 delay (ps) | Delay ratio | su_xnx2_1 energy (fJ) | sg13g2_xor2_1 energy (fJ) | sg13g2_xnor2_1 energy (fJ) | Energy ratio |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | 323.3 | 92.3 | 82.85 | 3.5 | 235 | 72.65 | 71.44 | 1.63 |
-| slow_1p08V_125C | 533 | 149.3 | 135.9 | 3.57 | 186.5 | 59.27 | 58.14 | 1.59 |
+| typ_1p20V_25C | 230.6 | 92.3 | 82.85 | 2.5 | 250.9 | 72.65 | 71.44 | 1.74 |
+| slow_1p08V_125C | 383.3 | 149.3 | 135.9 | 2.57 | 200.7 | 59.27 | 58.14 | 1.71 |
 
 Every cell reached its output levels in every run of the bench. The ratios come from `signoff run signoff/sumcell.toml`, spec rows xnx_kit_delay and xnx_kit_energy at each corner, and the delays and energies from `build/signoff/sumcell/spec/kit_compare/CORNER/run.log` of the same run.
