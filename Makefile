@@ -19,9 +19,16 @@ export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS := 1
 
-.PHONY: all views extract char update-views datasheet datasheet-check venv test unit readback area signoff cross skew clean
+FLOW_HOME     ?= /opt/orfs/flow
+BLOCK_CORES   ?= $(shell env -u OMP_NUM_THREADS nproc)
+BLOCK_RESULTS := results/ihp-sg13g2/su_block/base
+BLOCK_INPUTS  := build/netlist/su_block.v $(CELLS:%=build/gds/%.gds) $(CELLS:%=lef/%.lef) \
+                 lib/sumcell_typ_1p20V_25C.lib $(wildcard block/*)
 
-all: views char
+.PHONY: all views extract char update-views datasheet datasheet-check block block-synth block-sim venv test \
+        unit readback area signoff cross skew clean
+
+all: views char block
 
 # --------------------------------------------------------------------------
 # Generator and views
@@ -74,6 +81,35 @@ update-views: views char
 	cp $(CELLS:%=build/verilog/%.v) verilog/
 
 # --------------------------------------------------------------------------
+# Routed block
+# --------------------------------------------------------------------------
+
+build/netlist/su_block.v: build/bin/sumcell
+	build/bin/sumcell block --out $@
+
+# OpenROAD-flow-scripts on block/config.mk in the folder $(1) up to the target $(2); the flow
+# sets its own thread counts
+orfs = rm -rf $(1) && env -u OMP_NUM_THREADS $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(CURDIR)/block/config.mk PROJECT_ROOT=$(CURDIR) WORK_HOME=$(CURDIR)/$(1) \
+	NUM_CORES=$(BLOCK_CORES) $(2)
+
+# from a fresh folder; signoff's routed check reads the copies at its top
+build/block/6_final.gds: $(BLOCK_INPUTS)
+	$(call orfs,build/block,finish)
+	cp $(addprefix build/block/$(BLOCK_RESULTS)/6_final.,odb v gds) build/block/
+
+block: block-sim
+
+# the routed netlist in the scan testbench
+block-sim: build/block/6_final.gds
+	bash tests/block_sim.sh build/block/6_final.v build/block_sim/routed
+
+# synthesis alone and its netlist in the scan testbench
+block-synth: build/netlist/su_block.v
+	$(call orfs,build/block_synth,synth)
+	bash tests/block_sim.sh build/block_synth/$(BLOCK_RESULTS)/1_2_yosys.v build/block_sim/synth
+
+# --------------------------------------------------------------------------
 # Datasheets
 # --------------------------------------------------------------------------
 
@@ -111,7 +147,7 @@ area: views $(PYTHON)
 	$(PYTHON) tests/area_check.py --limits signoff/sumcell.limits.toml --gds build/gds --lef lef \
 		--pending signoff/pending $(CELLS)
 
-signoff: views
+signoff: views build/block/6_final.gds
 	signoff run signoff/sumcell.toml
 
 # second simulation and hand calculation of the bench figures signoff reported
@@ -131,7 +167,7 @@ stage = @start=$$(date +%s); $(MAKE) --no-print-directory $(1) || exit 1; \
 	echo "stage $(2): $$(awk -v s=$$(( $$(date +%s) - start )) 'BEGIN { printf "%.1f", s / 60 }') min"
 
 test:
-	$(call stage,unit readback area,unit and read-back tests)
+	$(call stage,unit readback area block-synth block-sim,unit and read-back tests and the block's synthesis)
 	$(call stage,signoff,sign-off)
 	$(call stage,cross datasheet-check,second simulations and datasheet)
 	$(call stage,skew,skewed corners probe)

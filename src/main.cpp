@@ -11,6 +11,7 @@
 #include <string>
 #include <vector>
 
+#include "block.hpp"
 #include "cdl.hpp"
 #include "cells.hpp"
 #include "char.hpp"
@@ -33,6 +34,7 @@ int usage() {
                  "                    [--lef DIR] [--out DIR] [--jobs N] [--corner NAME] CELL ...\n"
                  "       sumcell datasheet [--typical FILE] [--slow FILE] [--cells DIR] [--signoff DIR]\n"
                  "                         [--notes FILE] [--out FILE] CELL\n"
+                 "       sumcell block [--bits N] [--out FILE]\n"
                  "       sumcell cells\n";
     return 2;
 }
@@ -276,6 +278,40 @@ int datasheet(const std::vector<std::string>& args) {
     return 0;
 }
 
+// --------------------------------------------------------------------------
+// Routed block
+// --------------------------------------------------------------------------
+
+int block(const std::vector<std::string>& args) {
+    std::string out_path = "build/netlist/su_block.v";
+    int bits = 4;
+    for (std::size_t i = 0; i < args.size(); ++i) {
+        const std::string& flag = args[i];
+        if (flag == "--out" && i + 1 < args.size()) {
+            out_path = args[++i];
+        } else if (flag == "--bits" && i + 1 < args.size()) {
+            const std::string& value = args[++i];
+            std::size_t used = 0;
+            try {
+                bits = std::stoi(value, &used);
+            } catch (const std::exception&) {
+                used = 0;
+            }
+            if (used == 0 || used != value.size()) return usage();
+        } else {
+            return usage();
+        }
+    }
+
+    const Block plan = plan_block(bits);
+    std::ostringstream text;
+    write_block_verilog(text, plan);
+    write_file(out_path, text.str());
+    std::cout << "sumcell block: " << out_path << ", " << plan.chain.size() << " scan flip-flops, "
+              << plan.instances.size() - plan.chain.size() << " library cells\n";
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -285,6 +321,7 @@ int main(int argc, char** argv) {
         if (args[0] == "build") return build({args.begin() + 1, args.end()});
         if (args[0] == "char") return characterise_cells({args.begin() + 1, args.end()});
         if (args[0] == "datasheet") return datasheet({args.begin() + 1, args.end()});
+        if (args[0] == "block") return block({args.begin() + 1, args.end()});
         if (args[0] == "cells") {
             for (const auto& name : recipe_names()) std::cout << name << "\n";
             return 0;

@@ -6,7 +6,7 @@ Every cell starts from a hand-written CDL schematic in `cells/`. The generator `
 
 ## 1 Status
 
-The generator, the rule table, the characteriser, su_xnx2_1 and su_fa_1 are built, each with its Liberty at both library corners, its Verilog model and its datasheet. Both cells are drawn in one row by the layout engine of section 4 below: su_xnx2_1 in 15 sites and su_fa_1 in 38 sites, over the 28 sites of its area row, which stays open in the pending list. The other cells, the routed block and the die are not built yet. Every item that is not built or not met is a row of `signoff/pending`, which CI prints. The design and sizing of each cell, with the study that chose its widths and its errors at the skewed corners, are described in the su_xnx2_1 Design Notes and the su_fa_1 Design Notes.
+The generator, the rule table, the characteriser, su_xnx2_1 and su_fa_1 are built, each with its Liberty at both library corners, its Verilog model and its datasheet. Both cells are drawn in one row by the layout engine of section 4 below: su_xnx2_1 in 15 sites and su_fa_1 in 38 sites, over the 28 sites of its area row, which stays open in the pending list. The routed block of section 5 places and routes both cells with a scan chain of kit flip-flops, and its latch array and CAM row wait for their cells. The other cells and the die are not built yet. Every item that is not built or not met is a row of `signoff/pending`, which CI prints. The design and sizing of each cell, with the study that chose its widths and its errors at the skewed corners, are described in the su_xnx2_1 Design Notes and the su_fa_1 Design Notes.
 
 ## 2 Tools
 
@@ -19,6 +19,8 @@ The project needs the following tools on the machine. They are not installed by 
 | Magic, Netgen | extraction and LVS inside `signoff`                      |
 | ngspice    | benches and characterisation, with the kit's models (`PDK=ihp-sg13g2`) |
 | OpenSTA (`sta`) | delay from the Liberty, compared with the bench         |
+| OpenROAD-flow-scripts | the routed block, with OpenROAD and Yosys, in `$FLOW_HOME` (default `/opt/orfs/flow`) |
+| Icarus Verilog | the block's scan testbench                              |
 | g++ 12, make | the generator                                            |
 
 The IHP SG13G2 kit must be installed under `$PDK_ROOT` (default `/opt/pdk`). Only a last line SIGNOFF PASS from `signoff run signoff/sumcell.toml` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
@@ -31,8 +33,8 @@ The two set-up commands are listed in the following table.
 
 | Command     | Result                                                                 |
 |-------------|------------------------------------------------------------------------|
-| `make`      | builds `sumcell`, writes `build/gds`, `build/dump` and `build/lef` for every cell, extracts the cells with `signoff extract` and characterises them into `build/lib` and `build/verilog` |
-| `make test` | unit tests, GDS read-back, `signoff run signoff/sumcell.toml`, the second simulations of its bench and Liberty figures, the datasheet comparison and the skewed-corner probe |
+| `make`      | builds `sumcell`, writes `build/gds`, `build/dump` and `build/lef` for every cell, extracts the cells with `signoff extract`, characterises them into `build/lib` and `build/verilog`, and places and routes the block into `build/block` |
+| `make test` | unit tests, GDS read-back, the block's synthesis and scan testbench, `signoff run signoff/sumcell.toml`, the second simulations of its bench and Liberty figures, the datasheet comparison and the skewed-corner probe |
 
 The characteriser (`make char`) simulates the netlists that `signoff extract` writes to `build/extracted`, with the kit's corner models and the options and input ramp of the sign-off's arcs check. Each job is one cell, corner, input and side state, run as one single-threaded ngspice process in its own folder under `build/char`. The worker pool takes its size from the cores that the process may run on. The output functions are listed in `cells/functions.tsv`.
 
@@ -57,7 +59,29 @@ The picture below shows su_fa_1 as committed, drawn by KLayout from the GDS with
 
 ![su_fa_1 drawn by the layout engine](doc/su_fa_1.png)
 
-## 5 Repository
+## 5 Routed Block
+
+The routed block `su_block` shows that the cells place, route and pass the kit's DRC and LVS beside the kit's own cells. `sumcell block` writes its structural Verilog to `build/netlist/su_block.v`: a four-bit ripple adder of su_fa_1, a su_xnx2_1 comparator on each operand bit, and a scan chain of 25 sg13g2_sdfrbp_1 that loads the operands and captures every output. The chain order from `scan_in` is listed in the following table.
+
+| Flip-flops        | D input                        | Content                                  |
+|-------------------|--------------------------------|------------------------------------------|
+| op_a0 to op_a3    | own Q                          | operand A                                |
+| op_b0 to op_b3    | own Q                          | operand B                                |
+| op_ci             | own Q                          | carry into the adder                     |
+| cap_s0 to cap_s3  | S of each su_fa_1              | sum                                      |
+| cap_c1 to cap_c4  | CO of each su_fa_1             | carries, cap_c4 the adder's carry out    |
+| cap_x0 to cap_x3  | X of each su_xnx2_1            | A xor B of each bit                      |
+| cap_xn0 to cap_xn3| XN of each su_xnx2_1           | A xnor B of each bit, cap_xn3 drives `scan_out` |
+
+The operand flip-flops hold their value while `scan_en` is low, so one clock with `scan_en` low captures the outputs of the operands just shifted in. The block's ports are `clk`, `rst_n`, `scan_en`, `scan_in` and `scan_out`.
+
+`make block` runs OpenROAD-flow-scripts on `block/config.mk` in a fresh `build/block` and copies 6_final.odb, 6_final.gds and 6_final.v to the top of that folder, where the routed check of the sign-off reads them. The design uses the ihp-sg13g2 platform with the library's LEF, typical Liberty and GDS added, a 120 um core inside a 160 um die for the platform's power ring, fill cells without decap cells, and tracks at 0.48 um by 0.42 um on Metal1 to Metal5, set half a pitch in from the site and row edges (`block/make_tracks.tcl`). The clock period of the SDC is 10 ns.
+
+In `make block` of the commit that added the block, the flow placed 51 instances besides 3,262 fill cells: the 25 flip-flops, the eight library cells, 10 port buffers, five clock buffers and three clock inverters. Their area is 2,269.81 um2 in a core of 14,061.6 um2 (31 rows of 3.78 um by 120 um), a utilisation of 16.1 %. The detailed router ended with no violation after five iterations, and the sign-off's routed check found the GDS clean in the kit's DRC and matched 1,416 devices in LVS. The flow's own timing report, with the typical Liberty of both libraries, gives a worst setup slack of 7.40 ns. The sign-off does not judge the block's timing.
+
+`tests/block_sim.sh` runs the testbench `tests/block_tb.v` in Icarus Verilog on a netlist with the library's Verilog models and the kit's. It first shifts a pattern through the whole chain, then scans in all 512 combinations of A, B and the carry in, captures, and compares every sum, carry and comparator output with the arithmetic. A wrong bit, an X, a netlist that is missing or does not compile, or a missing kit model fails it. `make block` runs it on the routed netlist, and `make test` also synthesises the block alone (`make block-synth`) and runs it on the synthesised netlist.
+
+## 6 Repository
 
 The layout of the repository is listed in the following table.
 
@@ -68,6 +92,7 @@ The layout of the repository is listed in the following table.
 | `rules/`          | rule-table writer and the generated table                |
 | `lef/`, `lib/`, `verilog/` | committed views, rebuilt and compared by the sign-off |
 | `benches/`        | ngspice decks run by `signoff`                           |
+| `block/`          | OpenROAD-flow-scripts design of the routed block         |
 | `signoff/`        | configuration, locked limits, pending list               |
 | `tests/`          | unit tests, read-back test, own checks, own inputs (`cases`), captured tool outputs (`fixtures`), fault patches (`faults`) |
 | `doc/`            | design notes, datasheets, design review table            |
