@@ -19,14 +19,16 @@ export PDK      := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS := 1
 
+# nproc follows OMP_NUM_THREADS, which holds ngspice to one thread
+CORES         := $(shell env -u OMP_NUM_THREADS nproc)
 FLOW_HOME     ?= /opt/orfs/flow
-BLOCK_CORES   ?= $(shell env -u OMP_NUM_THREADS nproc)
+BLOCK_CORES   ?= $(CORES)
 BLOCK_RESULTS := results/ihp-sg13g2/su_block/base
 BLOCK_INPUTS  := build/netlist/su_block.v $(CELLS:%=build/gds/%.gds) $(CELLS:%=lef/%.lef) \
                  lib/sumcell_typ_1p20V_25C.lib $(wildcard block/*)
 
 .PHONY: all views extract char update-views datasheet datasheet-check block block-synth block-sim venv test \
-        unit readback area signoff cross skew clean
+        unit unit-cpp unit-python readback area signoff cross skew clean
 
 all: views char block
 
@@ -51,10 +53,13 @@ build/bin/unit_tests: $(OBJECTS) $(TEST_OBJECTS)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ $^
 
-# each cell is drawn again only when its schematic, the rule table or the generator changed
+# each cell is drawn again only when its schematic, the rule table or the drawing code changed, so
+# that a change to the characteriser or the block does not draw su_fa_1 again
+LAYOUT_OBJECTS := $(patsubst %,build/obj/%.o,main cdl cells devices engine gds geometry lef place route rules)
+
 views: $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: build/bin/sumcell rules/sg13g2_rules.tsv cells/%.cdl
+build/gds/%.gds: $(LAYOUT_OBJECTS) rules/sg13g2_rules.tsv cells/%.cdl | build/bin/sumcell
 	build/bin/sumcell build --rules rules/sg13g2_rules.tsv --cells cells --out build $*
 
 # --------------------------------------------------------------------------
@@ -88,8 +93,8 @@ build/netlist/su_block.v: build/bin/sumcell
 	build/bin/sumcell block --out $@
 
 # OpenROAD-flow-scripts on block/config.mk in the folder $(1) up to the target $(2); the flow
-# sets its own thread counts
-orfs = rm -rf $(1) && env -u OMP_NUM_THREADS $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+# sets its own thread counts, and its steps run one at a time, as it expects
+orfs = rm -rf $(1) && env -u OMP_NUM_THREADS $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile \
 	DESIGN_CONFIG=$(CURDIR)/block/config.mk PROJECT_ROOT=$(CURDIR) WORK_HOME=$(CURDIR)/$(1) \
 	NUM_CORES=$(BLOCK_CORES) $(2)
 
@@ -135,8 +140,12 @@ $(PYTHON): requirements.txt
 
 venv: $(PYTHON)
 
-unit: build/bin/sumcell build/bin/unit_tests $(PYTHON)
+unit: unit-cpp unit-python
+
+unit-cpp: build/bin/unit_tests
 	build/bin/unit_tests
+
+unit-python: build/bin/sumcell $(PYTHON)
 	$(PYTHON) -m pytest -q tests/unit
 
 readback: views $(PYTHON)
@@ -167,7 +176,7 @@ stage = @start=$$(date +%s); $(MAKE) --no-print-directory $(1) || exit 1; \
 	echo "stage $(2): $$(awk -v s=$$(( $$(date +%s) - start )) 'BEGIN { printf "%.1f", s / 60 }') min"
 
 test:
-	$(call stage,unit readback area block-synth block-sim,unit and read-back tests and the block's synthesis)
+	$(call stage,-j$(CORES) --output-sync=target unit readback area block-synth block-sim,unit and read-back tests and the block's synthesis)
 	$(call stage,signoff,sign-off)
 	$(call stage,cross datasheet-check,second simulations and datasheet)
 	$(call stage,skew,skewed corners probe)

@@ -664,6 +664,14 @@ def check_levels_fixture(signoff, scratch):
 CHECKS = (check_sweep, check_sweep_fixtures, check_paper, check_adder, check_adder_fixtures, check_kit,
           check_kit_fixtures, check_levels, check_levels_fixture)
 
+# the longest checks start first, so that the pool's workers end together
+RUN_FIRST = (check_kit_fixtures, check_kit, check_adder_fixtures, check_adder)
+
+
+def run_order(checks):
+    first = [check for check in RUN_FIRST if check in checks]
+    return first + [check for check in checks if check not in first]
+
 
 def run_check(check, signoff, scratch):
     # A check's lines are kept until it ends, so the report reads in the
@@ -691,8 +699,8 @@ def main(argv=None):
         outcomes = [run_check(check, args.signoff, args.scratch) for check in CHECKS]
     else:
         with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
-            futures = [pool.submit(run_check, check, args.signoff, args.scratch) for check in CHECKS]
-            outcomes = [future.result() for future in futures]
+            futures = {check: pool.submit(run_check, check, args.signoff, args.scratch) for check in run_order(CHECKS)}
+            outcomes = [futures[check].result() for check in CHECKS]
 
     # A check that cannot run fails the whole, after every other has reported.
     errors = []

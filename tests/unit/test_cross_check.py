@@ -547,3 +547,23 @@ def test_main_reports_every_check(monkeypatch, capsys, tmp_path, checks, status)
 def test_main_refuses_no_jobs(tmp_path):
     with pytest.raises(SystemExit):
         cross_check.main(["--jobs", "0", "--signoff", str(tmp_path)])
+
+
+def test_run_order_starts_the_longest_checks_and_keeps_the_rest():
+    order = cross_check.run_order(cross_check.CHECKS)
+    assert sorted(order, key=cross_check.CHECKS.index) == list(cross_check.CHECKS)
+    assert order[:2] == [cross_check.check_kit_fixtures, cross_check.check_kit]
+    assert cross_check.run_order((agreeing, differing)) == [agreeing, differing]
+    assert cross_check.run_order((differing, cross_check.check_adder)) == [cross_check.check_adder, differing]
+
+
+@pytest.mark.parametrize("checks, status", [
+    ((agreeing, differing), 1),
+    ((differing, agreeing), 1),
+    ((agreeing, unrunnable), 2),
+])
+def test_main_in_a_pool_prints_in_check_order(monkeypatch, capsys, tmp_path, checks, status):
+    monkeypatch.setattr(cross_check, "CHECKS", checks)
+    assert cross_check.main(["--jobs", "2", "--signoff", str(tmp_path), "--scratch", str(tmp_path)]) == status
+    lines = {agreeing: "agreeing ok", differing: "differing MISMATCH", unrunnable: "unrunnable started"}
+    assert capsys.readouterr().out.splitlines() == [lines[check] for check in checks]
