@@ -71,7 +71,7 @@ The routed block `su_block` shows that the cells place, route and pass the kit's
 | cap_s0 to cap_s3  | S of each su_fa_1              | sum                                      |
 | cap_c1 to cap_c4  | CO of each su_fa_1             | carries, cap_c4 the adder's carry out    |
 | cap_x0 to cap_x3  | X of each su_xnx2_1            | A xor B of each bit                      |
-| cap_xn0 to cap_xn3| XN of each su_xnx2_1           | A xnor B of each bit, cap_xn3 drives `scan_out` |
+| cap_xn0 to cap_xn3 | XN of each su_xnx2_1          | A xnor B of each bit, cap_xn3 drives `scan_out` |
 
 The operand flip-flops hold their value while `scan_en` is low, so one clock with `scan_en` low captures the outputs of the operands just shifted in. The block's ports are `clk`, `rst_n`, `scan_en`, `scan_in` and `scan_out`.
 
