@@ -52,11 +52,10 @@ struct ChainBuilder {
 // Plan
 // --------------------------------------------------------------------------
 
-Block plan_block(int bits, const std::string& name) {
+Block plan_block(int bits) {
     if (bits < 1 || bits > 16) throw BlockError("block width of " + std::to_string(bits) + " bits, not 1 to 16");
     Block block;
-    block.name = name;
-    block.bits = bits;
+    block.name = "su_block";
 
     ChainBuilder chain{block};
     for (int i = 0; i < bits; ++i) chain.operand(bit("a", i));

@@ -24,14 +24,13 @@ struct BlockInstance {
 // The scan flip-flops come first in chain order, from scan_in to scan_out, then the library's cells.
 struct Block {
     std::string name;
-    int bits = 0;
     std::vector<std::string> chain;  // flip-flop names, scan_in side first
     std::vector<BlockInstance> instances;
 };
 
-// a ripple adder of su_fa_1 and a su_xnx2_1 comparator on each operand bit, loaded and captured by
-// a chain of sg13g2_sdfrbp_1; bits from 1 to 16
-Block plan_block(int bits, const std::string& name = "su_block");
+// su_block: a ripple adder of su_fa_1 and a su_xnx2_1 comparator on each operand bit, loaded and
+// captured by a chain of sg13g2_sdfrbp_1; bits from 1 to 16
+Block plan_block(int bits);
 
 void write_block_verilog(std::ostream& out, const Block& block);
 

@@ -34,7 +34,7 @@ int usage() {
                  "                    [--lef DIR] [--out DIR] [--jobs N] [--corner NAME] CELL ...\n"
                  "       sumcell datasheet [--typical FILE] [--slow FILE] [--cells DIR] [--signoff DIR]\n"
                  "                         [--notes FILE] [--out FILE] CELL\n"
-                 "       sumcell block [--bits N] [--out FILE]\n"
+                 "       sumcell block [--out FILE]\n"
                  "       sumcell cells\n";
     return 2;
 }
@@ -284,26 +284,13 @@ int datasheet(const std::vector<std::string>& args) {
 
 int block(const std::vector<std::string>& args) {
     std::string out_path = "build/netlist/su_block.v";
-    int bits = 4;
-    for (std::size_t i = 0; i < args.size(); ++i) {
-        const std::string& flag = args[i];
-        if (flag == "--out" && i + 1 < args.size()) {
-            out_path = args[++i];
-        } else if (flag == "--bits" && i + 1 < args.size()) {
-            const std::string& value = args[++i];
-            std::size_t used = 0;
-            try {
-                bits = std::stoi(value, &used);
-            } catch (const std::exception&) {
-                used = 0;
-            }
-            if (used == 0 || used != value.size()) return usage();
-        } else {
-            return usage();
-        }
+    if (args.size() == 2 && args[0] == "--out") {
+        out_path = args[1];
+    } else if (!args.empty()) {
+        return usage();
     }
 
-    const Block plan = plan_block(bits);
+    const Block plan = plan_block(4);
     std::ostringstream text;
     write_block_verilog(text, plan);
     write_file(out_path, text.str());

@@ -46,33 +46,20 @@ def test_generated_netlist_passes(netlist, tmp_path):
 # Wrong bits, X and broken chains
 # --------------------------------------------------------------------------
 
-def test_swapped_adder_outputs_fail(netlist, tmp_path):
-    edited(netlist, ".S(s1), .CO(c2)", ".S(c2), .CO(s1)")
+# each edit of the generated netlist, and a line that the failing run must print
+@pytest.mark.parametrize("old, new, message", [
+    (".S(s1), .CO(c2)", ".S(c2), .CO(s1)", "block_tb: error at s1"),
+    (".X(x3), .XN(xn3)", ".X(xn3), .XN(x3)", "block_tb: error at x3"),
+    (".D(s2)", ".D()", "block_tb: error at s2, expected 1, read x"),
+    (".SCD(q_s0)", ".SCD(a0)", "block_tb: error at flush step"),
+    ("module su_block (", "module su_other (", "does not compile"),
+])
+def test_wrong_netlist_fails(netlist, tmp_path, old, new, message):
+    edited(netlist, old, new)
     result = simulate(netlist, tmp_path / "work")
     assert result.returncode == 1
-    assert "block_tb: error at s1" in result.stdout
+    assert message in result.stdout
     assert "block_sim: FAIL" in result.stdout
-
-
-def test_swapped_comparator_outputs_fail(netlist, tmp_path):
-    edited(netlist, ".X(x3), .XN(xn3)", ".X(xn3), .XN(x3)")
-    result = simulate(netlist, tmp_path / "work")
-    assert result.returncode == 1
-    assert "block_tb: error at x3" in result.stdout
-
-
-def test_open_capture_input_reads_x_and_fails(netlist, tmp_path):
-    edited(netlist, ".D(s2)", ".D()")
-    result = simulate(netlist, tmp_path / "work")
-    assert result.returncode == 1
-    assert "block_tb: error at s2, expected 1, read x" in result.stdout
-
-
-def test_broken_chain_fails_the_flush(netlist, tmp_path):
-    edited(netlist, ".SCD(q_s0)", ".SCD(a0)")
-    result = simulate(netlist, tmp_path / "work")
-    assert result.returncode == 1
-    assert "block_tb: error at flush step" in result.stdout
 
 
 # --------------------------------------------------------------------------
@@ -96,9 +83,3 @@ def test_missing_kit_models_fail(netlist, tmp_path):
     result = simulate(netlist, tmp_path / "work", environment)
     assert result.returncode == 1
     assert "block_sim: FAIL, no kit model" in result.stdout
-
-
-def test_wrong_top_module_fails(netlist, tmp_path):
-    edited(netlist, "module su_block (", "module su_other (")
-    result = simulate(netlist, tmp_path / "work")
-    assert result.returncode == 1
