@@ -118,16 +118,26 @@ block-synth: build/netlist/su_block.v
 # Datasheets
 # --------------------------------------------------------------------------
 
-# from the committed Liberty files and the bench results of the last signoff run
-datasheet: build/bin/sumcell
-	for cell in $(CELLS); do build/bin/sumcell datasheet $$cell || exit 1; done
-
-# the committed datasheets against those written from this run's Liberty and bench results
-datasheet-check: build/bin/sumcell
+# the one-page datasheet with its plot and picture, and the generated part of the design notes, from
+# the committed Liberty and LEF, the drawn GDS and the bench results of the last signoff run
+datasheet: build/bin/sumcell views
 	for cell in $(CELLS); do \
-		build/bin/sumcell datasheet --out build/datasheets/$$cell.md $$cell && \
-		diff -u doc/datasheets/$$cell.md build/datasheets/$$cell.md || exit 1; \
+		build/bin/sumcell datasheet $$cell && build/bin/sumcell notes $$cell && \
+		$(PYTHON_EXE) doc/draw_cell.py build/gds/$$cell.gds doc/datasheets/$$cell.png || exit 1; \
 	done
+
+# the committed pages, plots and design notes against those written from this run, and each page
+# printed on A4; the picture is drawn again but not compared, because its pixels follow the renderer
+datasheet-check: build/bin/sumcell views
+	for cell in $(CELLS); do \
+		build/bin/sumcell datasheet --out build/datasheets $$cell && \
+		diff -u doc/datasheets/$$cell.md build/datasheets/$$cell.md && \
+		diff -u doc/datasheets/$${cell}_delay.svg build/datasheets/$${cell}_delay.svg && \
+		build/bin/sumcell notes --out build/datasheets/$${cell}_notes.md $$cell && \
+		diff -u doc/$$cell.md build/datasheets/$${cell}_notes.md && \
+		$(PYTHON_EXE) doc/draw_cell.py build/gds/$$cell.gds build/datasheets/$$cell.png || exit 1; \
+	done
+	bash tests/page_check.sh $(CELLS:%=build/datasheets/%.md)
 
 # --------------------------------------------------------------------------
 # Tests

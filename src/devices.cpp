@@ -29,7 +29,7 @@ Layers::Layers(const RuleTable& rules)
 // with kit neighbours. The track pitch is the kit's technology LEF.
 Frame::Frame(const RuleTable& rules) {
     height         = 3780;
-    site           = 480;
+    site           = SITE_WIDTH;
     track          = 420;
     rail_half      = 220;
     nwell_bottom   = 1750;

@@ -24,6 +24,9 @@ struct Layers {
     explicit Layers(const RuleTable& rules);
 };
 
+// CoreSite of sg13g2_stdcell
+constexpr Coord SITE_WIDTH = 480;
+
 // frame of sg13g2_stdcell, measured on the kit's cells, and the device bands that the rules leave inside it
 struct Frame {
     Coord height;          // row height

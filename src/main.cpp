@@ -32,8 +32,10 @@ int usage() {
     std::cerr << "usage: sumcell build [--rules FILE] [--cells DIR] [--out DIR] [CELL ...]\n"
                  "       sumcell char [--limits FILE] [--functions FILE] [--cells DIR] [--extracted DIR]\n"
                  "                    [--lef DIR] [--out DIR] [--jobs N] [--corner NAME] CELL ...\n"
-                 "       sumcell datasheet [--typical FILE] [--slow FILE] [--cells DIR] [--signoff DIR]\n"
-                 "                         [--notes FILE] [--out FILE] CELL\n"
+                 "       sumcell datasheet [--typical FILE] [--slow FILE] [--cells DIR] [--lef DIR] [--limits FILE]\n"
+                 "                         [--notes FILE] [--out DIR] CELL\n"
+                 "       sumcell notes [--typical FILE] [--slow FILE] [--cells DIR] [--signoff DIR] [--notes FILE]\n"
+                 "                     [--design FILE] [--out FILE] CELL\n"
                  "       sumcell block [--out FILE]\n"
                  "       sumcell cells\n";
     return 2;
@@ -245,36 +247,70 @@ int characterise_cells(const std::vector<std::string>& args) {
 // Datasheet
 // --------------------------------------------------------------------------
 
-int datasheet(const std::vector<std::string>& args) {
-    DatasheetPaths paths;
-    std::string out_path;
+// the flags of the datasheet and notes commands; false for a flag that is not theirs
+bool datasheet_flag(const std::string& flag, const std::string& value, DatasheetPaths& paths, std::string& out) {
+    if (flag == "--typical") paths.typical = value;
+    else if (flag == "--slow") paths.slow = value;
+    else if (flag == "--cells") paths.cells = value;
+    else if (flag == "--lef") paths.lef = value;
+    else if (flag == "--limits") paths.limits = value;
+    else if (flag == "--signoff") paths.signoff = value;
+    else if (flag == "--notes") paths.notes = value;
+    else if (flag == "--out") out = value;
+    else return false;
+    return true;
+}
+
+bool datasheet_args(const std::vector<std::string>& args, DatasheetPaths& paths, std::string& out, std::string& cell,
+                    std::string* design) {
     std::vector<std::string> names;
     for (std::size_t i = 0; i < args.size(); ++i) {
         const std::string& flag = args[i];
-        const bool valued = flag == "--typical" || flag == "--slow" || flag == "--cells" || flag == "--signoff" ||
-                            flag == "--notes" || flag == "--out";
-        if (valued && i + 1 < args.size()) {
-            const std::string& value = args[++i];
-            if (flag == "--typical") paths.typical = value;
-            if (flag == "--slow") paths.slow = value;
-            if (flag == "--cells") paths.cells = value;
-            if (flag == "--signoff") paths.signoff = value;
-            if (flag == "--notes") paths.notes = value;
-            if (flag == "--out") out_path = value;
+        if (i + 1 < args.size() && design && flag == "--design") {
+            *design = args[++i];
+        } else if (i + 1 < args.size() && datasheet_flag(flag, args[i + 1], paths, out)) {
+            ++i;
         } else if (!flag.empty() && flag[0] == '-') {
-            return usage();
+            return false;
         } else {
             names.push_back(flag);
         }
     }
-    if (names.size() != 1) return usage();
-    if (out_path.empty()) out_path = "doc/datasheets/" + names[0] + ".md";
+    if (names.size() != 1) return false;
+    cell = names[0];
+    return true;
+}
 
-    // the page is written whole or not at all
-    std::ostringstream text;
-    write_datasheet(text, read_datasheet_inputs(names[0], paths));
-    write_file(out_path, text.str());
-    std::cout << "sumcell datasheet: " << out_path << "\n";
+// the page and its plot, each written whole or not at all
+int datasheet(const std::vector<std::string>& args) {
+    DatasheetPaths paths;
+    std::string out_dir = "doc/datasheets", cell;
+    if (!datasheet_args(args, paths, out_dir, cell, nullptr)) return usage();
+
+    const DatasheetInputs inputs = read_datasheet_inputs(cell, paths);
+    std::ostringstream page, plot;
+    write_datasheet(page, inputs);
+    write_delay_plot(plot, inputs);
+    const fs::path page_path = fs::path(out_dir) / (cell + ".md");
+    const fs::path plot_path = fs::path(out_dir) / plot_file(cell);
+    write_file(page_path, page.str());
+    write_file(plot_path, plot.str());
+    std::cout << "sumcell datasheet: " << page_path.string() << ", " << plot_path.string() << " ("
+              << page_words(page.str()) << " words)\n";
+    return 0;
+}
+
+// the design notes with their generated part written anew
+int notes(const std::vector<std::string>& args) {
+    DatasheetPaths paths;
+    std::string out_path, design, cell;
+    if (!datasheet_args(args, paths, out_path, cell, &design)) return usage();
+    if (design.empty()) design = "doc/" + cell + ".md";
+    if (out_path.empty()) out_path = design;
+
+    const std::string text = replace_design_figures(read_input(design, ""), read_design_figures(cell, paths), design);
+    write_file(out_path, text);
+    std::cout << "sumcell notes: " << out_path << "\n";
     return 0;
 }
 
@@ -308,6 +344,7 @@ int main(int argc, char** argv) {
         if (args[0] == "build") return build({args.begin() + 1, args.end()});
         if (args[0] == "char") return characterise_cells({args.begin() + 1, args.end()});
         if (args[0] == "datasheet") return datasheet({args.begin() + 1, args.end()});
+        if (args[0] == "notes") return notes({args.begin() + 1, args.end()});
         if (args[0] == "block") return block({args.begin() + 1, args.end()});
         if (args[0] == "cells") {
             for (const auto& name : recipe_names()) std::cout << name << "\n";

@@ -12,6 +12,8 @@
 #include "char.hpp"
 #include "check.hpp"
 #include "datasheet.hpp"
+#include "design_notes.hpp"
+#include "liberty_reader.hpp"
 #include "liberty.hpp"
 #include "logic.hpp"
 
@@ -136,6 +138,15 @@ struct Scratch {
 
     fs::path spec(const std::string& relative) const { return folder / "signoff" / "spec" / relative; }
 
+    // the committed notes, with the notes path moved to a copy in the folder that the test writes
+    std::string own_notes() {
+        std::ifstream in(paths.notes);
+        std::stringstream text;
+        text << in.rdbuf();
+        paths.notes = (folder / "su_xnx2_1.notes").string();
+        return text.str();
+    }
+
     void edit(const fs::path& path, const std::string& from, const std::string& to) const {
         std::ifstream in(path);
         std::stringstream text;
@@ -150,9 +161,21 @@ std::string page(const DatasheetInputs& inputs) {
     return out.str();
 }
 
+std::string notes_part(const DesignFigures& figures) {
+    std::ostringstream out;
+    write_design_figures(out, figures, "5");
+    return out.str();
+}
+
+std::string plot(const DatasheetInputs& inputs) {
+    std::ostringstream out;
+    write_delay_plot(out, inputs);
+    return out.str();
+}
+
 const std::string NOTES =
     "title\tTest gate\n"
-    "design\tA test gate.\n"
+    "summary\tA test gate.\n"
     "group\tMN1 MP1\tinverter\n"
     "reason\tSized for the test.\n"
     "article_load_ff\t2.1\n"
@@ -173,7 +196,7 @@ const std::string NOTES =
 
 const std::string ADDER_NOTES =
     "title\tTest adder\n"
-    "design\tA test adder.\n"
+    "summary\tA test adder.\n"
     "group\tMP1 MN1\toutput inverter\n"
     "reason\tSized for the test.\n"
     "article_load_ff\t2.1\n"
@@ -335,30 +358,30 @@ TEST(liberty_reads_the_committed_files) {
 }
 
 TEST(liberty_missing_file_fails) {
-    CHECK_THROWS(DatasheetError, read_liberty(FIXTURE + "/none.lib"), "cannot open");
+    CHECK_THROWS(LibertyError, read_liberty(FIXTURE + "/none.lib"), "cannot open");
 }
 
 TEST(liberty_garbled_values_fail) {
     const std::string text = synthetic_liberty();
-    CHECK_THROWS(DatasheetError, parse_liberty(replaced(text, "area : 12.5;", "area : 12.5x;"), "a.lib"),
+    CHECK_THROWS(LibertyError, parse_liberty(replaced(text, "area : 12.5;", "area : 12.5x;"), "a.lib"),
                  "'12.5x' is not a number");
-    CHECK_THROWS(DatasheetError, parse_liberty(replaced(text, "\"0.1, 0.11, ", "\"0.1, 0.1q, "), "a.lib"),
+    CHECK_THROWS(LibertyError, parse_liberty(replaced(text, "\"0.1, 0.11, ", "\"0.1, 0.1q, "), "a.lib"),
                  "'0.1q' is not a number");
-    CHECK_THROWS(DatasheetError, parse_liberty(replaced(text, "\"0.1, 0.11, ", "\"0.1, , "), "a.lib"),
+    CHECK_THROWS(LibertyError, parse_liberty(replaced(text, "\"0.1, 0.11, ", "\"0.1, , "), "a.lib"),
                  "is not a number");
-    CHECK_THROWS(DatasheetError, parse_liberty(replaced(text, "\"0.1, 0.11, ", "\"0.1, "), "a.lib"),
+    CHECK_THROWS(LibertyError, parse_liberty(replaced(text, "\"0.1, 0.11, ", "\"0.1, "), "a.lib"),
                  "a row of 4 values for 5 loads");
-    CHECK_THROWS(DatasheetError, parse_liberty(replaced(text, "time_unit : \"1ns\"", "time_unit : \"1ps\""), "a.lib"),
+    CHECK_THROWS(LibertyError, parse_liberty(replaced(text, "time_unit : \"1ns\"", "time_unit : \"1ps\""), "a.lib"),
                  "time_unit is 1ps");
-    CHECK_THROWS(DatasheetError, parse_liberty(replaced(text, "value : 100;", "value : 100"), "a.lib"),
+    CHECK_THROWS(LibertyError, parse_liberty(replaced(text, "value : 100;", "value : 100"), "a.lib"),
                  "expected ';'");
-    CHECK_THROWS(DatasheetError, parse_liberty(replaced(text, "\n    cell_leakage_power", "\n    leakage_total"), "a.lib"),
+    CHECK_THROWS(LibertyError, parse_liberty(replaced(text, "\n    cell_leakage_power", "\n    leakage_total"), "a.lib"),
                  "has no cell_leakage_power");
 }
 
 TEST(liberty_energy_needs_its_timing_group) {
     const std::string text = synthetic_liberty();
-    CHECK_THROWS(DatasheetError,
+    CHECK_THROWS(LibertyError,
                  parse_liberty(replaced(text, "internal_power () {\n        related_pin : \"A\"",
                                         "internal_power () {\n        related_pin : \"C\""),
                                "a.lib"),
@@ -396,7 +419,7 @@ TEST(worst_delay_and_greatest_transition_in_both_orders) {
 
 TEST(selection_off_the_grid_fails) {
     const LibertyCell cell = parse_liberty(synthetic_liberty(), "synthetic.lib").cell("su_test");
-    CHECK_THROWS(DatasheetError, worst_delay(cell, 0.05, SPECIFY_LOAD), "no table entry");
+    CHECK_THROWS(LibertyError, worst_delay(cell, 0.05, SPECIFY_LOAD), "no table entry");
 }
 
 TEST(input_events_sum_the_outputs_of_one_edge) {
@@ -418,7 +441,7 @@ TEST(greatest_energy_in_both_orders) {
     CHECK_EQUAL(greatest_energy(events), std::size_t(1));
     std::swap(events[0], events[1]);
     CHECK_EQUAL(greatest_energy(events), std::size_t(0));
-    CHECK_THROWS(DatasheetError, greatest_energy({}), "no input events");
+    CHECK_THROWS(LibertyError, greatest_energy({}), "no input events");
 }
 
 TEST(greatest_and_least_values_in_both_orders) {
@@ -596,19 +619,197 @@ TEST(spec_limit_and_lef_size) {
 }
 
 // --------------------------------------------------------------------------
-// Datasheet
+// Page
 // --------------------------------------------------------------------------
 
-TEST(datasheet_prints_the_fixture_figures) {
-    const Scratch scratch("page");
-    const DatasheetInputs inputs = read_datasheet_inputs("su_xnx2_1", scratch.paths);
-    CHECK_EQUAL(inputs.sweep.size(), std::size_t(2));
-    CHECK_EQUAL(inputs.sweep.front().supply, "0.6");
-    CHECK(near(inputs.sweep.front().paper_errors, 4));
+TEST(page_of_the_committed_cell) {
+    const DatasheetInputs inputs = read_datasheet_inputs("su_xnx2_1", DatasheetPaths{});
+    CHECK(near(inputs.width, 7.2));
+    CHECK(near(inputs.area_limit.max, 29.0304));
 
     const std::string text = page(inputs);
     CHECK(text.rfind("<!-- Generated by sumcell datasheet su_xnx2_1", 0) == 0);
     CHECK(text.find("Do not edit by hand.") < text.find('\n'));
+    CHECK(text.find("# su_xnx2_1 Dual-output XOR/XNOR, Drive 1\n") != std::string::npos);
+    CHECK(text.find("The schematic `cells/su_xnx2_1.cdl` holds 16 transistors.") != std::string::npos);
+    CHECK(text.find("| A | B | X | XN |\n|---|---|---|---|\n| 0 | 0 | 0 | 1 |\n| 0 | 1 | 1 | 0 |") != std::string::npos);
+    CHECK(text.find("| A | input |  | 3.645 | 3.514 |") < text.find("| X | output | `(A^B)` | load 1 to 300 |"));
+    CHECK(text.find("The cell is 15 sites wide, 7.2 um by 3.78 um or 27.216 um2 (`lef/su_xnx2_1.lef`), within the "
+                    "29.0304 um2 of spec row xnx_area.") != std::string::npos);
+    CHECK(text.find("<img src=\"su_xnx2_1.png\" width=\"160\" alt=\"Layout of su_xnx2_1\">") != std::string::npos);
+    CHECK(text.find("| typ_1p20V_25C | 0.3389 | A to XN fall, B high | 0.1176 | 24.77 | 331 |") != std::string::npos);
+    CHECK(text.find("| slow_1p08V_125C | 0.5277 | A to XN fall, B high | 0.1936 | 19.26 | 1896 |") != std::string::npos);
+    CHECK(text.find("<img src=\"su_xnx2_1_delay.svg\"") != std::string::npos);
+    CHECK(page_words(text) <= PAGE_WORDS);
+}
+
+TEST(page_words_count_fields_with_a_letter_or_digit) {
+    CHECK_EQUAL(page_words("| 0 | 1 |\n|---|---|\n"), std::size_t(2));
+    CHECK_EQUAL(page_words("`(A^B)` (fF) - 50 %"), std::size_t(3));
+    CHECK_EQUAL(page_words(""), std::size_t(0));
+}
+
+// The su_xnx2_1 page with a summary padded by one word at a time: the page of PAGE_WORDS words is
+// written, and one word more is refused.
+TEST(page_word_bound) {
+    Scratch scratch("words");
+    const std::string notes = scratch.own_notes();
+    auto padded = [&](std::size_t count) {
+        std::string pad;
+        for (std::size_t i = 0; i < count; ++i) pad += " word";
+        std::ofstream(scratch.paths.notes) << notes << "summary\t" << pad.substr(1) << "\n";
+        return read_datasheet_inputs("su_xnx2_1", scratch.paths);
+    };
+    const std::size_t base = page_words(page(padded(1))) - 1;
+    CHECK(base < PAGE_WORDS);
+    CHECK_EQUAL(page_words(page(padded(PAGE_WORDS - base))), PAGE_WORDS);
+    CHECK_THROWS(DatasheetError, page(padded(PAGE_WORDS - base + 1)),
+                 "holds " + std::to_string(PAGE_WORDS + 1) + " words, more than the " + std::to_string(PAGE_WORDS));
+}
+
+TEST(page_missing_or_garbled_inputs_fail) {
+    {
+        Scratch scratch("no_library");
+        scratch.paths.slow = (scratch.folder / "none.lib").string();
+        CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_xnx2_1", scratch.paths), "none.lib: cannot open");
+    }
+    {
+        Scratch scratch("garbled_library");
+        const fs::path copy = scratch.folder / "slow.lib";
+        fs::copy_file("lib/sumcell_slow_1p08V_125C.lib", copy);
+        scratch.edit(copy, "area : 27.216;", "area : 27.2x6;");
+        scratch.paths.slow = copy.string();
+        CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_xnx2_1", scratch.paths), "'27.2x6' is not a number");
+    }
+    {
+        Scratch scratch("no_notes");
+        scratch.paths.notes = (scratch.folder / "none.notes").string();
+        CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_xnx2_1", scratch.paths), "none.notes: cannot open");
+    }
+    CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_none_1", DatasheetPaths{}), "su_none_1.notes: cannot open");
+}
+
+TEST(page_of_a_three_input_cell) {
+    const AdderScratch scratch("page");
+    const DatasheetInputs inputs = read_datasheet_inputs("su_add", scratch.paths);
+    CHECK(near(inputs.area_limit.max, 50.8032));
+    CHECK(near(inputs.width, 20.64));
+
+    const std::string text = page(inputs);
+    CHECK(text.find("| A | B | CI | S | CO |") != std::string::npos);
+    CHECK(text.find("| 0 | 1 | 1 | 0 | 1 |") != std::string::npos);
+    CHECK(text.find("| 1 | 1 | 1 | 1 | 1 |\n\n## 2 Pins") != std::string::npos);
+    CHECK(text.find("| CI | input |  | 1 | 1 |") < text.find("| S | output | `((A^B)^CI)` |"));
+    CHECK(text.find("The cell is 43 sites wide, 20.64 um by 3.78 um or 78.0192 um2 (`" + scratch.paths.lef +
+                    "/su_add.lef`), over the 50.8032 um2 of spec row add_area.") != std::string::npos);
+    CHECK(text.find("width=\"429\"") != std::string::npos);
+}
+
+TEST(page_of_a_three_input_cell_missing_inputs_fail) {
+    {
+        AdderScratch scratch("no_lef");
+        fs::remove(scratch.folder / "lef" / "su_add.lef");
+        CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_add", scratch.paths), "su_add.lef: cannot open");
+    }
+    {
+        AdderScratch scratch("no_limit");
+        scratch.edit(scratch.folder / "limits.toml", "\"add_area\"", "\"fa_area\"");
+        CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_add", scratch.paths), "no spec row add_area");
+    }
+    {
+        AdderScratch scratch("no_cell");
+        scratch.paths.typical = scratch.paths.slow;
+        scratch.edit(scratch.paths.slow, "cell (su_add)", "cell (su_other)");
+        CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_add", scratch.paths), "no cell su_add");
+    }
+    {
+        AdderScratch scratch("part_site");
+        scratch.edit(scratch.folder / "lef" / "su_add.lef", "SIZE 20.64 BY", "SIZE 20.6 BY");
+        CHECK_THROWS(DatasheetError, page(read_datasheet_inputs("su_add", scratch.paths)),
+                     "width 20.6 um is no whole number of sites");
+    }
+}
+
+// --------------------------------------------------------------------------
+// Delay plot
+// --------------------------------------------------------------------------
+
+// Values read by hand from lib/sumcell_typ_1p20V_25C.lib, su_xnx2_1, the row of input slew 0.0966 ns:
+// cell_fall of XN from A when B gives 0.338878 ns at 0.0234 pF, and cell_rise of X from A when !B
+// gives 1.28229 ns at 0.3 pF, each the greatest of the eight arcs and both edges at its load.
+TEST(plot_points_are_the_liberty_values) {
+    const LibertyLibrary typical = read_liberty("lib/sumcell_typ_1p20V_25C.lib");
+    const LibertyCell& cell = typical.cell("su_xnx2_1");
+    const std::vector<double> loads = common_loads(cell);
+    CHECK(loads == std::vector<double>({0.001, 0.0122, 0.0234, 0.0648, 0.18, 0.3}));
+    const std::vector<LoadPoint> curve = worst_delay_curve(cell, loads, SPECIFY_SLEW);
+    CHECK_EQUAL(curve.size(), std::size_t(6));
+    CHECK(near(curve[2].load, 0.0234));
+    CHECK(near(curve[2].delay, 0.338878));
+    CHECK(near(curve[5].delay, 1.28229));
+
+    // The frame is 360 by 190 with the plot from x 56 to 344 and y 150 to 28, 0 to 300 fF and 0 to
+    // 3 ns: 23.4 fF at x 56 + 23.4 / 300 * 288 = 78.46 and 0.338878 ns at y 150 - 0.338878 / 3 * 122
+    // = 136.22; 300 fF at x 344 and 1.28229 ns at y 97.85.
+    const std::string svg = plot(read_datasheet_inputs("su_xnx2_1", DatasheetPaths{}));
+    CHECK(svg.find("<circle cx=\"78.46\" cy=\"136.22\" r=\"3.5\" fill=\"#1f5fa8\"/>") != std::string::npos);
+    CHECK(svg.find("<circle cx=\"344\" cy=\"97.85\" r=\"3.5\" fill=\"#1f5fa8\"/>") != std::string::npos);
+    CHECK(svg.find(">typ_1p20V_25C</text>") < svg.find(">slow_1p08V_125C</text>"));
+    CHECK(svg.find(">3</text>") != std::string::npos);
+    CHECK(svg.find(">4</text>") == std::string::npos);
+}
+
+TEST(common_loads_in_both_orders) {
+    LibertyCell cell;
+    cell.name = "pair";
+    cell.arcs = {point_arc("X", 0.2, 0.1, 0.05, 0.3), point_arc("XN", 0.1, 0.3, 0.2, 0.04)};
+    cell.arcs[0].cell_fall.index_2 = {SPECIFY_LOAD, 0.1};
+    cell.arcs[1].cell_rise.index_2 = {0.2, SPECIFY_LOAD, 0.1};
+    CHECK(common_loads(cell) == std::vector<double>({SPECIFY_LOAD}));
+    std::swap(cell.arcs[0], cell.arcs[1]);
+    CHECK(common_loads(cell) == std::vector<double>({SPECIFY_LOAD}));
+    cell.arcs[0].cell_fall.index_2 = {0.2};
+    CHECK_THROWS(LibertyError, common_loads(cell), "no load that every delay table holds");
+    cell.arcs.clear();
+    CHECK_THROWS(LibertyError, common_loads(cell), "no timing arcs");
+}
+
+TEST(axis_steps_and_frame) {
+    CHECK(near(nice_step(0.75), 1));
+    CHECK(near(nice_step(1), 1));
+    CHECK(near(nice_step(1.0001), 2));
+    CHECK(near(nice_step(2.0001), 2.5));
+    CHECK(near(nice_step(2.5001), 5));
+    CHECK(near(nice_step(5.0001), 10));
+    CHECK(near(nice_step(60), 100));
+    CHECK_THROWS(DatasheetError, nice_step(0), "no axis step");
+    CHECK_THROWS(DatasheetError, nice_step(-1), "no axis step");
+
+    const PlotFrame frame = plot_frame(300, 3.048);
+    CHECK(near(frame.load_step, 100));
+    CHECK(near(frame.load_max, 300));
+    CHECK(near(frame.delay_step, 1));
+    CHECK(near(frame.delay_max, 4));
+    CHECK(near(plot_frame(300, 1.28).delay_max, 1.5));
+    CHECK(near(frame.x(0), frame.left));
+    CHECK(near(frame.y(0), frame.height - frame.bottom));
+    CHECK(near(frame.y(4), frame.top));
+}
+
+// --------------------------------------------------------------------------
+// Design notes
+// --------------------------------------------------------------------------
+
+TEST(design_figures_print_the_fixture_figures) {
+    const Scratch scratch("figures");
+    const DesignFigures figures = read_design_figures("su_xnx2_1", scratch.paths);
+    CHECK_EQUAL(figures.sweep.size(), std::size_t(2));
+    CHECK_EQUAL(figures.sweep.front().supply, "0.6");
+    CHECK(near(figures.sweep.front().paper_errors, 4));
+
+    const std::string text = notes_part(figures);
+    CHECK(text.find("### 5.1 Sizes") < text.find("### 5.2 Delay and Transition"));
+    CHECK(text.find("### 5.4 Supply Sweep") < text.find("### 5.5 Kit Comparison"));
     CHECK(text.find("| 0.6 | 4000 | 0.5 | 2 | 2 | 3000 | 0.25 | 0.75 | 4 |") != std::string::npos);
     CHECK(text.find("| 0.6 | 4000") < text.find("| 1.2 | 300 | 2 | 0.6 | 0 | 200 | 0.5 | 0.1 | 0 |"));
     CHECK(text.find("| 1.2 | 300 | 2 | 0.6 | 0 | 200 | 0.5 | 0.1 | 0 |") != std::string::npos);
@@ -621,95 +822,75 @@ TEST(datasheet_prints_the_fixture_figures) {
     CHECK(text.find("| MPA1, MNA1 | input inverter, A to an | 1120 | 900 |") != std::string::npos);
 }
 
-TEST(datasheet_missing_inputs_fail) {
+TEST(design_figures_missing_inputs_fail) {
     {
         Scratch scratch("no_log");
         fs::remove(scratch.spec("kit_compare/typ_1p20V_25C/run.log"));
-        CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_xnx2_1", scratch.paths), "run.log: cannot open");
+        CHECK_THROWS(DatasheetError, read_design_figures("su_xnx2_1", scratch.paths), "run.log: cannot open");
     }
     {
         Scratch scratch("no_table");
         fs::remove(scratch.spec("values.csv"));
-        CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_xnx2_1", scratch.paths),
+        CHECK_THROWS(DatasheetError, read_design_figures("su_xnx2_1", scratch.paths),
                      "values.csv: cannot open; run signoff run");
     }
     {
         Scratch scratch("no_library");
-        scratch.paths.slow = (scratch.folder / "none.lib").string();
-        CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_xnx2_1", scratch.paths), "none.lib: cannot open");
+        scratch.paths.typical = (scratch.folder / "none.lib").string();
+        CHECK_THROWS(DatasheetError, read_design_figures("su_xnx2_1", scratch.paths), "none.lib: cannot open");
     }
-    {
-        Scratch scratch("no_notes");
-        scratch.paths.notes = (scratch.folder / "none.notes").string();
-        CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_xnx2_1", scratch.paths), "none.notes: cannot open");
-    }
-    CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_none_1", DatasheetPaths{}), "su_none_1.notes: cannot open");
 }
 
-TEST(datasheet_missing_bench_figures_fail) {
+TEST(design_figures_missing_bench_figures_fail) {
     {
         Scratch scratch("no_paper_delay");
         scratch.edit(scratch.spec("xnx_sweep/typ_1p20V_25C_vdd_0.6/run.log"), "paper_delay_ps = 3000\n", "");
-        CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_xnx2_1", scratch.paths),
+        CHECK_THROWS(DatasheetError, read_design_figures("su_xnx2_1", scratch.paths),
                      "no line 'paper_delay_ps = number'");
     }
     {
         Scratch scratch("no_row");
         scratch.edit(scratch.spec("values.csv"), "xnx_sweep_pdp,typ_1p20V_25C vdd=0.6,2,fJ,layout\n", "");
-        CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_xnx2_1", scratch.paths),
+        CHECK_THROWS(DatasheetError, read_design_figures("su_xnx2_1", scratch.paths),
                      "no value of row xnx_sweep_pdp at typ_1p20V_25C vdd=0.6");
     }
     {
         Scratch scratch("no_energy");
         scratch.edit(scratch.spec("kit_compare/typ_1p20V_25C/run.log"), "xor_energy_fj = 50\n", "");
-        CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_xnx2_1", scratch.paths),
+        CHECK_THROWS(DatasheetError, read_design_figures("su_xnx2_1", scratch.paths),
                      "no line 'xor_energy_fj = number'");
     }
     {
         Scratch scratch("garbled_value");
         scratch.edit(scratch.spec("values.csv"), "xnx_kit_energy,typ_1p20V_25C,2,", "xnx_kit_energy,typ_1p20V_25C,two,");
-        CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_xnx2_1", scratch.paths), "'two' is not a number");
+        CHECK_THROWS(DatasheetError, read_design_figures("su_xnx2_1", scratch.paths), "'two' is not a number");
     }
 }
 
-TEST(datasheet_refuses_a_log_of_another_run) {
+TEST(design_figures_refuse_a_log_of_another_run) {
     Scratch scratch("other_run");
     scratch.edit(scratch.spec("kit_compare/typ_1p20V_25C/run.log"), "xnor_delay_ps = 120", "xnor_delay_ps = 150");
-    CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_xnx2_1", scratch.paths), "ratios other than");
+    CHECK_THROWS(DatasheetError, read_design_figures("su_xnx2_1", scratch.paths), "ratios other than");
 }
 
-TEST(datasheet_needs_a_group_for_every_device) {
+TEST(design_figures_need_a_group_for_every_device) {
     Scratch scratch("groups");
-    std::ifstream in("doc/datasheets/su_xnx2_1.notes");
-    std::stringstream text;
-    text << in.rdbuf();
-    scratch.paths.notes = (scratch.folder / "su_xnx2_1.notes").string();
+    const std::string notes = scratch.own_notes();
 
-    std::ofstream(scratch.paths.notes) << replaced(text.str(), "MPX MNX MPXN MNXN", "MPX MNX MPXN");
-    CHECK_THROWS(DatasheetError, page(read_datasheet_inputs("su_xnx2_1", scratch.paths)), "MNXN is in no group");
+    std::ofstream(scratch.paths.notes) << replaced(notes, "MPX MNX MPXN MNXN", "MPX MNX MPXN");
+    CHECK_THROWS(DatasheetError, notes_part(read_design_figures("su_xnx2_1", scratch.paths)), "MNXN is in no group");
 
-    std::ofstream(scratch.paths.notes) << replaced(text.str(), "MPX MNX MPXN MNXN", "MPX MNX MPXN MNXN MT1");
-    CHECK_THROWS(DatasheetError, page(read_datasheet_inputs("su_xnx2_1", scratch.paths)), "MT1 is in two groups");
+    std::ofstream(scratch.paths.notes) << replaced(notes, "MPX MNX MPXN MNXN", "MPX MNX MPXN MNXN MT1");
+    CHECK_THROWS(DatasheetError, notes_part(read_design_figures("su_xnx2_1", scratch.paths)), "MT1 is in two groups");
 }
 
-TEST(datasheet_of_a_three_input_cell) {
-    const AdderScratch scratch("page");
-    const DatasheetInputs inputs = read_datasheet_inputs("su_add", scratch.paths);
-    CHECK(inputs.levels_low.empty());
-    CHECK(near(inputs.area_limit.max, 50.8032));
-    CHECK(near(inputs.width, 20.64));
+TEST(design_figures_of_a_three_input_cell) {
+    const AdderScratch scratch("figures");
+    const DesignFigures figures = read_design_figures("su_add", scratch.paths);
+    CHECK(figures.levels_low.empty());
 
-    const std::string text = page(inputs);
-    CHECK(text.find("| A | B | CI | S | CO |") != std::string::npos);
-    CHECK(text.find("| 0 | 1 | 1 | 0 | 1 |") != std::string::npos);
-    CHECK(text.find("| 1 | 1 | 1 | 1 | 1 |") != std::string::npos);
+    const std::string text = notes_part(figures);
     CHECK(text.find("At DC") == std::string::npos);
-    CHECK(text.find("| S | output | `((A^B)^CI)` |") != std::string::npos);
-    CHECK(text.find("| 1 | 1 | 1 | 1 | 1 |\n\n## 3 Pins") != std::string::npos);
-    CHECK(text.find("| CI | input |  | 1 | 1 |") != std::string::npos);
-    CHECK(text.find("outline in `" + scratch.paths.lef + "/su_add.lef` is 20.64 um wide and 3.78 um high. This is more "
-                    "than the limit of spec row add_area") != std::string::npos);
-    CHECK(text.find("at most 50.8032 um2 (su_add area, 28 sites).") != std::string::npos);
     CHECK(text.find("| Input state | typ_1p20V_25C (pW) | slow_1p08V_125C (pW) |") != std::string::npos);
     CHECK(text.find("| A high, B high, CI high | 800 | 800 |") != std::string::npos);
     CHECK(text.find("| Mean | 450 | 450 |") != std::string::npos);
@@ -722,7 +903,6 @@ TEST(datasheet_of_a_three_input_cell) {
     CHECK(text.find("Table 5") == std::string::npos);
     CHECK(text.find("| 0.6 | 4000 | 11854 | 0.5 | 0.23 | 2 | 2.77 |") != std::string::npos);
     CHECK(text.find("| 0.6 | 4000 | 11854") < text.find("| 1.2 | 300 | 734.69 | 2 | 1.09 | 0.6 | 0.8 |"));
-    CHECK(text.find("| 1.2 | 300 | 734.69 | 2 | 1.09 | 0.6 | 0.8 |") != std::string::npos);
     CHECK(text.find("Table 7 (section 4) gives the figures of the article's adder over supply") != std::string::npos);
     CHECK(text.find("Its other rows lie outside the sweep") != std::string::npos);
     CHECK(text.find("| 1.8 | 374.64 | 2.73 | 1.023 |\n\nRead by its labels.") != std::string::npos);
@@ -736,41 +916,56 @@ TEST(datasheet_of_a_three_input_cell) {
     CHECK(text.find("level errors for the kit adder at slow_1p08V_125C") != std::string::npos);
 }
 
-TEST(datasheet_of_a_three_input_cell_missing_inputs_fail) {
-    {
-        AdderScratch scratch("no_lef");
-        fs::remove(scratch.folder / "lef" / "su_add.lef");
-        CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_add", scratch.paths), "su_add.lef: cannot open");
-    }
-    {
-        AdderScratch scratch("no_limit");
-        scratch.edit(scratch.folder / "limits.toml", "\"add_area\"", "\"fa_area\"");
-        CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_add", scratch.paths), "no spec row add_area");
-    }
+TEST(design_figures_of_a_three_input_cell_missing_inputs_fail) {
     {
         AdderScratch scratch("no_adder_energy");
         scratch.edit(scratch.folder / "signoff" / "spec" / "kit_compare" / "slow_1p08V_125C" / "run.log",
                      "adder_energy_fj = 100\n", "");
-        CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_add", scratch.paths),
+        CHECK_THROWS(DatasheetError, read_design_figures("su_add", scratch.paths),
                      "no line 'adder_energy_fj = number'");
     }
     {
         AdderScratch scratch("no_paper_power");
         scratch.edit(scratch.folder / "signoff" / "spec" / "add_sweep" / "typ_1p20V_25C_vdd_1.2" / "run.log",
                      "paper_power_uw = 0.5\n", "paper_power_uw = \n");
-        CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_add", scratch.paths),
+        CHECK_THROWS(DatasheetError, read_design_figures("su_add", scratch.paths),
                      "no line 'paper_power_uw = number'");
-    }
-    {
-        AdderScratch scratch("no_cell");
-        scratch.paths.typical = scratch.paths.slow;
-        scratch.edit(scratch.paths.slow, "cell (su_add)", "cell (su_other)");
-        CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_add", scratch.paths), "no cell su_add");
     }
     {
         AdderScratch scratch("other_run");
         scratch.edit(scratch.folder / "signoff" / "spec" / "kit_compare" / "typ_1p20V_25C" / "run.log",
                      "adder_delay_ps = 150", "adder_delay_ps = 160");
-        CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_add", scratch.paths), "ratios other than");
+        CHECK_THROWS(DatasheetError, read_design_figures("su_add", scratch.paths), "ratios other than");
     }
+}
+
+// --------------------------------------------------------------------------
+// Generated part of the design notes
+// --------------------------------------------------------------------------
+
+TEST(design_notes_part_is_written_between_its_markers) {
+    const Scratch scratch("markers");
+    const DesignFigures figures = read_design_figures("su_xnx2_1", scratch.paths);
+    const std::string begin = FIGURES_BEGIN, end = FIGURES_END;
+    const std::string notes = "# Notes\n\n## 1 Design\n\nText.\n\n## 4 Figures\n\n" + begin + "\nstale figures\n" + end + "\n\nAfter.\n";
+
+    const std::string text = replace_design_figures(notes, figures, "n.md");
+    CHECK(text.rfind("# Notes\n\n## 1 Design\n\nText.\n\n## 4 Figures\n\n" + begin + "\n\nThis section", 0) == 0);
+    CHECK(text.find("stale figures") == std::string::npos);
+    CHECK(text.find("### 4.1 Sizes") != std::string::npos);
+    CHECK(text.find("### 5.1") == std::string::npos);
+    CHECK(text.size() > end.size() + 9 && text.compare(text.size() - end.size() - 9, std::string::npos, end + "\n\nAfter.\n") == 0);
+    CHECK_EQUAL(replace_design_figures(text, figures, "n.md"), text);
+
+    CHECK_THROWS(DatasheetError, replace_design_figures(replaced(notes, begin, "x"), figures, "n.md"), "n.md: no line");
+    CHECK_THROWS(DatasheetError, replace_design_figures(replaced(notes, end, "x"), figures, "n.md"),
+                 "after the first");
+    CHECK_THROWS(DatasheetError, replace_design_figures(notes + begin + "\n", figures, "n.md"), "more than once");
+    CHECK_THROWS(DatasheetError, replace_design_figures(notes + end + "\n", figures, "n.md"), "more than once");
+    CHECK_THROWS(DatasheetError,
+                 replace_design_figures("## 2 Layout\n\n" + end + "\n" + begin + "\n", figures, "n.md"),
+                 "after the first");
+    CHECK_THROWS(DatasheetError, replace_design_figures(replaced(replaced(notes, "## 4 Figures", "## Figures"), "## 1 Design", "## Design"),
+                                        figures, "n.md"),
+                 "no numbered section heading");
 }

@@ -6,11 +6,11 @@ Every cell starts from a hand-written CDL schematic in `cells/`. The generator `
 
 ## 1 Status
 
-The generator, the rule table, the characteriser, su_xnx2_1 and su_fa_1 are built, each with its Liberty at both library corners, its Verilog model and its datasheet. Both cells are drawn in one row by the layout engine of section 4 below: su_xnx2_1 in 15 sites and su_fa_1 in 38 sites, over the 28 sites of its area row, which stays open in the pending list. The routed block of section 5 places and routes both cells with a scan chain of kit flip-flops, and its latch array and CAM row wait for their cells. The other cells and the die are not built yet. Every item that is not built or not met is a row of `signoff/pending`, which CI prints. The design and sizing of each cell, with the study that chose its widths and its errors at the skewed corners, are described in the su_xnx2_1 Design Notes and the su_fa_1 Design Notes.
+The generator, the rule table, the characteriser, su_xnx2_1 and su_fa_1 are built, each with its Liberty at both library corners, its Verilog model and its one-page datasheet. Both cells are drawn in one row by the layout engine of section 4 below: su_xnx2_1 in 15 sites and su_fa_1 in 38 sites, over the 28 sites of its area row, which stays open in the pending list. The routed block of section 5 places and routes both cells with a scan chain of kit flip-flops, and its latch array and CAM row wait for their cells. The other cells and the die are not built yet. Every item that is not built or not met is a row of `signoff/pending`, which CI prints. The design and sizing of each cell, with the study that chose its widths and its errors at the skewed corners, are described in the su_xnx2_1 Design Notes and the su_fa_1 Design Notes.
 
 ## 2 Tools
 
-The project needs the following tools on the machine. They are not installed by the project.
+The project needs the following tools on the machine. `.ci/run` installs g++, make and the tools of the print check from Debian's packages when it runs as root, and the others must be installed beforehand.
 
 | Tool       | Use                                                        |
 |------------|------------------------------------------------------------|
@@ -22,6 +22,7 @@ The project needs the following tools on the machine. They are not installed by 
 | OpenROAD-flow-scripts | the routed block, with OpenROAD and Yosys, in `$FLOW_HOME` (default `/opt/orfs/flow`) |
 | Icarus Verilog | the block's scan testbench                              |
 | g++ 12, make | the generator                                            |
+| pandoc, Chromium, pdfinfo | the A4 print check of the datasheets (Debian packages pandoc, chromium, poppler-utils and fonts-liberation) |
 
 The IHP SG13G2 kit must be installed under `$PDK_ROOT` (default `/opt/pdk`). Only a last line SIGNOFF PASS from `signoff run signoff/sumcell.toml` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -34,13 +35,13 @@ The two set-up commands are listed in the following table.
 | Command     | Result                                                                 |
 |-------------|------------------------------------------------------------------------|
 | `make`      | builds `sumcell`, writes `build/gds`, `build/dump` and `build/lef` for every cell, extracts the cells with `signoff extract`, characterises them into `build/lib` and `build/verilog`, and places and routes the block into `build/block` |
-| `make test` | unit tests, GDS read-back, the block's synthesis and scan testbench, `signoff run signoff/sumcell.toml`, the second simulations of its bench and Liberty figures, the datasheet comparison and the skewed-corner probe |
+| `make test` | unit tests, GDS read-back, the block's synthesis and scan testbench, `signoff run signoff/sumcell.toml`, the second simulations of its bench and Liberty figures, the datasheet comparison and print check, and the skewed-corner probe |
 
 The characteriser (`make char`) simulates the netlists that `signoff extract` writes to `build/extracted`, with the kit's corner models and the options and input ramp of the sign-off's arcs check. Each job is one cell, corner, input and side state, run as one single-threaded ngspice process in its own folder under `build/char`. The worker pool takes its size from the cores that the process may run on. The output functions are listed in `cells/functions.tsv`.
 
 After a change to a schematic, a recipe or the characteriser, `make update-views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, where the sign-off compares them with the ones just built. The rule table is regenerated with `python3 rules/write_rules.py -o rules/sg13g2_rules.tsv`.
 
-The datasheets in `doc/datasheets` are written by `make datasheet` from the committed Liberty, the schematic, a hand-written notes file beside each datasheet and the bench results of the last `signoff run`. `make test` writes them again into `build/datasheets` and compares them with the committed ones.
+Each cell has a one-page datasheet in `doc/datasheets`, with its truth table, pins, area, the figures at one input slew and load for each corner, a picture of the layout and a plot of the worst delay against load. `make datasheet` writes the page and the plot (SVG) with `sumcell datasheet` from the committed Liberty and LEF, the schematic and a hand-written notes file beside the page, and draws the picture from the GDS with `doc/draw_cell.py`. It also writes the last section of each cell's design notes (`doc/su_xnx2_1.md`, `doc/su_fa_1.md`) with `sumcell notes`, between two marker lines, from the same inputs and the bench results of the last `signoff run`: the sizes and their reasons, the delay, energy and leakage tables, the supply sweep beside the article's figures and the kit comparison. `make test` writes the pages, plots and design notes again into `build/datasheets` and compares them with the committed ones, and `tests/page_check.sh` prints each new page through pandoc (with `doc/datasheets/print.css`) and headless Chromium and requires one A4 sheet. The picture is drawn again but not compared.
 
 The die's own sign-off (`make die-signoff`) does not fit in the CI budget and runs outside CI. The die is not built yet.
 
@@ -55,9 +56,9 @@ The die's own sign-off (`make die-signoff`) does not fit in the CI budget and ru
 5. **Widening**. Where an order does not route, its gate sides widen by one step (to one Metal1 pitch) at the places where the nets met, and it is routed again. Past 12 sites over its tightest width the next order takes over. A refusal names the nets that did not route and where they met.
 6. **Pins and checks**. A pin is a Metal1 span long enough for two Via1 landings of the block router in every placement and flip. Before the cell is written, any gap of one net under the spacing rule and any piece under the least area refuse it, so no broken cell is written.
 
-The picture below shows su_fa_1 as committed, drawn by KLayout from the GDS with the kit's layer colours (`$PYTHON_EXE doc/draw_cell.py build/gds/su_fa_1.gds doc/su_fa_1.png`). The PMOS row is at the top and the NMOS row at the bottom, with the poly contacts between them.
+The picture below shows su_fa_1 as committed, drawn by KLayout from the GDS with the kit's layer colours (`$PYTHON_EXE doc/draw_cell.py build/gds/su_fa_1.gds doc/datasheets/su_fa_1.png`, run by `make datasheet`). The PMOS row is at the top and the NMOS row at the bottom, with the poly contacts between them.
 
-![su_fa_1 drawn by the layout engine](doc/su_fa_1.png)
+![su_fa_1 drawn by the layout engine](doc/datasheets/su_fa_1.png)
 
 ## 5 Routed Block
 

@@ -2,19 +2,9 @@
 
 ## 1 Design
 
-su_xnx2_1 is the dual-output feedback XOR/XNOR gate of the low-power adder article ("Optimising power consumption and delay in full-adder design based on CMOS technology", section 3.2) with an input inverter pair on A and an output inverter on each core node. The schematic is `cells/su_xnx2_1.cdl`, and the layout is drawn by `sumcell` from that schematic and the device order of its recipe.
+su_xnx2_1 is the dual-output feedback XOR/XNOR gate of the low-power adder article ("Optimising power consumption and delay in full-adder design based on CMOS technology", section 3.2) with an input inverter pair on A and an output inverter on each core node. In the article's core (figure 9) the pass devices T1 to T4 steer A or its complement onto the core nodes under control of B, and the cross-coupled inverters T5 to T8 restore full swing. The inverter pair on A drives the pass devices, so that pin A drives gates only, and the output inverters drive X and XN, so that the core never sees the external load. The schematic is `cells/su_xnx2_1.cdl`, and the layout is drawn by `sumcell` from that schematic and the device order of its recipe.
 
-The device widths are listed in the following table. Every gate is 130 nm long.
-
-| Devices              | Function                      | PMOS (nm) | NMOS (nm) |
-|----------------------|-------------------------------|-----------|-----------|
-| MPA1, MNA1           | inverter A to an              | 1120      | 900       |
-| MPA2, MNA2           | inverter an to ab             | 1000      | 900       |
-| MT1, MT3 / MT2, MT4  | pass devices T1 to T4         | 1000      | 740       |
-| MT5, MT7 / MT6, MT8  | feedback pair T5 to T8        | 300       | 150       |
-| MPX, MNX / MPXN, MNXN | output inverters             | 900       | 600       |
-
-The feedback pair is weak by width only, so that the pass devices overturn it at every supply down to 0.6 V. MPA1 is as wide as the kit's drive-1 PMOS because it must pull an up against MT6 through MT2 at the fs corner. The other widths are the set of the sizing study with the least worst delay in 16 sites (section 3).
+The device widths and the reasons for them are given in section 5.1.
 
 ## 2 Layout
 
@@ -102,3 +92,92 @@ The layouts of that study, which the row engine drew, were replaced by the runs 
 The skewed corners lie outside the specification, which sweeps supply at the typical corner only. The chosen set clears fs at -40 C, fs at 25 C and ss at 25 C on the extracted cell. Before the study, fs at -40 C missed with 1 error and ss at 25 C with 3. `make skew` gates these three cases, so that a later resize cannot lose them, and it reports ss at -40 C.
 
 ss at -40 C misses with 10 errors. It is a speed limit of the five stages from A, not a logic fault. No run of the study cleared it, and in the schematic study no set cleared it either. A run of set 3 of section 3.2 in schematic with 20 ns steps gave no error and a worst delay of 11.9 ns, against the 10 ns step of the deck.
+
+## 5 Figures
+
+<!-- Written by sumcell notes (make datasheet) up to the closing line. Do not edit by hand. -->
+
+This section is written by `sumcell notes su_xnx2_1` from the schematic `cells/su_xnx2_1.cdl`, the Liberty files `lib/sumcell_typ_1p20V_25C.lib` (1.2 V, 25 C) and `lib/sumcell_slow_1p08V_125C.lib` (1.08 V, 125 C) that `make char` writes from ngspice on the extracted cell, and the bench results of the last `signoff run signoff/sumcell.toml` in `build/signoff/sumcell/spec`. Its text on the sizes and the article's figures is kept in `doc/datasheets/su_xnx2_1.notes`.
+
+### 5.1 Sizes
+
+The device widths of the schematic are listed in the following table. Every gate is 130 nm long.
+
+| Devices | Role | PMOS width (nm) | NMOS width (nm) |
+|---|---|---|---|
+| MPA1, MNA1 | input inverter, A to an | 1120 | 900 |
+| MPA2, MNA2 | input inverter, an to ab | 1000 | 900 |
+| MT1, MT2, MT3, MT4 | pass devices T1 to T4 | 1000 | 740 |
+| MT5, MT6, MT7, MT8 | feedback pair T5 to T8 | 300 | 150 |
+| MPX, MNX, MPXN, MNXN | output inverters | 900 | 600 |
+
+The feedback pair is made weak by width only, with MT6 and MT8 at the least Activ width and MT5 and MT7 at the width of one contact, so that the pass devices overturn it at every supply of the sweep. The article weakens these devices by doubling their length instead, but in the kit's models a longer sg13_lv device is hardly weaker at the nominal supply and stronger at the low end of the sweep, where a gate sized that way latches in a wrong state. MPA1 is as wide as the kit's drive-1 PMOS, because it must pull an up against MT6 through MT2 at the fs corner. The other widths are those with the least worst delay among the extracted layouts of the sizing study that fit the area of sg13g2_xor2_1 and sg13g2_xnor2_1 together (section 3). Wider output inverters and a wider feedback NMOS were slower there, because they load the core nodes or fight the pass devices.
+
+At DC the highest low level of the core nodes is 0.000136793 % of VDD (at slow_1p08V_125C) and their lowest high level is 99.9997 % of VDD (at slow_1p08V_125C), the worst over the corners of the bench (`signoff run signoff/sumcell.toml`, spec rows xnx_dc_low and xnx_dc_high).
+
+### 5.2 Delay and Transition
+
+The worst arc at three points of the Liberty tables is listed in the following table. Delays run from 50 % of the input to 50 % of the output and transitions from 20 % to 80 %. The Verilog specify delays are read at 0.0966 ns and 0.0234 pF, and the other two points are the ends of the Liberty index. The last column is the greatest transition of any arc.
+
+| Corner | Input slew (ns) | Load (pF) | Worst arc | Delay (ns) | Its transition (ns) | Greatest transition (ns) |
+|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 0.0186 | 0.001 | A to XN fall, B high | 0.213 | 0.04043 | 0.04346 |
+| typ_1p20V_25C | 0.0966 | 0.0234 | A to XN fall, B high | 0.3389 | 0.1176 | 0.1349 |
+| typ_1p20V_25C | 2.5074 | 0.3 | B to X rise, A high | 2.297 | 1.495 | 1.499 |
+| slow_1p08V_125C | 0.0186 | 0.001 | A to X rise, B low | 0.3503 | 0.06595 | 0.06734 |
+| slow_1p08V_125C | 0.0966 | 0.0234 | A to XN fall, B high | 0.5277 | 0.1936 | 0.2101 |
+| slow_1p08V_125C | 2.5074 | 0.3 | B to X rise, A high | 3.048 | 2.31 | 2.317 |
+
+### 5.3 Internal Energy and Leakage
+
+The internal energy of one input edge, summed over the outputs that switch with it, is listed in the following table at 0.0966 ns and 0.0234 pF. As in every Liberty internal_power table, the energy that charges the load is not included.
+
+| Corner | Greatest (fJ) | Input edge | Mean over input edges (fJ) |
+|---|---|---|---|
+| typ_1p20V_25C | 33.63 | A fall, B high | 24.77 over 8 |
+| slow_1p08V_125C | 26.2 | A fall, B high | 19.26 over 8 |
+
+The leakage power by input state is listed in the following table. The mean is the Liberty cell_leakage_power.
+
+| Corner | A low, B low (pW) | A low, B high (pW) | A high, B low (pW) | A high, B high (pW) | Mean (pW) |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | 295 | 364.3 | 297.6 | 366.9 | 331 |
+| slow_1p08V_125C | 1685 | 2058 | 1734 | 2107 | 1896 |
+
+### 5.4 Supply Sweep
+
+At typ_1p20V_25C the xnx_sweep bench drives su_xnx2_1 and the article's eight-transistor core from sg13g2_buf_1 drivers, loads each output with the article's 2.1 fF (section 4) and makes every input transition of the truth table. The core keeps the article's Table 4 sizes scaled to the kit's gate length, with its feedback devices at twice that length. Delay is the worst over every input transition, power the average of each circuit's own supply over the sequence, PDP their product and errors the outputs that end a step away from their rail. The figures are listed in the following table.
+
+| Supply (V) | Delay (ps) | Power (uW) | PDP (fJ) | Errors | Core delay (ps) | Core power (uW) | Core PDP (fJ) | Core errors |
+|---|---|---|---|---|---|---|---|---|
+| 0.6 | 3207 | 0.4977 | 1.596 | 0 | 3641 | 0.1603 | 0.5837 | 0 |
+| 0.7 | 1428 | 0.6844 | 0.9772 | 0 | 1272 | 0.1667 | 0.212 | 0 |
+| 0.8 | 805.3 | 0.9019 | 0.7263 | 0 | 664.7 | 0.1982 | 0.1317 | 0 |
+| 0.9 | 524.1 | 1.15 | 0.6028 | 0 | 421.1 | 0.2409 | 0.1014 | 0 |
+| 1.0 | 374.6 | 1.43 | 0.5356 | 0 | 299.7 | 0.2929 | 0.08779 | 0 |
+| 1.1 | 285.6 | 1.743 | 0.4977 | 0 | 230.4 | 0.354 | 0.08158 | 0 |
+| 1.2 | 230.6 | 2.091 | 0.4821 | 0 | 187 | 0.4243 | 0.07936 | 0 |
+
+The figures of su_xnx2_1 come from `signoff run signoff/sumcell.toml`, spec rows xnx_sweep_delay, xnx_sweep_power, xnx_sweep_pdp and xnx_function at points typ_1p20V_25C vdd=0.6 to typ_1p20V_25C vdd=1.2, and those of the core from the paper_* lines of `build/signoff/sumcell/spec/xnx_sweep/POINT/run.log` of the same run.
+
+The following figures are taken from the article's Table 5 (section 4), for its 180 nm process and its 2.1 fF load.
+
+| Output | Supply (V) | Delay (ps) | Power (uW) | PDP (fJ) |
+|---|---|---|---|---|
+| EX-OR | 1.8 | 232.62 | 2.82 | 0.6561 |
+| EX-NOR | 1.8 | 199.86 | 2.82 | 0.5637 |
+
+Table 5 holds the gate at 1.8 V only, above the sweep of this cell, and the article's own supply sweep (Table 7) is of its full adder. Its power is the average over the article's input sequence from 0 to 120 ns, and its delay is the greatest over every input combination, as in the bench above.
+
+### 5.5 Kit Comparison
+
+The kit_compare bench runs the same sequence on su_xnx2_1, sg13g2_xor2_1 and sg13g2_xnor2_1, each from its own drivers as in the sweep and with the same load on every output. The delay ratio divides the worst delay of su_xnx2_1 by that of the slower kit cell, and the energy ratio divides its energy over the sequence by the sum of the kit cells' energies. The figures are listed in the following table.
+
+| Corner | su_xnx2_1 delay (ps) | sg13g2_xor2_1 delay (ps) | sg13g2_xnor2_1 delay (ps) | Delay ratio | su_xnx2_1 energy (fJ) | sg13g2_xor2_1 energy (fJ) | sg13g2_xnor2_1 energy (fJ) | Energy ratio |
+|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 230.6 | 92.3 | 82.85 | 2.5 | 250.9 | 72.65 | 71.44 | 1.74 |
+| slow_1p08V_125C | 383.3 | 149.3 | 135.9 | 2.57 | 200.7 | 59.27 | 58.14 | 1.71 |
+
+Every cell reached its output levels in every run of the bench. The ratios come from `signoff run signoff/sumcell.toml`, spec rows xnx_kit_delay and xnx_kit_energy at each corner, and the delays and energies from `build/signoff/sumcell/spec/kit_compare/CORNER/run.log` of the same run.
+
+<!-- End of the part written by sumcell notes. -->
