@@ -211,6 +211,9 @@ void write_datasheet(std::ostream& page, const DatasheetInputs& in) {
     if (std::abs(sites - std::round(sites)) > 1e-6)
         throw DatasheetError(views.paths.lef + "/" + name + ".lef: width " + exact(in.width) +
                              " um is no whole number of sites");
+    if (std::abs(in.width * in.height - typical.area) > 1e-6)
+        throw DatasheetError(views.paths.lef + "/" + name + ".lef: outline of " + exact(in.width * in.height) +
+                             " um2 against the Liberty area of " + exact(typical.area) + " um2");
     out << "\n## 3 Area\n\n"
         << "The cell is " << count(sites) << " sites wide, " << exact(in.width) << " um by " << exact(in.height)
         << " um or " << exact(in.width * in.height) << " um2 (" << code(views.paths.lef + "/" + name + ".lef") << ")";

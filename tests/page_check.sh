@@ -3,8 +3,6 @@
 # page_check.sh  prints each datasheet on A4 and counts its pages
 # ==========================================================================
 # Usage: tests/page_check.sh PAGE.md ...
-# Each page goes through pandoc to HTML with doc/datasheets/print.css and through headless Chromium
-# to PDF; a page that prints on more than one sheet, or that cannot be printed, fails.
 set -uo pipefail
 
 fail() { echo "page_check: FAIL: $*"; exit 1; }
@@ -29,8 +27,8 @@ for page in "$@"; do
     html="$work/$index/$name.html"
     pdf="$work/$index/$name.pdf"
 
-    # pipe tables longer than pandoc's default line width would be stretched to the full width, and a
-    # picture that cannot be fetched is only a warning unless warnings fail
+    # Wide columns keep pandoc from stretching long pipe tables to the full width, and warnings fail
+    # because a picture that cannot be fetched is only a warning.
     pandoc --standalone --fail-if-warnings --columns=1000 --embed-resources --resource-path="$(dirname "$page")" \
         --css="$style" --metadata pagetitle="$name" -o "$html" "$page" > "$work/$index/pandoc.log" 2>&1 ||
         fail "$page: pandoc: $(tail -n 3 "$work/$index/pandoc.log")"
@@ -39,6 +37,7 @@ for page in "$@"; do
         fail "$page: Chromium: $(tail -n 3 "$work/$index/chromium.log")"
     [ -s "$pdf" ] || fail "$page: Chromium wrote no PDF: $(tail -n 3 "$work/$index/chromium.log")"
 
+    # one A4 sheet
     pages=$(pdfinfo "$pdf" 2> /dev/null | awk '$1 == "Pages:" { print $2 }')
     size=$(pdfinfo "$pdf" 2> /dev/null | awk '$1 == "Page" && $2 == "size:" { print $NF }')
     [[ "$pages" =~ ^[0-9]+$ ]] || fail "$page: no page count from pdfinfo"

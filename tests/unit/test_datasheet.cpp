@@ -705,6 +705,17 @@ TEST(page_of_a_three_input_cell) {
     CHECK(text.find("width=\"429\"") != std::string::npos);
 }
 
+// the outline of 78.0192 um2 against a limit at the same value and one just under it
+TEST(page_area_against_its_limit) {
+    for (const auto& [limit, word] : {std::pair<std::string, std::string>{"78.0192", "within"}, {"78.0191", "over"}}) {
+        AdderScratch scratch("limit_" + word);
+        scratch.edit(scratch.folder / "limits.toml", "max    = 50.8032", "max    = " + limit);
+        const std::string text = page(read_datasheet_inputs("su_add", scratch.paths));
+        CHECK(text.find("um2 (`" + scratch.paths.lef + "/su_add.lef`), " + word + " the " + limit +
+                        " um2 of spec row add_area.") != std::string::npos);
+    }
+}
+
 TEST(page_of_a_three_input_cell_missing_inputs_fail) {
     {
         AdderScratch scratch("no_lef");
@@ -723,6 +734,12 @@ TEST(page_of_a_three_input_cell_missing_inputs_fail) {
         CHECK_THROWS(DatasheetError, read_datasheet_inputs("su_add", scratch.paths), "no cell su_add");
     }
     {
+        AdderScratch scratch("other_outline");
+        scratch.edit(scratch.folder / "lef" / "su_add.lef", "SIZE 20.64 BY", "SIZE 20.16 BY");
+        CHECK_THROWS(DatasheetError, page(read_datasheet_inputs("su_add", scratch.paths)),
+                     "outline of 76.2048 um2 against the Liberty area of 78.0192 um2");
+    }
+    {
         AdderScratch scratch("part_site");
         scratch.edit(scratch.folder / "lef" / "su_add.lef", "SIZE 20.64 BY", "SIZE 20.6 BY");
         CHECK_THROWS(DatasheetError, page(read_datasheet_inputs("su_add", scratch.paths)),
@@ -734,7 +751,7 @@ TEST(page_of_a_three_input_cell_missing_inputs_fail) {
 // Delay plot
 // --------------------------------------------------------------------------
 
-// Values read by hand from lib/sumcell_typ_1p20V_25C.lib, su_xnx2_1, the row of input slew 0.0966 ns:
+// Values as they stand in lib/sumcell_typ_1p20V_25C.lib, su_xnx2_1, in the row of input slew 0.0966 ns:
 // cell_fall of XN from A when B gives 0.338878 ns at 0.0234 pF, and cell_rise of X from A when !B
 // gives 1.28229 ns at 0.3 pF, each the greatest of the eight arcs and both edges at its load.
 TEST(plot_points_are_the_liberty_values) {

@@ -41,7 +41,11 @@ The characteriser (`make char`) simulates the netlists that `signoff extract` wr
 
 After a change to a schematic, a recipe or the characteriser, `make update-views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, where the sign-off compares them with the ones just built. The rule table is regenerated with `python3 rules/write_rules.py -o rules/sg13g2_rules.tsv`.
 
-Each cell has a one-page datasheet in `doc/datasheets`, with its truth table, pins, area, the figures at one input slew and load for each corner, a picture of the layout and a plot of the worst delay against load. `make datasheet` writes the page and the plot (SVG) with `sumcell datasheet` from the committed Liberty and LEF, the schematic and a hand-written notes file beside the page, and draws the picture from the GDS with `doc/draw_cell.py`. It also writes the last section of each cell's design notes (`doc/su_xnx2_1.md`, `doc/su_fa_1.md`) with `sumcell notes`, between two marker lines, from the same inputs and the bench results of the last `signoff run`: the sizes and their reasons, the delay, energy and leakage tables, the supply sweep beside the article's figures and the kit comparison. `make test` writes the pages, plots and design notes again into `build/datasheets` and compares them with the committed ones, and `tests/page_check.sh` prints each new page through pandoc (with `doc/datasheets/print.css`) and headless Chromium and requires one A4 sheet. The picture is drawn again but not compared.
+Each cell has a one-page datasheet in `doc/datasheets`, with its truth table, pins, area, the figures at one input slew and load for each corner, a picture of the layout and a plot of the worst delay against load. `make datasheet` writes the page and the plot (SVG) with `sumcell datasheet` from the committed Liberty and LEF, the schematic and a hand-written notes file beside the page, and draws the picture from the GDS with `doc/draw_cell.py`.
+
+`make datasheet` also writes the last section of each cell's design notes (`doc/su_xnx2_1.md`, `doc/su_fa_1.md`) with `sumcell notes`, between two marker lines, from the same inputs and the bench results of the last `signoff run`: the sizes and their reasons, the delay, energy and leakage tables, the supply sweep beside the article's figures and the kit comparison.
+
+`make test` writes the pages, plots and design notes again into `build/datasheets` and compares them with the committed ones, and `tests/page_check.sh` prints each new page through pandoc (with `doc/datasheets/print.css`) and headless Chromium and requires one A4 sheet. The picture is drawn again but not compared.
 
 The die's own sign-off (`make die-signoff`) does not fit in the CI budget and runs outside CI. The die is not built yet.
 
