@@ -193,8 +193,8 @@ void write_datasheet(std::ostream& page, const DatasheetInputs& in) {
 
     // pins, inputs first
     out << "\n## 2 Pins\n\n"
-        << "The signal pins are listed in the following table with the mean of the rise and fall capacitance of "
-           "each input and the load range of each output.\n\n"
+        << "The following table lists the mean rise and fall capacitance of each input and the load range of each "
+           "output.\n\n"
         << table_row({"Pin", "Direction", "Function", corners[0] + " (fF)", corners[1] + " (fF)"})
         << table_rule(5);
     for (const std::string direction : {"input", "output"}) {
@@ -220,9 +220,9 @@ void write_datasheet(std::ostream& page, const DatasheetInputs& in) {
     const SpecLimit& limit = in.area_limit;
     if (!limit.row.empty())
         out << ", " << (in.width * in.height > limit.max + 1e-9 ? "over" : "within") << " the " << exact(limit.max)
-            << " um2 of spec row " << limit.row;
-    out << ". The picture is drawn by KLayout from " << code("build/gds/" + name + ".gds")
-        << " with the kit's layer colours (" << code("doc/draw_cell.py") << ").\n\n"
+            << " um2 of spec row " << limit.row << " (" << code(views.paths.limits) << ")";
+    out << ". The picture is drawn from " << code("build/gds/" + name + ".gds") << " by " << code("doc/draw_cell.py")
+        << ".\n\n"
         << "<img src=\"" << picture_file(name) << "\" width=\"" << picture_width(in.width) << "\" alt=\"Layout of "
         << name << "\">\n\n";
 

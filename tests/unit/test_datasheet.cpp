@@ -635,7 +635,7 @@ TEST(page_of_the_committed_cell) {
     CHECK(text.find("| A | B | X | XN |\n|---|---|---|---|\n| 0 | 0 | 0 | 1 |\n| 0 | 1 | 1 | 0 |") != std::string::npos);
     CHECK(text.find("| A | input |  | 3.645 | 3.514 |") < text.find("| X | output | `(A^B)` | load 1 to 300 |"));
     CHECK(text.find("The cell is 15 sites wide, 7.2 um by 3.78 um or 27.216 um2 (`lef/su_xnx2_1.lef`), within the "
-                    "29.0304 um2 of spec row xnx_area.") != std::string::npos);
+                    "29.0304 um2 of spec row xnx_area (`signoff/sumcell.limits.toml`).") != std::string::npos);
     CHECK(text.find("<img src=\"su_xnx2_1.png\" width=\"160\" alt=\"Layout of su_xnx2_1\">") != std::string::npos);
     CHECK(text.find("| typ_1p20V_25C | 0.3389 | A to XN fall, B high | 0.1176 | 24.77 | 331 |") != std::string::npos);
     CHECK(text.find("| slow_1p08V_125C | 0.5277 | A to XN fall, B high | 0.1936 | 19.26 | 1896 |") != std::string::npos);
@@ -701,7 +701,7 @@ TEST(page_of_a_three_input_cell) {
     CHECK(text.find("| 1 | 1 | 1 | 1 | 1 |\n\n## 2 Pins") != std::string::npos);
     CHECK(text.find("| CI | input |  | 1 | 1 |") < text.find("| S | output | `((A^B)^CI)` |"));
     CHECK(text.find("The cell is 43 sites wide, 20.64 um by 3.78 um or 78.0192 um2 (`" + scratch.paths.lef +
-                    "/su_add.lef`), over the 50.8032 um2 of spec row add_area.") != std::string::npos);
+                    "/su_add.lef`), over the 50.8032 um2 of spec row add_area (`" + scratch.paths.limits + "`).") != std::string::npos);
     CHECK(text.find("width=\"429\"") != std::string::npos);
 }
 
@@ -712,7 +712,7 @@ TEST(page_area_against_its_limit) {
         scratch.edit(scratch.folder / "limits.toml", "max    = 50.8032", "max    = " + limit);
         const std::string text = page(read_datasheet_inputs("su_add", scratch.paths));
         CHECK(text.find("um2 (`" + scratch.paths.lef + "/su_add.lef`), " + word + " the " + limit +
-                        " um2 of spec row add_area.") != std::string::npos);
+                        " um2 of spec row add_area (`" + scratch.paths.limits + "`).") != std::string::npos);
     }
 }
 

@@ -23,7 +23,7 @@ The truth table below is evaluated from the function of each output pin.
 
 ## 2 Pins
 
-The signal pins are listed in the following table with the mean of the rise and fall capacitance of each input and the load range of each output.
+The following table lists the mean rise and fall capacitance of each input and the load range of each output.
 
 | Pin | Direction | Function | typ_1p20V_25C (fF) | slow_1p08V_125C (fF) |
 |---|---|---|---|---|
@@ -35,7 +35,7 @@ The signal pins are listed in the following table with the mean of the rise and 
 
 ## 3 Area
 
-The cell is 38 sites wide, 18.24 um by 3.78 um or 68.9472 um2 (`lef/su_fa_1.lef`), over the 50.8032 um2 of spec row fa_area. The picture is drawn by KLayout from `build/gds/su_fa_1.gds` with the kit's layer colours (`doc/draw_cell.py`).
+The cell is 38 sites wide, 18.24 um by 3.78 um or 68.9472 um2 (`lef/su_fa_1.lef`), over the 50.8032 um2 of spec row fa_area (`signoff/sumcell.limits.toml`). The picture is drawn from `build/gds/su_fa_1.gds` by `doc/draw_cell.py`.
 
 <img src="su_fa_1.png" width="381" alt="Layout of su_fa_1">
 

@@ -19,7 +19,7 @@ The truth table below is evaluated from the function of each output pin.
 
 ## 2 Pins
 
-The signal pins are listed in the following table with the mean of the rise and fall capacitance of each input and the load range of each output.
+The following table lists the mean rise and fall capacitance of each input and the load range of each output.
 
 | Pin | Direction | Function | typ_1p20V_25C (fF) | slow_1p08V_125C (fF) |
 |---|---|---|---|---|
@@ -30,7 +30,7 @@ The signal pins are listed in the following table with the mean of the rise and 
 
 ## 3 Area
 
-The cell is 15 sites wide, 7.2 um by 3.78 um or 27.216 um2 (`lef/su_xnx2_1.lef`), within the 29.0304 um2 of spec row xnx_area. The picture is drawn by KLayout from `build/gds/su_xnx2_1.gds` with the kit's layer colours (`doc/draw_cell.py`).
+The cell is 15 sites wide, 7.2 um by 3.78 um or 27.216 um2 (`lef/su_xnx2_1.lef`), within the 29.0304 um2 of spec row xnx_area (`signoff/sumcell.limits.toml`). The picture is drawn from `build/gds/su_xnx2_1.gds` by `doc/draw_cell.py`.
 
 <img src="su_xnx2_1.png" width="160" alt="Layout of su_xnx2_1">
 
