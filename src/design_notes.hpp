@@ -142,6 +142,7 @@ struct DatasheetPaths {
     std::string lef     = "lef";
     std::string limits  = "signoff/sumcell.limits.toml";
     std::string notes;  // doc/datasheets/CELL.notes unless given
+    std::string design; // design notes, doc/CELL.md unless given
 };
 
 // both corners of one cell, checked to describe the same cell

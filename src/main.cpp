@@ -256,19 +256,17 @@ bool datasheet_flag(const std::string& flag, const std::string& value, Datasheet
     else if (flag == "--limits") paths.limits = value;
     else if (flag == "--signoff") paths.signoff = value;
     else if (flag == "--notes") paths.notes = value;
+    else if (flag == "--design") paths.design = value;
     else if (flag == "--out") out = value;
     else return false;
     return true;
 }
 
-bool datasheet_args(const std::vector<std::string>& args, DatasheetPaths& paths, std::string& out, std::string& cell,
-                    std::string* design) {
+bool datasheet_args(const std::vector<std::string>& args, DatasheetPaths& paths, std::string& out, std::string& cell) {
     std::vector<std::string> names;
     for (std::size_t i = 0; i < args.size(); ++i) {
         const std::string& flag = args[i];
-        if (i + 1 < args.size() && design && flag == "--design") {
-            *design = args[++i];
-        } else if (i + 1 < args.size() && datasheet_flag(flag, args[i + 1], paths, out)) {
+        if (i + 1 < args.size() && datasheet_flag(flag, args[i + 1], paths, out)) {
             ++i;
         } else if (!flag.empty() && flag[0] == '-') {
             return false;
@@ -285,7 +283,7 @@ bool datasheet_args(const std::vector<std::string>& args, DatasheetPaths& paths,
 int datasheet(const std::vector<std::string>& args) {
     DatasheetPaths paths;
     std::string out_dir = "doc/datasheets", cell;
-    if (!datasheet_args(args, paths, out_dir, cell, nullptr)) return usage();
+    if (!datasheet_args(args, paths, out_dir, cell)) return usage();
 
     const DatasheetInputs inputs = read_datasheet_inputs(cell, paths);
     std::ostringstream page, plot;
@@ -303,12 +301,13 @@ int datasheet(const std::vector<std::string>& args) {
 // the design notes with their generated part written anew
 int notes(const std::vector<std::string>& args) {
     DatasheetPaths paths;
-    std::string out_path, design, cell;
-    if (!datasheet_args(args, paths, out_path, cell, &design)) return usage();
-    if (design.empty()) design = "doc/" + cell + ".md";
-    if (out_path.empty()) out_path = design;
+    std::string out_path, cell;
+    if (!datasheet_args(args, paths, out_path, cell)) return usage();
+    if (paths.design.empty()) paths.design = "doc/" + cell + ".md";
+    if (out_path.empty()) out_path = paths.design;
 
-    const std::string text = replace_design_figures(read_input(design, ""), read_design_figures(cell, paths), design);
+    const std::string text =
+        replace_design_figures(read_input(paths.design, ""), read_design_figures(cell, paths), paths.design);
     write_file(out_path, text);
     std::cout << "sumcell notes: " << out_path << "\n";
     return 0;
