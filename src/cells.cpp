@@ -18,6 +18,7 @@ const std::map<std::string, Recipe>& recipes() {
         std::map<std::string, Recipe> cells;
         cells["su_xnx2_1"].pins = {"X", "XN", "A", "B"};
         cells["su_fa_1"].pins   = {"S", "CO", "A", "B", "CI"};
+        cells["su_latbit_1"].pins = {"RBL", "D", "WE", "WE_N", "RE"};
         return cells;
     }();
     return table;
