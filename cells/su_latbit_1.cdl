@@ -32,8 +32,8 @@ MPE  re_n    RE      VDD VDD sg13_lv_pmos m=1 w=420.00n l=130.00n ng=1
 MNE  re_n    RE      VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 
 * three-state read stage, enable devices at RBL
-MPR1 rp      qn      VDD VDD sg13_lv_pmos m=1 w=840.00n l=130.00n ng=1
-MPR2 RBL     re_n    rp  VDD sg13_lv_pmos m=1 w=840.00n l=130.00n ng=1
-MNR2 RBL     RE      rn  VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
-MNR1 rn      qn      VSS VSS sg13_lv_nmos m=1 w=640.00n l=130.00n ng=1
+MPR1 rp      qn      VDD VDD sg13_lv_pmos m=1 w=1120.00n l=130.00n ng=1
+MPR2 RBL     re_n    rp  VDD sg13_lv_pmos m=1 w=1120.00n l=130.00n ng=1
+MNR2 RBL     RE      rn  VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MNR1 rn      qn      VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 .ENDS

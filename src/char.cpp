@@ -3,6 +3,8 @@
 // ==========================================================================
 #include "char.hpp"
 
+#include "latch.hpp"
+
 #include <algorithm>
 #include <atomic>
 #include <cmath>
@@ -221,6 +223,38 @@ double Table::at(double slew, double load) const {
     throw CharError("no table entry at slew " + number(slew) + " ns and load " + number(load) + " pF");
 }
 
+std::string spice_number(double value) {
+    return number(value);
+}
+
+std::string deck_models(const Corner& corner, const std::string& netlist, const std::string& pdk_root) {
+    const std::string root = pdk_root + "/ihp-sg13g2/libs.tech/ngspice/models/";
+    std::ostringstream text;
+    text << ".lib " << root << "cornerMOSlv.lib mos_" << corner.process << "\n"
+         << ".lib " << root << "cornerMOShv.lib mos_" << corner.process << "\n"
+         << ".lib " << root << "cornerRES.lib res_typ\n"
+         << ".lib " << root << "cornerCAP.lib cap_typ\n"
+         << ".lib " << root << "cornerHBT.lib hbt_typ\n"
+         << ".lib " << root << "cornerDIO.lib dio_" << corner.process << "\n"
+         << ".include " << root << "sg13g2_bondpad.lib\n"
+         << ".option seed=1\n"
+         << ".temp " << number(corner.temp) << "\n"
+         << ".param vdd=" << number(corner.vdd) << "\n"
+         << ".include \"" << netlist << "\"\n";
+    return text.str();
+}
+
+std::string deck_spiceinit(const std::string& pdk_root) {
+    const std::string osdi = pdk_root + "/ihp-sg13g2/libs.tech/ngspice/osdi/";
+    return "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+           "osdi " + osdi + "mosvar.osdi\nosdi " + osdi + "psp103.osdi\nosdi " + osdi +
+           "psp103_nqs.osdi\nosdi " + osdi + "r3_cmc.osdi\n";
+}
+
+std::string deck_options(double abstol) {
+    return ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=" + number(abstol) + "\n";
+}
+
 int available_cores() {
     // Cpus_allowed_list follows taskset, where hardware_concurrency counts every core
     std::ifstream status("/proc/self/status");
@@ -309,6 +343,7 @@ struct Job {
     std::string input;          // empty for the leakage job
     Assignment side;
     std::vector<Arc> arcs;      // outputs that follow the input in this side state
+    int latch_task = -1;        // index into latch_tasks(), for a latch cell's jobs
     std::string folder;
     std::string name;
 };
@@ -342,6 +377,7 @@ struct JobResult {
     std::vector<double> rise_charge;
     std::vector<double> fall_charge;
     std::vector<Leakage> leakage;
+    std::optional<LatchPart> latch;
     int transients = 0;
 };
 
@@ -364,6 +400,19 @@ public:
     JobResult run() {
         fs::create_directories(job_.folder);
         write_spiceinit();
+        if (job_.latch_task >= 0) {
+            LatchJob latch;
+            latch.cell = job_.cell;
+            latch.corner = job_.corner;
+            latch.options = &options_;
+            latch.task = latch_tasks().at(static_cast<std::size_t>(job_.latch_task));
+            latch.folder = job_.folder;
+            latch.name = job_.name;
+            JobResult result;
+            result.latch = run_latch_task(latch);
+            result.transients = result.latch->transients;
+            return result;
+        }
         if (job_.input.empty()) return leakage();
         return arcs();
     }
@@ -378,30 +427,10 @@ private:
 
     double vdd() const { return job_.corner->vdd; }
 
-    std::string models() const {
-        const std::string root = options_.pdk_root + "/ihp-sg13g2/libs.tech/ngspice/models/";
-        const std::string& process = job_.corner->process;
-        std::ostringstream text;
-        text << ".lib " << root << "cornerMOSlv.lib mos_" << process << "\n"
-             << ".lib " << root << "cornerMOShv.lib mos_" << process << "\n"
-             << ".lib " << root << "cornerRES.lib res_typ\n"
-             << ".lib " << root << "cornerCAP.lib cap_typ\n"
-             << ".lib " << root << "cornerHBT.lib hbt_typ\n"
-             << ".lib " << root << "cornerDIO.lib dio_" << process << "\n"
-             << ".include " << root << "sg13g2_bondpad.lib\n"
-             << ".option seed=1\n"
-             << ".temp " << number(job_.corner->temp) << "\n"
-             << ".param vdd=" << number(vdd()) << "\n"
-             << ".include \"" << job_.cell->netlist << "\"\n";
-        return text.str();
-    }
+    std::string models() const { return deck_models(*job_.corner, job_.cell->netlist, options_.pdk_root); }
 
     void write_spiceinit() const {
-        const std::string osdi = options_.pdk_root + "/ihp-sg13g2/libs.tech/ngspice/osdi/";
-        write_text(fs::path(job_.folder) / ".spiceinit",
-                   "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-                   "osdi " + osdi + "mosvar.osdi\nosdi " + osdi + "psp103.osdi\nosdi " + osdi +
-                   "psp103_nqs.osdi\nosdi " + osdi + "r3_cmc.osdi\n");
+        write_text(fs::path(job_.folder) / ".spiceinit", deck_spiceinit(options_.pdk_root));
     }
 
     // instance, supplies, inputs at their side state and one load an output
@@ -424,10 +453,6 @@ private:
         for (const auto& [output, expression] : job_.cell->function.outputs)
             text << "cload_" << lower(output) << " " << lower(output) << " 0 1f\n";
         return text.str();
-    }
-
-    std::string deck_options(double abstol) const {
-        return ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=" + number(abstol) + "\n";
     }
 
     void run_deck(const std::string& deck, const std::string& text) {
@@ -748,6 +773,30 @@ std::vector<Job> plan_jobs(const std::vector<CellSource>& cells, const std::vect
     for (const Corner& corner : corners) {
         for (const CellSource& cell : cells) {
             const std::string base = run_folder + "/" + corner.name + "/" + cell.name + "/";
+            if (!cell.function.latches.empty()) {
+                // the data arc through the open latch and read stage, then the latch's own tasks
+                const LatchGroup& group = cell.function.latches.front();
+                Job data;
+                data.cell = &cell;
+                data.corner = &corner;
+                data.input = group.data_in;
+                data.side = {{group.enable, true}, {group.complement, false}, {group.output_enable, true}};
+                data.arcs = {Arc{group.data_in, group.output, {}, true}};
+                data.folder = base + group.data_in;
+                data.name = cell.name + "/" + corner.name + "/" + group.data_in;
+                jobs.push_back(data);
+                const auto tasks = latch_tasks();
+                for (std::size_t k = 0; k < tasks.size(); ++k) {
+                    Job task;
+                    task.cell = &cell;
+                    task.corner = &corner;
+                    task.latch_task = static_cast<int>(k);
+                    task.folder = base + latch_task_name(tasks[k]);
+                    task.name = cell.name + "/" + corner.name + "/" + latch_task_name(tasks[k]);
+                    jobs.push_back(task);
+                }
+                continue;
+            }
             Job leakage;
             leakage.cell = &cell;
             leakage.corner = &corner;
@@ -826,13 +875,24 @@ std::vector<CellResult> characterise(const std::vector<CellSource>& cells, const
             out.ports = cell.signal_ports;
             out.function = cell.function;
             std::map<std::string, std::vector<double>> rise, fall;
+            std::vector<LatchPart> parts;
+            std::vector<double> output_charge;
             for (std::size_t i = 0; i < jobs.size(); ++i) {
                 if (jobs[i].cell != &cell || jobs[i].corner != &corner) continue;
                 if (!results[i]) throw CharError(jobs[i].name + ": no result");
                 const JobResult& result = *results[i];
                 out.transients += result.transients;
                 out.arcs.insert(out.arcs.end(), result.arcs.begin(), result.arcs.end());
-                if (jobs[i].input.empty()) {
+                if (result.latch) {
+                    const LatchPart& part = *result.latch;
+                    parts.push_back(part);
+                    if (jobs[i].latch_task == 0) out.leakage = part.leakage;
+                    for (const auto& [pin, charges] : part.rise_charge)
+                        rise[pin].insert(rise[pin].end(), charges.begin(), charges.end());
+                    for (const auto& [pin, charges] : part.fall_charge)
+                        fall[pin].insert(fall[pin].end(), charges.begin(), charges.end());
+                    output_charge.insert(output_charge.end(), part.output_charge.begin(), part.output_charge.end());
+                } else if (jobs[i].input.empty()) {
                     out.leakage = result.leakage;
                 } else {
                     auto& up = rise[jobs[i].input];
@@ -841,8 +901,16 @@ std::vector<CellResult> characterise(const std::vector<CellSource>& cells, const
                     down.insert(down.end(), result.fall_charge.begin(), result.fall_charge.end());
                 }
             }
+            if (!cell.function.latches.empty()) {
+                LatchTables tables = merge_latch_parts(cell.function.latches.front(), parts);
+                if (output_charge.size() < 2) throw CharError(cell.name + ": no charge of the output's swing");
+                std::vector<double> up, down;
+                for (std::size_t k = 0; k < output_charge.size(); ++k) (k % 2 ? down : up).push_back(output_charge[k]);
+                tables.output_capacitance = {mean(up) / corner.vdd * 1e12, mean(down) / corner.vdd * 1e12};
+                out.latches.push_back(tables);
+            }
             for (const std::string& pin : cell.function.inputs) {
-                if (!rise.count(pin)) throw CharError(cell.name + ": input " + pin + " has no arc");
+                if (!rise.count(pin) || !fall.count(pin)) throw CharError(cell.name + ": input " + pin + " has no arc");
                 out.capacitance[pin] = {mean(rise[pin]) / corner.vdd * 1e12, mean(fall[pin]) / corner.vdd * 1e12};
             }
             cell_results.push_back(out);

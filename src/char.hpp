@@ -88,6 +88,19 @@ struct Leakage {
     double power = 0;  // W
 };
 
+// A latch's views. Constraint tables hold the enable's slew in index_1 and the data's in index_2 (ns),
+// the pulse-width table one column. The three-state arcs start at the opposite rail (enable) or end when
+// the driver's current has fallen to a tenth (disable, the same along the load axis).
+struct LatchTables {
+    LatchGroup group;
+    ArcTables enable_edge;
+    ArcTables output_enable;
+    ArcTables output_disable;
+    Table setup_rise, setup_fall, hold_rise, hold_fall;
+    Table pulse_width;
+    std::pair<double, double> output_capacitance;  // pF, driver off, output rising and falling
+};
+
 struct CellResult {
     std::string cell;
     Corner corner;
@@ -97,6 +110,7 @@ struct CellResult {
     std::vector<ArcTables> arcs;
     std::map<std::string, std::pair<double, double>> capacitance;  // pin: rise, fall in pF
     std::vector<Leakage> leakage;
+    std::vector<LatchTables> latches;                        // none, or one
     int transients = 0;
 };
 
@@ -105,6 +119,15 @@ struct CellResult {
 std::vector<Leakage> parse_leakage(const std::string& text, const std::string& source,
                                    const std::vector<Assignment>& states, const std::vector<std::string>& inputs,
                                    double vdd);
+
+// --------------------------------------------------------------------------
+// Decks
+// --------------------------------------------------------------------------
+
+std::string spice_number(double value);
+std::string deck_models(const Corner& corner, const std::string& netlist, const std::string& pdk_root);
+std::string deck_spiceinit(const std::string& pdk_root);
+std::string deck_options(double abstol);
 
 // --------------------------------------------------------------------------
 // Runs

@@ -262,7 +262,11 @@ CellFunction parse_function(const std::string& text, const std::string& source, 
     function.cell = cell;
     function.inputs = inputs;
     std::map<std::string, Expression> found;
+    std::map<std::string, std::string> latch;  // enable, data_in, complement, three_state and their pins
 
+    auto is_input = [&](const std::string& pin) {
+        return std::find(inputs.begin(), inputs.end(), pin) != inputs.end();
+    };
     std::istringstream lines(text);
     std::string line;
     int number = 0;
@@ -281,6 +285,37 @@ CellFunction parse_function(const std::string& text, const std::string& source, 
         if (fields.size() != 3 || fields[0].empty() || fields[1].empty() || fields[2].empty())
             throw LogicError(where + ": expected cell, pin and function separated by tabs");
         if (fields[0] != cell) continue;
+
+        // latch rows
+        const auto colon = fields[1].find(':');
+        if (colon != std::string::npos) {
+            const std::string pin = fields[1].substr(0, colon);
+            const std::string key = fields[1].substr(colon + 1);
+            const std::string& value = fields[2];
+            std::string entry;
+            if (pin == "latch" && (key == "enable" || key == "data_in")) {
+                if (!is_input(value)) throw LogicError(where + ": latch " + key + " " + value + " is no input");
+                entry = key;
+            } else if (key == "complementary_pin") {
+                if (!is_input(pin) || !is_input(value) || pin == value)
+                    throw LogicError(where + ": " + pin + " and " + value + " must be two inputs");
+                entry = "complement";
+                latch["complement_of"] = value;
+                latch["complement_pin"] = pin;
+            } else if (key == "three_state") {
+                if (std::find(outputs.begin(), outputs.end(), pin) == outputs.end())
+                    throw LogicError(where + ": " + pin + " is no output of " + cell);
+                if (value.size() < 2 || value[0] != '!' || !is_input(value.substr(1)))
+                    throw LogicError(where + ": three_state must be !E with E an input, not " + value);
+                entry = "three_state";
+                latch["output"] = pin;
+            } else {
+                throw LogicError(where + ": unknown row " + fields[1]);
+            }
+            if (latch.count(entry)) throw LogicError(where + ": second " + fields[1] + " of " + cell);
+            latch[entry] = entry == "complement" ? pin : value;
+            continue;
+        }
         if (std::find(outputs.begin(), outputs.end(), fields[1]) == outputs.end())
             throw LogicError(where + ": " + fields[1] + " is no output of " + cell);
         if (found.count(fields[1])) throw LogicError(where + ": second function of " + cell + " " + fields[1]);
@@ -295,7 +330,29 @@ CellFunction parse_function(const std::string& text, const std::string& source, 
         if (entry == found.end()) throw LogicError(source + ": no function of " + cell + " " + output);
         function.outputs.emplace_back(output, entry->second);
     }
-    sensitised_arcs(function);
+    if (latch.empty()) {
+        sensitised_arcs(function);
+        return function;
+    }
+
+    // a latch needs every row, one output of function IQ, and distinct pins
+    for (const char* key : {"enable", "data_in", "complement", "three_state"})
+        if (!latch.count(key)) throw LogicError(source + ": latch of " + cell + " has no " + key + " row");
+    LatchGroup group;
+    group.enable = latch["enable"];
+    group.data_in = latch["data_in"];
+    group.complement = latch["complement"];
+    group.output = latch["output"];
+    group.output_enable = latch["three_state"].substr(1);
+    if (latch["complement_of"] != group.enable)
+        throw LogicError(source + ": " + group.complement + " must complement the latch enable " + group.enable);
+    const std::set<std::string> distinct{group.enable, group.data_in, group.complement, group.output_enable};
+    if (distinct.size() != 4 || inputs.size() != 4)
+        throw LogicError(source + ": latch of " + cell + " needs four distinct inputs, enable, complement, "
+                         "data and output enable");
+    if (outputs.size() != 1 || function.outputs.front().second.liberty() != "IQ")
+        throw LogicError(source + ": latch of " + cell + " needs one output of function IQ");
+    function.latches.push_back(group);
     return function;
 }
 

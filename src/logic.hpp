@@ -43,10 +43,21 @@ private:
     friend class ExpressionParser;
 };
 
+// A latch that is transparent while enable is high, with complement its inverse input, whose state IQ
+// drives output while output_enable is high and leaves it floating otherwise (three_state "!RE").
+struct LatchGroup {
+    std::string enable;
+    std::string complement;
+    std::string data_in;
+    std::string output;
+    std::string output_enable;
+};
+
 struct CellFunction {
     std::string cell;
     std::vector<std::string> inputs;                       // pin order of the schematic
     std::vector<std::pair<std::string, Expression>> outputs;
+    std::vector<LatchGroup> latches;                       // none, or one
 };
 
 // One arc: the input toggles while the other inputs hold the side state, and the output follows it
@@ -74,6 +85,8 @@ std::string state_when(const Assignment& state);
 
 // Functions table: cell, pin and function, tab separated, with '#' comments. Each output of the cell
 // needs exactly one row; a row for another pin, a garbled row or a function of a non-input throws.
+// A latch cell gives its output the function IQ and adds the rows latch:enable, latch:data_in,
+// PIN:complementary_pin (the enable's inverse input) and OUTPUT:three_state ("!E", E an input), each once.
 CellFunction read_function(const std::string& path, const std::string& cell, const std::vector<std::string>& inputs,
                            const std::vector<std::string>& outputs);
 CellFunction parse_function(const std::string& text, const std::string& source, const std::string& cell,

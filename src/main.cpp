@@ -134,7 +134,7 @@ CellSource char_source(const std::string& name, const std::string& cells_dir, co
         if (kind == schematic.pin_kinds.end()) throw CharError(name + ": no *.PININFO kind of " + port);
         if (kind->second == "I") {
             cell.function.inputs.push_back(port);
-        } else if (kind->second == "O") {
+        } else if (kind->second == "O" || kind->second == "B") {
             outputs.push_back(port);
         } else {
             throw CharError(name + ": pin " + port + " of kind " + kind->second + " is not characterised");
@@ -142,6 +142,11 @@ CellSource char_source(const std::string& name, const std::string& cells_dir, co
         cell.signal_ports.push_back(port);
     }
     cell.function = read_function(functions, name, cell.function.inputs, outputs);
+    for (const std::string& port : outputs) {
+        const bool three_state = !cell.function.latches.empty() && cell.function.latches.front().output == port;
+        if ((schematic.pin_kinds.at(port) == "B") != three_state)
+            throw CharError(name + ": pin " + port + " must be of kind B exactly when it is three-state");
+    }
     cell.netlist = fs::absolute(extracted + "/" + name + ".spice").string();
     cell.ports = subckt_ports(cell.netlist, name);
     std::vector<std::string> wanted = schematic.ports;

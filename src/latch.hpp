@@ -1,0 +1,72 @@
+// ==========================================================================
+// latch.hpp  characterisation of latch cells with a three-state output
+// ==========================================================================
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "char.hpp"
+
+namespace sumcell {
+
+// --------------------------------------------------------------------------
+// Tasks
+// --------------------------------------------------------------------------
+
+enum class LatchTask { leakage, enable_edge, output_enable, output_disable, setup, hold, pulse_width };
+
+std::vector<LatchTask> latch_tasks();
+std::string latch_task_name(LatchTask task);
+
+// constraint slews in ns, for both the enable and the data
+std::vector<double> constraint_slews();
+
+// the part of a latch's views that one task finds; charges in C, for the pins' capacitance
+struct LatchPart {
+    ArcTables arc;
+    Table rise, fall;
+    std::map<std::string, std::vector<double>> rise_charge, fall_charge;
+    std::vector<double> output_charge;  // output pin with the driver off, rising and falling swings
+    std::vector<Leakage> leakage;
+    int transients = 0;
+};
+
+struct LatchJob {
+    const CellSource* cell = nullptr;
+    const Corner* corner = nullptr;
+    const CharOptions* options = nullptr;
+    LatchTask task = LatchTask::leakage;
+    std::string folder;
+    std::string name;
+};
+
+LatchPart run_latch_task(const LatchJob& job);
+
+// the cell's latch views from the parts of every task, in the order of latch_tasks()
+LatchTables merge_latch_parts(const LatchGroup& group, const std::vector<LatchPart>& parts);
+
+// --------------------------------------------------------------------------
+// Searches and states
+// --------------------------------------------------------------------------
+
+// Least value in [failing, working] at which works() holds, to within resolution, by bisection; the
+// ends are tried first and one that does not behave as named throws. Every call of works() counts.
+double least_working(const std::function<bool(double)>& works, double failing, double working, double resolution,
+                     int& calls);
+
+// the leakage states of a latch: every input with the complement opposite the enable, and the stored
+// bit, which equals the data while the enable is high
+struct LatchState {
+    Assignment inputs;  // without the complement
+    bool stored = false;
+};
+std::vector<LatchState> latch_states(const LatchGroup& group);
+
+// Liberty "when" of a state: the output stands for the stored bit while it is driven; states that
+// differ only in a hidden stored bit share one when, and their mean
+std::vector<Leakage> latch_leakage(const LatchGroup& group, const std::vector<LatchState>& states,
+                                   const std::vector<double>& powers);
+
+}  // namespace sumcell
