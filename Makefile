@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 VENV       ?= build/venv
 PYTHON     := $(VENV)/bin/python
 
-CELLS       := su_xnx2_1 su_fa_1
+CELLS       := su_xnx2_1 su_fa_1 su_latbit_1
 CORNERS     := typ_1p20V_25C slow_1p08V_125C
 HEADERS     := $(wildcard src/*.hpp)
 LIB_SOURCES := $(filter-out src/main.cpp,$(wildcard src/*.cpp))
@@ -176,6 +176,7 @@ cross: $(PYTHON)
 	$(PYTHON) tests/sta_check.py
 	$(PYTHON) tests/energy_check.py
 	$(PYTHON) tests/ripple_check.py
+	$(PYTHON) tests/tristate_check.py
 
 # outside the specification: gates the skewed cases that the sized cells clear, prints the other misses
 skew:

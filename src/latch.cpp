@@ -185,13 +185,14 @@ private:
             throw CharError(job_.name + ": run without a start level of " + source);
         bool level = pin == group_.output ? run.hold == 1 : start->second != complement;
         std::vector<std::pair<double, double>> points{{0.0, level ? vdd() : 0.0}};
+        double centre = 0;
         const auto ramps = run.ramps.find(source);
         if (ramps != run.ramps.end()) {
             for (const Ramp& edge : ramps->second) {
                 const bool high = edge.high != complement;
                 const double begin = edge.time - ramp(edge.slew) / 2;
                 const double end = edge.time + ramp(edge.slew) / 2;
-                if (begin <= 0 || high == level || edge.time <= points.back().first)
+                if (begin <= 0 || high == level || edge.time <= centre)
                     throw CharError(job_.name + ": ramps of " + source + " start too early or repeat a level");
                 const double from = level ? vdd() : 0.0;
                 const double to = high ? vdd() : 0.0;
@@ -208,6 +209,7 @@ private:
                 }
                 points.emplace_back(end, to);
                 level = high;
+                centre = edge.time;
             }
         }
         std::ostringstream text;
@@ -538,15 +540,24 @@ LatchPart constraint_task(Bench& bench, const std::vector<double>& enable_slews,
     for (std::size_t k = 0; k < points.size(); ++k) offsets[k] = points[k].search.working;
     auto waves = run_all(offsets);
     for (std::size_t k = 0; k < points.size(); ++k) {
-        points[k].search.reference = reference(waves[k], slews_of(k), points[k].rising);
+        try {
+            points[k].search.reference = reference(waves[k], slews_of(k), points[k].rising);
+        } catch (const CharError& error) {
+            throw CharError(std::string(error.what()) + ", slews " + spice_number(slews_of(k).enable) + " and " +
+                            spice_number(slews_of(k).data) + " ns");
+        }
         if (!works(waves[k], slews_of(k), points[k].rising, offsets[k], points[k].search.reference))
-            throw CharError(name + ": the cell fails at the working end " + spice_number(offsets[k] * 1e9) + " ns");
+            throw CharError(name + ": the cell fails at the working end " + spice_number(offsets[k] * 1e9) +
+                            " ns, slews " + spice_number(slews_of(k).enable) + " and " + spice_number(slews_of(k).data) +
+                            " ns, data " + (points[k].rising ? "rising" : "falling"));
     }
     for (std::size_t k = 0; k < points.size(); ++k) offsets[k] = points[k].search.failing;
     waves = run_all(offsets);
     for (std::size_t k = 0; k < points.size(); ++k)
         if (works(waves[k], slews_of(k), points[k].rising, offsets[k], points[k].search.reference))
-            throw CharError(name + ": the cell works at the failing end " + spice_number(offsets[k] * 1e9) + " ns");
+            throw CharError(name + ": the cell works at the failing end " + spice_number(offsets[k] * 1e9) +
+                            " ns, slews " + spice_number(slews_of(k).enable) + " and " + spice_number(slews_of(k).data) +
+                            " ns, data " + (points[k].rising ? "rising" : "falling"));
 
     auto open = [&]() {
         for (const Point& point : points)
@@ -584,7 +595,7 @@ bool steady_after(const Bench& bench, const Waveform& wave, bool high, double fr
 
 // the enable's falling edge in a constraint run: after the data's ramp however early it comes
 double closing(const Slews& slews) {
-    return EDGE_BASE + CONSTRAINT_SPAN + 1.5 * ramp(slews.data) + ramp(slews.enable) / 2;
+    return EDGE_BASE + CONSTRAINT_SPAN + 1.5 * ramp(slews.data) + ramp(slews.enable);
 }
 
 // the data moves offset before the enable falls and back once both ramps are over; the new bit must be
@@ -608,23 +619,23 @@ LatchPart setup(Bench& bench) {
                             data - ramp(s.data) / 2, wave.time.back()) -
                    data;
         } catch (const CharError&) {
-            return -1.0;
+            return std::nan("");
         }
     };
     const ConstraintCheck works = [&](const Waveform& wave, const Slews& s, bool rising, double offset,
                                       double reference) {
         const double taken = delay(wave, s, rising, offset);
-        if (taken < 0 || taken > reference * (1 + PUSH_OUT) + PUSH_OUT_FLOOR) return false;
-        return steady_after(bench, wave, rising, closing(s) - offset + taken + reference);
+        if (std::isnan(taken) || taken > reference + std::abs(reference) * PUSH_OUT + PUSH_OUT_FLOOR) return false;
+        return steady_after(bench, wave, rising, closing(s) - offset + taken + std::abs(reference));
     };
     const ConstraintReference reference = [&](const Waveform& wave, const Slews& s, bool rising) {
-        const double taken = delay(wave, s, rising, CONSTRAINT_SPAN + ramp(s.data));
-        if (taken < 0) throw CharError("setup: the output does not follow the data far from the limit");
+        const double taken = delay(wave, s, rising, CONSTRAINT_SPAN + ramp(s.data) + ramp(s.enable) / 2);
+        if (std::isnan(taken)) throw CharError("setup: the output does not follow the data far from the limit");
         return taken;
     };
     return constraint_task(
         bench, slews, slews, make, works, reference, [](const Slews&) { return -CONSTRAINT_SPAN / 2; },
-        [](const Slews& s) { return CONSTRAINT_SPAN + ramp(s.data); }, "setup");
+        [](const Slews& s) { return CONSTRAINT_SPAN + ramp(s.data) + ramp(s.enable) / 2; }, "setup");
 }
 
 // the data moves offset after the enable falls; the stored bit and the output must not move
@@ -645,7 +656,7 @@ LatchPart hold(Bench& bench) {
     const ConstraintReference reference = [](const Waveform&, const Slews&, bool) { return 0.0; };
     return constraint_task(
         bench, slews, slews, make, works, reference,
-        [](const Slews& s) { return -CONSTRAINT_SPAN - ramp(s.data) / 2; },
+        [](const Slews& s) { return -CONSTRAINT_SPAN - ramp(s.data) / 2 - ramp(s.enable) / 2; },
         [](const Slews& s) { return CONSTRAINT_SPAN + ramp(s.enable) / 2; }, "hold");
 }
 
@@ -669,17 +680,17 @@ LatchPart pulse_width(Bench& bench) {
                             rise(s) - ramp(s.enable) / 2, wave.time.back()) -
                    rise(s);
         } catch (const CharError&) {
-            return -1.0;
+            return std::nan("");
         }
     };
     const ConstraintCheck works = [&](const Waveform& wave, const Slews& s, bool rising, double, double reference) {
         const double taken = delay(wave, s, rising);
-        if (taken < 0 || taken > reference * (1 + PUSH_OUT) + PUSH_OUT_FLOOR) return false;
-        return steady_after(bench, wave, rising, rise(s) + taken + reference);
+        if (std::isnan(taken) || taken > reference + std::abs(reference) * PUSH_OUT + PUSH_OUT_FLOOR) return false;
+        return steady_after(bench, wave, rising, rise(s) + taken + std::abs(reference));
     };
     const ConstraintReference reference = [&](const Waveform& wave, const Slews& s, bool rising) {
         const double taken = delay(wave, s, rising);
-        if (taken < 0) throw CharError("pulse width: a long pulse does not write the cell");
+        if (std::isnan(taken)) throw CharError("pulse width: a long pulse does not write the cell");
         return taken;
     };
     // one data slew: the data settles long before the pulse
@@ -782,6 +793,7 @@ LatchPart leakage(const LatchJob& job) {
     std::map<std::pair<std::size_t, std::string>, double> guesses;
     {
         std::ifstream log(job.folder + "/write.sp.log");
+        if (!log) throw CharError(job.name + ": no log of write.sp");
         std::string line;
         while (std::getline(log, line)) {
             if (line.rfind("node_", 0) != 0) continue;
@@ -825,6 +837,7 @@ LatchPart leakage(const LatchJob& job) {
         throw CharError(job.name + ": ngspice failed on leakage.sp, see " + job.folder + "/leakage.sp.log");
 
     std::ifstream log(job.folder + "/leakage.sp.log");
+    if (!log) throw CharError(job.name + ": no log of leakage.sp");
     std::ostringstream text;
     text << log.rdbuf();
     std::vector<double> powers(states.size(), 0);

@@ -333,9 +333,8 @@ void write_latch_verilog(std::ostream& out, const CellResult& typical, const std
     const double from_high = latch.output_disable.cell_fall.at(SPECIFY_SLEW, SPECIFY_LOAD);
     out << "\t\t(" << g.output_enable << " => " << g.output << ") = (" << delay(up) << ", " << delay(down) << ", "
         << delay(from_low) << ", " << delay(up) << ", " << delay(from_high) << ", " << delay(down) << ");\n"
-        << "\t\t$setup(" << g.data_in << ", negedge " << g.enable << ", "
-        << delay(std::max(at(latch.setup_rise), at(latch.setup_fall))) << ");\n"
-        << "\t\t$hold(negedge " << g.enable << ", " << g.data_in << ", "
+        << "\t\t$setuphold(negedge " << g.enable << ", " << g.data_in << ", "
+        << delay(std::max(at(latch.setup_rise), at(latch.setup_fall))) << ", "
         << delay(std::max(at(latch.hold_rise), at(latch.hold_fall))) << ");\n"
         << "\t\t$width(posedge " << g.enable << ", " << delay(latch.pulse_width.values.at(0).at(0)) << ");\n"
         << "\tendspecify\n\n"
