@@ -24,7 +24,8 @@ CORES         := $(shell env -u OMP_NUM_THREADS nproc)
 FLOW_HOME     ?= /opt/orfs/flow
 BLOCK_CORES   ?= $(CORES)
 BLOCK_RESULTS := results/ihp-sg13g2/su_block/base
-BLOCK_INPUTS  := build/netlist/su_block.v $(CELLS:%=build/gds/%.gds) $(CELLS:%=lef/%.lef) \
+BLOCK_CELLS   := $(shell sed -n 's/^BLOCK_CELLS *= *//p' block/config.mk)
+BLOCK_INPUTS  := build/netlist/su_block.v $(BLOCK_CELLS:%=build/gds/%.gds) $(BLOCK_CELLS:%=lef/%.lef) \
                  lib/sumcell_typ_1p20V_25C.lib $(wildcard block/*)
 
 .PHONY: all views extract char update-views datasheet datasheet-check block block-synth block-sim venv test \

@@ -15,10 +15,13 @@ export SDC_FILE      = $(PROJECT_ROOT)/block/constraint.sdc
 # Library views
 # --------------------------------------------------------------------------
 
+# the library's cells in the block, a list that the project's Makefile also reads
+BLOCK_CELLS = su_xnx2_1 su_fa_1 su_latbit_1
+
 # the platform builds LIB_FILES from the typical list, so ADDITIONAL_LIBS alone is never read
-export ADDITIONAL_LEFS     = $(PROJECT_ROOT)/lef/su_xnx2_1.lef $(PROJECT_ROOT)/lef/su_fa_1.lef
+export ADDITIONAL_LEFS     = $(BLOCK_CELLS:%=$(PROJECT_ROOT)/lef/%.lef)
 export ADDITIONAL_TYP_LIBS = $(PROJECT_ROOT)/lib/sumcell_typ_1p20V_25C.lib
-export ADDITIONAL_GDS      = $(PROJECT_ROOT)/build/gds/su_xnx2_1.gds $(PROJECT_ROOT)/build/gds/su_fa_1.gds
+export ADDITIONAL_GDS      = $(BLOCK_CELLS:%=$(PROJECT_ROOT)/build/gds/%.gds)
 
 # --------------------------------------------------------------------------
 # Floorplan
@@ -28,8 +31,9 @@ export ADDITIONAL_GDS      = $(PROJECT_ROOT)/build/gds/su_xnx2_1.gds $(PROJECT_R
 export DIE_AREA  = 0 0 160.32 160.02
 export CORE_AREA = 20.16 20.16 140.16 139.86
 
-export MAKE_TRACKS   = $(PROJECT_ROOT)/block/make_tracks.tcl
-export FASTROUTE_TCL = $(PROJECT_ROOT)/block/fastroute.tcl
+export PRE_FLOORPLAN_TCL = $(PROJECT_ROOT)/block/keep_columns.tcl
+export MAKE_TRACKS       = $(PROJECT_ROOT)/block/make_tracks.tcl
+export FASTROUTE_TCL     = $(PROJECT_ROOT)/block/fastroute.tcl
 
 # --------------------------------------------------------------------------
 # Place, clock tree and fill

@@ -329,8 +329,11 @@ int block(const std::vector<std::string>& args) {
     std::ostringstream text;
     write_block_verilog(text, plan);
     write_file(out_path, text.str());
+    std::size_t library = 0;
+    for (const BlockInstance& instance : plan.instances) library += instance.cell.rfind("su_", 0) == 0;
     std::cout << "sumcell block: " << out_path << ", " << plan.chain.size() << " scan flip-flops, "
-              << plan.instances.size() - plan.chain.size() << " library cells\n";
+              << plan.instances.size() - plan.chain.size() - library << " other kit cells, " << library
+              << " library cells\n";
     return 0;
 }
 

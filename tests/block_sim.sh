@@ -16,6 +16,13 @@ for model in "$kit/sg13g2_stdcell.v" "$kit/sg13g2_udp.v"; do
 done
 command -v iverilog > /dev/null || { echo "block_sim: FAIL, no iverilog"; exit 1; }
 
+# every library cell of the netlist needs its model
+missing=""
+for cell in $(grep -oE '^[[:space:]]*su_[A-Za-z0-9_]+[[:space:]]' "$netlist" | sort -u); do
+    [ -s "$root/verilog/$cell.v" ] || missing="$missing verilog/$cell.v"
+done
+[ -z "$missing" ] || { echo "block_sim: FAIL, no library model$missing"; exit 1; }
+
 # compile and run
 mkdir -p "$work"
 iverilog -g2012 -o "$work/block_tb.vvp" -s block_tb "$root/tests/block_tb.v" "$netlist" \
@@ -29,7 +36,7 @@ vvp -n "$work/block_tb.vvp" > "$work/run.txt" 2>&1 || status=$?
 sed 's/^/  /' "$work/run.txt"
 
 # the pass line is the only pass
-if [ "$status" -ne 0 ] || ! grep -q '^block_tb: pass, 512 vectors' "$work/run.txt"; then
+if [ "$status" -ne 0 ] || ! grep -q '^block_tb: pass, 512 vectors, 8 writes, 13 reads,' "$work/run.txt"; then
     echo "block_sim: FAIL, $netlist (vvp exit $status)"
     exit 1
 fi

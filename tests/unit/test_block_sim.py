@@ -39,7 +39,7 @@ def edited(path, old, new):
 def test_generated_netlist_passes(netlist, tmp_path):
     result = simulate(netlist, tmp_path / "work")
     assert result.returncode == 0, result.stdout
-    assert "block_tb: pass, 512 vectors, chain of 25" in result.stdout
+    assert "block_tb: pass, 512 vectors, 8 writes, 13 reads, chain of 37" in result.stdout
 
 
 # --------------------------------------------------------------------------
@@ -63,6 +63,30 @@ def test_wrong_netlist_fails(netlist, tmp_path, old, new, message):
 
 
 # --------------------------------------------------------------------------
+# Wrong array wiring
+# --------------------------------------------------------------------------
+
+# one bit on another word's write enable, two words on one read enable, a data bit and a read
+# address bit that bypass the update register, a word line that follows update instead of its pulse
+@pytest.mark.parametrize("old, new, message", [
+    ("word1_bit2 (.RBL(rbl2), .D(array_data2), .WE(we1)", "word1_bit2 (.RBL(rbl2), .D(array_data2), .WE(we2)",
+     "block_tb: error at rbl2, expected 1, read 0"),
+    ("word3_bit0 (.RBL(rbl0), .D(array_data0), .WE(we3), .WE_N(we_n3), .RE(re3))",
+     "word3_bit0 (.RBL(rbl0), .D(array_data0), .WE(we3), .WE_N(we_n3), .RE(re0))",
+     "block_tb: error at rbl0, expected 1, read x"),
+    (".SCE(update), .SCD(data3)", ".SCE(scan_en), .SCD(data3)", "block_tb: error at rbl3"),
+    (".SCE(update), .SCD(raddr1)", ".SCE(scan_en), .SCD(raddr1)", "block_tb: error at rbl1"),
+    ("we_and2 (.A(write_enable)", "we_and2 (.A(update)", "block_tb: error at rbl"),
+])
+def test_wrong_array_fails(netlist, tmp_path, old, new, message):
+    edited(netlist, old, new)
+    result = simulate(netlist, tmp_path / "work")
+    assert result.returncode == 1
+    assert message in result.stdout
+    assert "block_sim: FAIL" in result.stdout
+
+
+# --------------------------------------------------------------------------
 # Missing and garbled inputs
 # --------------------------------------------------------------------------
 
@@ -78,8 +102,36 @@ def test_garbled_netlist_fails(tmp_path):
     assert "does not compile" in result.stdout
 
 
+def test_missing_library_model_fails(netlist, tmp_path):
+    edited(netlist, "su_fa_1 fa1 (", "su_nocell_1 fa1 (")
+    result = simulate(netlist, tmp_path / "work")
+    assert result.returncode == 1
+    assert "block_sim: FAIL, no library model" in result.stdout
+    assert " verilog/su_nocell_1.v" in result.stdout
+
+
 def test_missing_kit_models_fail(netlist, tmp_path):
     environment = dict(os.environ, PDK_ROOT=str(tmp_path / "nokit"))
     result = simulate(netlist, tmp_path / "work", environment)
     assert result.returncode == 1
     assert "block_sim: FAIL, no kit model" in result.stdout
+
+
+# --------------------------------------------------------------------------
+# Generator arguments
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("arguments", [["--out"], ["--bits", "4"], ["--out", "a.v", "b.v"]])
+def test_block_arguments_refused(tmp_path, arguments):
+    result = subprocess.run([str(SUMCELL), "block"] + arguments, capture_output=True, text=True, cwd=tmp_path)
+    assert result.returncode == 2
+    assert "usage: sumcell build" in result.stderr
+    assert not list(tmp_path.iterdir())
+
+
+def test_block_unwritable_path_fails(tmp_path):
+    (tmp_path / "file").write_text("")
+    result = subprocess.run([str(SUMCELL), "block", "--out", str(tmp_path / "file" / "su_block.v")],
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stderr.startswith("sumcell: ")
