@@ -6,7 +6,7 @@ Every cell starts from a hand-written CDL schematic in `cells/`. The generator `
 
 ## 1 Status
 
-The generator, the rule table, the characteriser, su_xnx2_1 and su_fa_1 are built, each with its Liberty at both library corners, its Verilog model and its one-page datasheet. Both cells are drawn in one row by the layout engine of section 4 below: su_xnx2_1 in 15 sites and su_fa_1 in 38 sites, over the 28 sites of its area row, which stays open in the pending list. The routed block of section 5 places and routes both cells with a scan chain of kit flip-flops, and its latch array and CAM row wait for their cells. The other cells and the die are not built yet. Every item that is not built or not met is a row of `signoff/pending`, which CI prints. The design and sizing of each cell, with the study that chose its widths and its errors at the skewed corners, are described in the su_xnx2_1 Design Notes and the su_fa_1 Design Notes.
+The generator, the rule table, the characteriser, su_xnx2_1 and su_fa_1 are built, each with its Liberty at both library corners, its Verilog model and its one-page datasheet. Both cells are drawn in one row by the layout engine of section 4 below: su_xnx2_1 in 15 sites and su_fa_1 in 38 sites, over the 28 sites of its area row, which stays open in the pending list. The routed block of section 5 places and routes both cells and a four-word array of su_latbit_1 with a scan chain and an update register of kit flip-flops. The array needs the Liberty and Verilog model of su_latbit_1, which are not committed yet, before the block can be built, and the CAM row waits for its cells. The other cells and the die are not built yet. Every item that is not built or not met is a row of `signoff/pending`, which CI prints. The design and sizing of each cell, with the study that chose its widths and its errors at the skewed corners, are described in the su_xnx2_1 Design Notes and the su_fa_1 Design Notes.
 
 ## 2 Tools
 
@@ -66,25 +66,41 @@ The picture below shows su_fa_1 as committed, drawn by KLayout from the GDS with
 
 ## 5 Routed Block
 
-The routed block `su_block` shows that the cells place, route and pass the kit's DRC and LVS beside the kit's own cells. `sumcell block` writes its structural Verilog to `build/netlist/su_block.v`: a four-bit ripple adder of su_fa_1, a su_xnx2_1 comparator on each operand bit, and a scan chain of 25 sg13g2_sdfrbp_1 that loads the operands and captures every output. The chain order from `scan_in` is listed in the following table.
+The routed block `su_block` shows that the cells place, route and pass the kit's DRC and LVS beside the kit's own cells. `sumcell block` writes its structural Verilog to `build/netlist/su_block.v`: a four-bit ripple adder of su_fa_1, a su_xnx2_1 comparator on each operand bit, a latch array of four words by four bits of su_latbit_1, and a scan chain of 37 sg13g2_sdfrbp_1 that loads the operands and the array's next access and captures every output. The chain order from `scan_in` is listed in the following table.
 
-| Flip-flops        | D input                        | Content                                  |
-|-------------------|--------------------------------|------------------------------------------|
-| op_a0 to op_a3    | own Q                          | operand A                                |
-| op_b0 to op_b3    | own Q                          | operand B                                |
-| op_ci             | own Q                          | carry into the adder                     |
-| cap_s0 to cap_s3  | S of each su_fa_1              | sum                                      |
-| cap_c1 to cap_c4  | CO of each su_fa_1             | carries, cap_c4 the adder's carry out    |
-| cap_x0 to cap_x3  | X of each su_xnx2_1            | A xor B of each bit                      |
-| cap_xn0 to cap_xn3 | XN of each su_xnx2_1          | A xnor B of each bit, cap_xn3 drives `scan_out` |
+| Flip-flops           | D input              | Content                                   |
+|----------------------|----------------------|-------------------------------------------|
+| op_a0 to op_a3       | own Q                | operand A                                 |
+| op_b0 to op_b3       | own Q                | operand B                                 |
+| op_ci                | own Q                | carry into the adder                      |
+| op_data0 to op_data3 | own Q                | data of the next write                    |
+| op_waddr0, op_waddr1 | own Q                | word of the next write                    |
+| op_raddr0, op_raddr1 | own Q                | word that drives the read columns         |
+| cap_s0 to cap_s3     | S of each su_fa_1    | sum                                       |
+| cap_c1 to cap_c4     | CO of each su_fa_1   | carries, cap_c4 the adder's carry out     |
+| cap_x0 to cap_x3     | X of each su_xnx2_1  | A xor B of each bit                       |
+| cap_xn0 to cap_xn3   | XN of each su_xnx2_1 | A xnor B of each bit                      |
+| cap_rbl0 to cap_rbl3 | RBL of each column   | the word read, cap_rbl3 drives `scan_out` |
 
-The operand flip-flops hold their value while `scan_en` is low, so one clock with `scan_en` low captures the outputs of the operands just shifted in. The block's ports are `clk`, `rst_n`, `scan_en`, `scan_in` and `scan_out`.
+The operand flip-flops hold their value while `scan_en` is low, so one clock with `scan_en` low captures the outputs of the operands just shifted in. The block's ports are listed in the following table.
 
-`make block` runs OpenROAD-flow-scripts on `block/config.mk` in a fresh `build/block` and copies 6_final.odb, 6_final.gds and 6_final.v to the top of that folder, where the routed check of the sign-off reads them. The design uses the ihp-sg13g2 platform with the library's LEF, typical Liberty and GDS added, a 120 um core inside a 160 um die for the platform's power ring, fill cells without decap cells, and tracks at 0.48 um by 0.42 um on Metal1 to Metal5, set half a pitch in from the site and row edges (`block/make_tracks.tcl`). The clock period of the SDC is 10 ns.
+| Port           | Direction | Function                                                      |
+|----------------|-----------|---------------------------------------------------------------|
+| `clk`          | input     | clock of the chain and the update register                    |
+| `rst_n`        | input     | clears every flip-flop while low                              |
+| `scan_en`      | input     | shifts the chain while high, captures while low               |
+| `scan_in`      | input     | serial input of the chain                                     |
+| `update`       | input     | loads the update register from the chain at the next clock    |
+| `write_enable` | input     | word-line enable of the addressed word, pulsed between clocks |
+| `scan_out`     | output    | serial output of the chain                                    |
+
+The array's inputs come from an update register of eight sg13g2_sdfrbp_1 outside the chain (update_data0 to update_raddr1), which loads the chain's data and address bits at a clock with `update` high and holds them through every other shift and capture, so shifting never reaches the array. Each word has its own WE, driven by an sg13g2_and3_1 of `write_enable` and the held write address, and its own WE_N from an sg13g2_inv_1 on WE. `write_enable` is pulsed while the clock rests low after the update clock, so the update register is stable for the whole write. The four bits of a column share one RBL net, and the held read address drives RE of exactly one word through an sg13g2_and2_1 for each word, so every column is driven by one word at all times and never by two. Four bits a word let four distinct words set every column both high and low while the array stays small.
+
+`make block` runs OpenROAD-flow-scripts on `block/config.mk` in a fresh `build/block` and copies 6_final.odb, 6_final.gds and 6_final.v to the top of that folder, where the routed check of the sign-off reads them. The design uses the ihp-sg13g2 platform with the library's LEF, typical Liberty and GDS added, a 120 um core inside a 160 um die for the platform's power ring, fill cells without decap cells, and tracks at 0.48 um by 0.42 um on Metal1 to Metal5, set half a pitch in from the site and row edges (`block/make_tracks.tcl`). The clock period of the SDC is 10 ns. OpenROAD counts only the first driver of a net, so before the floorplan `block/keep_columns.tcl` marks each net with a bidirectional pin dont_touch, because the flow's removal of dead logic would otherwise delete three of the four words of every column.
 
 In `make block` of the commit that added the block, the flow placed 51 instances besides 3,262 fill cells: the 25 flip-flops, the eight library cells, 10 port buffers, five clock buffers and three clock inverters. Their area is 2,269.81 um2 in a core of 14,061.6 um2 (31 rows of 3.78 um by 120 um), a utilisation of 16.1 %. The detailed router ended with no violation after five iterations, and the sign-off's routed check found the GDS clean in the kit's DRC and matched 1,416 devices in LVS. The flow's own timing report, with the typical Liberty of both libraries, gives a worst setup slack of 7.40 ns. The sign-off does not judge the block's timing.
 
-`tests/block_sim.sh` runs the testbench `tests/block_tb.v` in Icarus Verilog on a netlist with the library's Verilog models and the kit's. It first shifts a pattern through the whole chain, then scans in all 512 combinations of A, B and the carry in, captures, and compares every sum, carry and comparator output with the arithmetic. A wrong bit, an X, a netlist that is missing or does not compile, or a missing kit model fails it. `make block` runs it on the routed netlist, and `make test` also synthesises the block alone (`make block-synth`) and runs it on the synthesised netlist.
+`tests/block_sim.sh` runs the testbench `tests/block_tb.v` in Icarus Verilog on a netlist with the library's Verilog models and the kit's. It first shifts a pattern through the whole chain, then writes the four words with distinct data through the update register and the write pulse, reads each back through RBL, writes their complements and reads them again. It checks that an update without the pulse writes nothing, scans in all 512 combinations of A, B and the carry in, captures, and compares every sum, carry and comparator output with the arithmetic and RBL with the word read. Last, it reads every word again after these shifts. A wrong bit, an X, a netlist that is missing or does not compile, or a missing kit model fails it. `make block` runs it on the routed netlist, and `make test` also synthesises the block alone (`make block-synth`) and runs it on the synthesised netlist.
 
 ## 6 Repository
 
