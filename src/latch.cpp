@@ -17,7 +17,6 @@ namespace sumcell {
 namespace {
 
 // stimulus times, bands and search limits
-constexpr double SETUP_SLEW      = 0.0966;   // ns, edges that only prepare a state
 constexpr double FIRST_EDGE      = 0.3e-9;   // s
 constexpr double SECOND_EDGE     = 0.8e-9;   // s
 constexpr double EDGE_BASE       = 1.5e-9;   // s, the main edge's 50 % point with an instant ramp
@@ -55,11 +54,7 @@ void write_text(const fs::path& path, const std::string& text) {
 // Runs
 // --------------------------------------------------------------------------
 
-struct Ramp {
-    double time = 0;  // s, at 50 %
-    bool high = false;
-    double slew = SETUP_SLEW;
-};
+using Ramp = InputRamp;
 
 // one transient: inputs from their start levels through their ramps, the output loaded, and pulled
 // to a rail until pull_off or held at a rail throughout
@@ -183,38 +178,24 @@ private:
         const auto start = run.start.find(source);
         if (pin != group_.output && start == run.start.end())
             throw CharError(job_.name + ": run without a start level of " + source);
-        bool level = pin == group_.output ? run.hold == 1 : start->second != complement;
-        std::vector<std::pair<double, double>> points{{0.0, level ? vdd() : 0.0}};
-        double centre = 0;
+        const bool level = pin == group_.output ? run.hold == 1 : start->second != complement;
+        std::vector<Ramp> edges;
         const auto ramps = run.ramps.find(source);
         if (ramps != run.ramps.end()) {
-            for (const Ramp& edge : ramps->second) {
-                const bool high = edge.high != complement;
-                const double begin = edge.time - ramp(edge.slew) / 2;
-                const double end = edge.time + ramp(edge.slew) / 2;
-                if (begin <= 0 || high == level || edge.time <= centre)
-                    throw CharError(job_.name + ": ramps of " + source + " start too early or repeat a level");
-                const double from = level ? vdd() : 0.0;
-                const double to = high ? vdd() : 0.0;
-                if (points.size() >= 3 && begin < points.back().first) {
-                    // a pulse narrower than its ramps: the two ramps meet where their lines cross
-                    const auto [x1, y1] = points[points.size() - 2];
-                    const auto [x2, y2] = points.back();
-                    const double a = (y2 - y1) / (x2 - x1);
-                    const double b = (to - from) / (end - begin);
-                    const double x = (from - b * begin - y1 + a * x1) / (a - b);
-                    points.back() = {x, y1 + a * (x - x1)};
-                } else {
-                    points.emplace_back(begin, from);
-                }
-                points.emplace_back(end, to);
-                level = high;
-                centre = edge.time;
+            for (Ramp edge : ramps->second) {
+                edge.high = edge.high != complement;
+                edges.push_back(edge);
             }
+        }
+        std::vector<std::pair<double, double>> points;
+        try {
+            points = ramp_points(level, edges, vdd());
+        } catch (const CharError& error) {
+            throw CharError(job_.name + ": " + source + ": " + error.what());
         }
         std::ostringstream text;
         for (const auto& [time, value] : points) text << (time > 0 ? " " : "") << spice_number(time) << " " << spice_number(value);
-        text << " 1000 " << spice_number(level ? vdd() : 0.0);
+        text << " 1000 " << spice_number(points.back().second);
         return text.str();
     }
 };
@@ -587,10 +568,7 @@ LatchPart constraint_task(Bench& bench, const std::vector<double>& enable_slews,
 // no sample after the output's settling time strays from the final rail by more than the glitch band
 bool steady_after(const Bench& bench, const Waveform& wave, bool high, double from) {
     const std::size_t out = bench.voltage(bench.group().output);
-    const double rail = high ? bench.vdd() : 0.0;
-    for (std::size_t k = 0; k < wave.time.size(); ++k)
-        if (wave.time[k] >= from && std::abs(wave.columns[out][k] - rail) > GLITCH_BAND * bench.vdd()) return false;
-    return true;
+    return stays_near(wave.time, wave.columns[out], high ? bench.vdd() : 0.0, GLITCH_BAND * bench.vdd(), from);
 }
 
 // the enable's falling edge in a constraint run: after the data's ramp however early it comes
@@ -625,7 +603,7 @@ LatchPart setup(Bench& bench) {
     const ConstraintCheck works = [&](const Waveform& wave, const Slews& s, bool rising, double offset,
                                       double reference) {
         const double taken = delay(wave, s, rising, offset);
-        if (std::isnan(taken) || taken > reference + std::abs(reference) * PUSH_OUT + PUSH_OUT_FLOOR) return false;
+        if (!within_push_out(taken, reference)) return false;
         return steady_after(bench, wave, rising, closing(s) - offset + taken + std::abs(reference));
     };
     const ConstraintReference reference = [&](const Waveform& wave, const Slews& s, bool rising) {
@@ -685,7 +663,7 @@ LatchPart pulse_width(Bench& bench) {
     };
     const ConstraintCheck works = [&](const Waveform& wave, const Slews& s, bool rising, double, double reference) {
         const double taken = delay(wave, s, rising);
-        if (std::isnan(taken) || taken > reference + std::abs(reference) * PUSH_OUT + PUSH_OUT_FLOOR) return false;
+        if (!within_push_out(taken, reference)) return false;
         return steady_after(bench, wave, rising, rise(s) + taken + std::abs(reference));
     };
     const ConstraintReference reference = [&](const Waveform& wave, const Slews& s, bool rising) {
@@ -953,6 +931,53 @@ double least_working(const std::function<bool(double)>& works, double failing, d
         (works(middle) ? working : failing) = middle;
     }
     return working;
+}
+
+std::vector<std::pair<double, double>> ramp_points(bool start_high, const std::vector<InputRamp>& ramps, double vdd) {
+    bool level = start_high;
+    std::vector<std::pair<double, double>> points{{0.0, level ? vdd : 0.0}};
+    double centre = 0;
+    for (const InputRamp& edge : ramps) {
+        const double begin = edge.time - ramp(edge.slew) / 2;
+        const double end = edge.time + ramp(edge.slew) / 2;
+        if (begin <= 0 || edge.high == level || edge.time <= centre)
+            throw CharError("ramps start too early, out of order or repeat a level");
+        const double from = level ? vdd : 0.0;
+        const double to = edge.high ? vdd : 0.0;
+        if (points.size() >= 3 && begin < points.back().first) {
+            // a pulse narrower than its ramps: the two ramps meet where their lines cross
+            const auto [x1, y1] = points[points.size() - 2];
+            const auto [x2, y2] = points.back();
+            const double a = (y2 - y1) / (x2 - x1);
+            const double b = (to - from) / (end - begin);
+            const double x = (from - b * begin - y1 + a * x1) / (a - b);
+            points.back() = {x, y1 + a * (x - x1)};
+        } else {
+            points.emplace_back(begin, from);
+        }
+        points.emplace_back(end, to);
+        level = edge.high;
+        centre = edge.time;
+    }
+    return points;
+}
+
+bool stays_near(const std::vector<double>& time, const std::vector<double>& values, double rail, double band,
+                double from) {
+    if (time.size() != values.size() || time.empty()) throw CharError("stays_near: no waveform");
+    bool seen = false;
+    for (std::size_t k = 0; k < time.size(); ++k) {
+        if (time[k] < from) continue;
+        seen = true;
+        if (std::abs(values[k] - rail) > band) return false;
+    }
+    if (!seen) throw CharError("stays_near: no sample after " + spice_number(from) + " s");
+    return true;
+}
+
+bool within_push_out(double taken, double reference) {
+    if (std::isnan(taken)) return false;
+    return taken <= reference + std::abs(reference) * PUSH_OUT + PUSH_OUT_FLOOR;
 }
 
 std::vector<LatchState> latch_states(const LatchGroup& group) {

@@ -56,6 +56,26 @@ LatchTables merge_latch_parts(const LatchGroup& group, const std::vector<LatchPa
 double least_working(const std::function<bool(double)>& works, double failing, double working, double resolution,
                      int& calls);
 
+// an input's edge, at 50 % of the supply
+struct InputRamp {
+    double time = 0;  // s
+    bool high = false;
+    double slew = 0.0966;  // ns, 20 % to 80 %
+};
+
+// PWL points of an input from its start level through straight ramps; a pulse narrower than its
+// ramps peaks where the two lines cross. A ramp that starts at or before zero, comes before the last
+// one or repeats the level throws.
+std::vector<std::pair<double, double>> ramp_points(bool start_high, const std::vector<InputRamp>& ramps,
+                                                   double vdd);
+
+// no sample from the given time on lies further than band from rail; throws with no such sample
+bool stays_near(const std::vector<double>& time, const std::vector<double>& values, double rail, double band,
+                double from);
+
+// a delay within 1 % (at least 1 ps) of the reference; NaN, no crossing, is not
+bool within_push_out(double taken, double reference);
+
 // the leakage states of a latch: every input with the complement opposite the enable, and the stored
 // bit, which equals the data while the enable is high
 struct LatchState {

@@ -267,3 +267,46 @@ TEST(latch_parts_must_be_complete) {
     const LatchGroup group = latch_function(LATCH_ROWS).latches.front();
     CHECK_THROWS(CharError, merge_latch_parts(group, std::vector<LatchPart>(3)), "3 parts, expected 7");
 }
+
+// --------------------------------------------------------------------------
+// Stimulus and criteria
+// --------------------------------------------------------------------------
+
+TEST(ramps_are_straight_and_a_narrow_pulse_peaks_where_they_cross) {
+    // 0.06 ns slew: a 0.1 ns ramp centred on its time
+    const auto wide = ramp_points(false, {InputRamp{1e-9, true, 0.06}, InputRamp{2e-9, false, 0.06}}, 1.2);
+    CHECK_EQUAL(wide.size(), std::size_t(5));
+    CHECK(std::abs(wide[1].first - 0.95e-9) < 1e-15 && wide[1].second == 0.0);
+    CHECK(std::abs(wide[2].first - 1.05e-9) < 1e-15 && wide[2].second == 1.2);
+
+    // 50 ps apart at 50 %: the peak lies midway, at 0.6 V plus half of 50 ps of a 12 V/ns ramp
+    const auto narrow = ramp_points(false, {InputRamp{1e-9, true, 0.06}, InputRamp{1.05e-9, false, 0.06}}, 1.2);
+    CHECK_EQUAL(narrow.size(), std::size_t(4));
+    CHECK(std::abs(narrow[2].first - 1.025e-9) < 1e-15);
+    CHECK(std::abs(narrow[2].second - 0.9) < 1e-9);
+    CHECK(narrow.back().second == 0.0);
+
+    CHECK_THROWS(CharError, ramp_points(false, {InputRamp{0.04e-9, true, 0.06}}, 1.2), "too early");
+    CHECK_THROWS(CharError, ramp_points(true, {InputRamp{1e-9, true, 0.06}}, 1.2), "repeat a level");
+    CHECK_THROWS(CharError, ramp_points(false, {InputRamp{2e-9, true, 0.06}, InputRamp{1e-9, false, 0.06}}, 1.2),
+                 "out of order");
+}
+
+TEST(output_band_just_inside_and_just_past) {
+    const std::vector<double> time{0, 1e-9, 2e-9, 3e-9};
+    CHECK(stays_near(time, {0.0, 0.5, 1.081, 1.2}, 1.2, 0.12, 2e-9));
+    CHECK(!stays_near(time, {0.0, 0.5, 1.079, 1.2}, 1.2, 0.12, 2e-9));
+    CHECK_THROWS(CharError, stays_near(time, {0.0, 0.5, 1.2, 1.2}, 1.2, 0.12, 3.5e-9), "no sample");
+    CHECK_THROWS(CharError, stays_near(time, {0.0, 0.5}, 1.2, 0.12, 0), "no waveform");
+}
+
+TEST(push_out_just_inside_and_just_past) {
+    // 1 % of 300 ps is 3 ps, plus the 1 ps floor
+    CHECK(within_push_out(303.9e-12, 300e-12));
+    CHECK(!within_push_out(304.1e-12, 300e-12));
+    CHECK(within_push_out(299e-12, 300e-12));
+    // a negative reference of a slow ramp: the share is of its size
+    CHECK(within_push_out(-98.1e-12, -100e-12));
+    CHECK(!within_push_out(-97.9e-12, -100e-12));
+    CHECK(!within_push_out(std::nan(""), 300e-12));
+}
