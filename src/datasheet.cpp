@@ -148,7 +148,211 @@ Summary summary_of(const LibertyCell& cell) {
 
 std::string capacitance(const LibertyPin& pin) {
     if (pin.direction == "input") return figure(pin.capacitance * 1e3);
+    if (pin.direction == "inout") {
+        const std::string least = pin.min_capacitance > 0 ? exact(pin.min_capacitance * 1e3) + " " : "";
+        return figure(pin.capacitance * 1e3) + " off, load " + least + "to " + exact(pin.max_capacitance * 1e3);
+    }
     return "load " + exact(pin.min_capacitance * 1e3) + " to " + exact(pin.max_capacitance * 1e3);
+}
+
+// truth table from the function of each output pin
+void write_truth_table(std::ostream& out, const LibertyCell& cell) {
+    std::vector<std::string> inputs, outputs;
+    for (const LibertyPin& pin : cell.pins) (pin.direction == "input" ? inputs : outputs).push_back(pin.name);
+    std::vector<std::string> header = inputs;
+    header.insert(header.end(), outputs.begin(), outputs.end());
+    out << "## 1 Function\n\n"
+        << "The truth table below is evaluated from the function of each output pin.\n\n"
+        << table_row(header) << table_rule(header.size());
+    std::vector<std::pair<std::string, Expression>> functions;
+    for (const std::string& output : outputs) functions.emplace_back(output, Expression::parse(cell.pin(output).function));
+    for (const Assignment& state : input_states(inputs)) {
+        std::vector<std::string> cells;
+        for (const std::string& input : inputs) cells.push_back(state.at(input) ? "1" : "0");
+        for (const auto& [output, expression] : functions) cells.push_back(expression.evaluate(state) ? "1" : "0");
+        out << table_row(cells);
+    }
+}
+
+// function table of a latch, from its latch group and the output's function and three-state condition
+void write_function_table(std::ostream& out, const LibertyCell& cell, const LatchView& view) {
+    const LibertyPin& output = cell.pin(view.output);
+    const LibertyLatch& latch = cell.latches.front();
+    const Expression function = Expression::parse(output.function);
+    const Expression floating = Expression::parse(output.three_state);
+    auto shown = [&](bool stored) {
+        return function.evaluate({{latch.state, stored}, {latch.inverse, !stored}});
+    };
+    std::string held;
+    if (shown(true) && !shown(false)) held = "stored bit";
+    else if (!shown(true) && shown(false)) held = "inverse of the stored bit";
+    else held = shown(true) ? "1" : "0";
+
+    std::vector<std::string> header = {view.enable};
+    if (!view.complement.empty()) header.push_back(view.complement);
+    header.push_back(view.output_enable);
+    header.push_back(view.data);
+    header.push_back("Stored bit");
+    header.push_back(view.output);
+    out << "## 1 Function\n\n"
+        << "The function table below follows from the latch group and the three-state condition of " << view.output
+        << ". X marks an input that does not matter.\n\n"
+        << table_row(header) << table_rule(header.size());
+    auto row = [&](bool enable, bool reading, const std::string& data, const std::string& stored,
+                   const std::string& driven) {
+        std::vector<std::string> cells = {enable ? "1" : "0"};
+        if (!view.complement.empty()) cells.push_back(enable ? "0" : "1");
+        cells.push_back(reading ? "1" : "0");
+        cells.push_back(data);
+        cells.push_back(stored);
+        cells.push_back(floating.evaluate({{view.output_enable, reading}}) ? "Z" : driven);
+        out << table_row(cells);
+    };
+    for (const bool reading : {view.driven_high, !view.driven_high})
+        for (const bool data : {false, true}) row(true, reading, data ? "1" : "0", data ? "1" : "0", shown(data) ? "1" : "0");
+    for (const bool reading : {view.driven_high, !view.driven_high}) row(false, reading, "X", "hold", held);
+}
+
+// inputs first, each with its capacitance or load range at both corners
+void write_pins(std::ostream& out, const CellViews& views, const std::string corners[2]) {
+    const LibertyCell& typical = views.typical.cell(views.cell);
+    const bool latch = typical.latch();
+    std::string output_pin, enable, data, output_enable;
+    if (latch) {
+        const LatchView view = latch_view(typical);
+        output_pin = view.output;
+        enable = view.enable;
+        data = view.data;
+        output_enable = view.output_enable;
+    }
+    out << "\n## 2 Pins\n\n"
+        << (latch ? "The following table lists the mean rise and fall capacitance of each pin, " + output_pin +
+                        " with its driver off.\n\n"
+                  : "The following table lists the mean rise and fall capacitance of each input and the load range of "
+                    "each output.\n\n")
+        << table_row({"Pin", "Direction", "Function", corners[0] + " (fF)", corners[1] + " (fF)"}) << table_rule(5);
+    for (const std::string direction : {"input", "output", "inout"}) {
+        for (const LibertyPin& pin : typical.pins) {
+            if (pin.direction != direction) continue;
+            std::string function = pin.function.empty() ? "" : code(pin.function);
+            if (!pin.three_state.empty()) function += ", Z while " + code(pin.three_state);
+            if (latch && pin.name == data) function = "latch data";
+            if (latch && pin.name == enable) function = "latch enable";
+            if (!pin.complementary_pin.empty()) function = "complement of " + pin.complementary_pin;
+            if (latch && pin.name == output_enable) function = "enables " + output_pin;
+            out << table_row({pin.name, pin.direction, function, capacitance(pin),
+                              capacitance(views.slow.cell(views.cell).pin(pin.name))});
+        }
+    }
+}
+
+// width in sites, outline against the Liberty area and the limit, and the picture
+void write_area(std::ostream& out, const DatasheetInputs& in) {
+    const CellViews& views = in.views;
+    const std::string& name = views.cell;
+    const double site = SITE_WIDTH * 1e-3;
+    const double sites = in.width / site;
+    if (std::abs(sites - std::round(sites)) > 1e-6)
+        throw DatasheetError(views.paths.lef + "/" + name + ".lef: width " + exact(in.width) +
+                             " um is no whole number of sites");
+    const double area = views.typical.cell(name).area;
+    if (std::abs(in.width * in.height - area) > 1e-6)
+        throw DatasheetError(views.paths.lef + "/" + name + ".lef: outline of " + exact(in.width * in.height) +
+                             " um2 against the Liberty area of " + exact(area) + " um2");
+    out << "\n## 3 Area\n\n"
+        << "The cell is " << count(sites) << " sites wide, " << exact(in.width) << " um by " << exact(in.height)
+        << " um or " << exact(in.width * in.height) << " um2 (" << code(views.paths.lef + "/" + name + ".lef") << ")";
+    const SpecLimit& limit = in.area_limit;
+    if (!limit.row.empty())
+        out << ", " << (in.width * in.height > limit.max + 1e-9 ? "over" : "within") << " the " << exact(limit.max)
+            << " um2 of spec row " << limit.row << " (" << code(views.paths.limits) << ")";
+    out << ". The picture is drawn from " << code("build/gds/" + name + ".gds") << " by " << code("doc/draw_cell.py")
+        << ".\n\n"
+        << "<img src=\"" << picture_file(name) << "\" width=\"" << picture_width(in.width) << "\" alt=\"Layout of "
+        << name << "\">\n\n";
+}
+
+// worst delay, energy and leakage at the specify point
+void write_figures(std::ostream& out, const CellViews& views, const std::string corners[2]) {
+    const LibertyLibrary* libraries[] = {&views.typical, &views.slow};
+    out << "## 4 Delay, Energy and Leakage\n\n"
+        << "The following table gives the figures at an input slew of " << exact(SPECIFY_SLEW)
+        << " ns and a load of " << exact(SPECIFY_LOAD * 1e3) << " fF. Delay runs from "
+        << exact(views.typical.delay_pct) << " % to " << exact(views.typical.delay_pct)
+        << " % and transition from " << exact(views.typical.slew_low_pct) << " % to "
+        << exact(views.typical.slew_high_pct)
+        << " %. Energy is the mean internal energy of an input edge, and leakage the mean over input states.\n\n"
+        << table_row({"Corner", "Worst delay (ns)", "Worst arc", "Its transition (ns)", "Energy (fJ)", "Leakage (pW)"})
+        << table_rule(6);
+    for (int c = 0; c < 2; ++c) {
+        const Summary summary = summary_of(libraries[c]->cell(views.cell));
+        out << table_row({corners[c], figure(summary.delay), summary.arc, figure(summary.transition),
+                          figure(summary.energy * 1e3), figure(summary.leakage)});
+    }
+    out << "\nThe plot gives the worst delay of any arc against the load at the same input slew, at each load that "
+           "every delay table holds.\n\n"
+        << "<img src=\"" << plot_file(views.cell) << "\" alt=\"Worst delay of " << views.cell
+        << " against load at both corners\">\n";
+}
+
+bool on_grid(const Table& table, double slew, double load) {
+    const bool row = std::find(table.index_1.begin(), table.index_1.end(), slew) != table.index_1.end();
+    return row && (table.index_2.empty() || std::find(table.index_2.begin(), table.index_2.end(), load) != table.index_2.end());
+}
+
+// delays, checks, energy and leakage of a latch at the specify point, each delay at its slower edge
+void write_latch_figures(std::ostream& out, const CellViews& views, const std::string corners[2]) {
+    const LibertyLibrary* libraries[] = {&views.typical, &views.slow};
+    const LatchView view = latch_view(views.typical.cell(views.cell));
+    const std::string to = " to " + view.output;
+    const std::string driving = view.output_enable + (view.driven_high ? " rise" : " fall");
+    const std::string floating = view.output_enable + (view.driven_high ? " fall" : " rise");
+    const std::vector<std::string> header = {"Corner",
+                                             view.data + to + " (ns)",
+                                             view.enable + " rise" + to + " (ns)",
+                                             driving + to + " driven (ns)",
+                                             floating + to + " floating (ns)",
+                                             "Setup (ns)",
+                                             "Hold (ns)",
+                                             view.enable + " high pulse (ns)",
+                                             "Energy (fJ)",
+                                             "Mean leakage (pW)"};
+    std::vector<std::vector<std::string>> rows(2);
+    bool interpolated = false;
+    for (int c = 0; c < 2; ++c) {
+        const LibertyCell& cell = libraries[c]->cell(views.cell);
+        const LatchView corner = latch_view(cell);
+        std::vector<std::string>& row = rows[c];
+        row.push_back(corners[c]);
+        for (const LibertyArc* arc : {corner.data_arc, corner.enable_arc, corner.drive_arc, corner.float_arc}) {
+            row.push_back(figure(slower_edge(*arc, SPECIFY_SLEW, SPECIFY_LOAD).delay));
+            interpolated = interpolated || !on_grid(arc->cell_rise, SPECIFY_SLEW, SPECIFY_LOAD) ||
+                           !on_grid(arc->cell_fall, SPECIFY_SLEW, SPECIFY_LOAD);
+        }
+        row.push_back(figure(worst_constraint(*corner.setup).value));
+        row.push_back(figure(worst_constraint(*corner.hold).value));
+        const Table& pulse = corner.pulse->rise;
+        row.push_back(figure(lookup(pulse, pulse.index_1.front())));
+        const std::vector<OutputEvent> events = latch_events(cell, SPECIFY_SLEW, SPECIFY_LOAD);
+        double energy = 0;
+        for (const OutputEvent& event : events) energy += event.energy;
+        row.push_back(figure(energy / events.size() * 1e3));
+        row.push_back(figure(cell.leakage_mean));
+    }
+
+    out << "## 4 Timing, Energy and Leakage\n\n"
+        << "The following table gives the figures at an input slew of " << exact(SPECIFY_SLEW) << " ns and a load of "
+        << exact(SPECIFY_LOAD * 1e3) << " fF" << (interpolated ? ", interpolated between table entries" : "")
+        << ". Delays run from " << exact(views.typical.delay_pct) << " % to " << exact(views.typical.delay_pct)
+        << " % at the slower output edge, the floating time at a tenth of the driver's current. Setup and hold of "
+        << view.data << " against " << view.enable << " falling are the greater of " << view.data
+        << " rising and falling at the least slews. Energy is the mean internal energy of an edge that moves "
+        << view.output << ".\n\n"
+        << table_row(header) << table_rule(header.size());
+    for (const std::vector<std::string>& row : rows) out << table_row(row);
+    out << "\nThe plot gives the " << view.data << to << " delay against load at the same input slew.\n\n"
+        << "<img src=\"" << plot_file(views.cell) << "\" alt=\"" << view.data << to << " delay of " << views.cell
+        << " against load at both corners\">\n";
 }
 
 }  // namespace
@@ -156,7 +360,6 @@ std::string capacitance(const LibertyPin& pin) {
 void write_datasheet(std::ostream& page, const DatasheetInputs& in) {
     const CellViews& views = in.views;
     const std::string& name = views.cell;
-    const LibertyLibrary* libraries[] = {&views.typical, &views.slow};
     const std::string corners[] = {corner_of(views.typical), corner_of(views.slow)};
     const LibertyCell& typical = views.typical.cell(name);
     std::ostringstream out;
@@ -173,78 +376,22 @@ void write_datasheet(std::ostream& page, const DatasheetInputs& in) {
         << " writes from ngspice on the extracted cell. The design, the sizes and the bench figures are given in "
         << code("doc/" + name + ".md") << ".\n\n";
 
-    // function
-    std::vector<std::string> inputs, outputs;
-    for (const LibertyPin& pin : typical.pins) (pin.direction == "input" ? inputs : outputs).push_back(pin.name);
-    std::vector<std::string> header = inputs;
-    header.insert(header.end(), outputs.begin(), outputs.end());
-    out << "## 1 Function\n\n"
-        << "The truth table below is evaluated from the function of each output pin.\n\n"
-        << table_row(header) << table_rule(header.size());
-    std::vector<std::pair<std::string, Expression>> functions;
-    for (const std::string& output : outputs)
-        functions.emplace_back(output, Expression::parse(typical.pin(output).function));
-    for (const Assignment& state : input_states(inputs)) {
-        std::vector<std::string> cells;
-        for (const std::string& input : inputs) cells.push_back(state.at(input) ? "1" : "0");
-        for (const auto& [output, expression] : functions) cells.push_back(expression.evaluate(state) ? "1" : "0");
-        out << table_row(cells);
-    }
-
-    // pins, inputs first
-    out << "\n## 2 Pins\n\n"
-        << "The following table lists the mean rise and fall capacitance of each input and the load range of each "
-           "output.\n\n"
-        << table_row({"Pin", "Direction", "Function", corners[0] + " (fF)", corners[1] + " (fF)"})
-        << table_rule(5);
-    for (const std::string direction : {"input", "output"}) {
-        for (const LibertyPin& pin : typical.pins) {
-            if (pin.direction != direction) continue;
-            out << table_row({pin.name, pin.direction, pin.function.empty() ? "" : code(pin.function),
-                              capacitance(pin), capacitance(views.slow.cell(name).pin(pin.name))});
+    try {
+        if (typical.latch()) {
+            write_function_table(out, typical, latch_view(typical));
+        } else {
+            write_truth_table(out, typical);
         }
+        write_pins(out, views, corners);
+        write_area(out, in);
+        if (typical.latch()) {
+            write_latch_figures(out, views, corners);
+        } else {
+            write_figures(out, views, corners);
+        }
+    } catch (const LibertyError& error) {
+        throw DatasheetError(error.what());
     }
-
-    // area and picture
-    const double site = SITE_WIDTH * 1e-3;
-    const double sites = in.width / site;
-    if (std::abs(sites - std::round(sites)) > 1e-6)
-        throw DatasheetError(views.paths.lef + "/" + name + ".lef: width " + exact(in.width) +
-                             " um is no whole number of sites");
-    if (std::abs(in.width * in.height - typical.area) > 1e-6)
-        throw DatasheetError(views.paths.lef + "/" + name + ".lef: outline of " + exact(in.width * in.height) +
-                             " um2 against the Liberty area of " + exact(typical.area) + " um2");
-    out << "\n## 3 Area\n\n"
-        << "The cell is " << count(sites) << " sites wide, " << exact(in.width) << " um by " << exact(in.height)
-        << " um or " << exact(in.width * in.height) << " um2 (" << code(views.paths.lef + "/" + name + ".lef") << ")";
-    const SpecLimit& limit = in.area_limit;
-    if (!limit.row.empty())
-        out << ", " << (in.width * in.height > limit.max + 1e-9 ? "over" : "within") << " the " << exact(limit.max)
-            << " um2 of spec row " << limit.row << " (" << code(views.paths.limits) << ")";
-    out << ". The picture is drawn from " << code("build/gds/" + name + ".gds") << " by " << code("doc/draw_cell.py")
-        << ".\n\n"
-        << "<img src=\"" << picture_file(name) << "\" width=\"" << picture_width(in.width) << "\" alt=\"Layout of "
-        << name << "\">\n\n";
-
-    // figures at one point
-    out << "## 4 Delay, Energy and Leakage\n\n"
-        << "The following table gives the figures at an input slew of " << exact(SPECIFY_SLEW)
-        << " ns and a load of " << exact(SPECIFY_LOAD * 1e3) << " fF. Delay runs from "
-        << exact(views.typical.delay_pct) << " % to " << exact(views.typical.delay_pct)
-        << " % and transition from " << exact(views.typical.slew_low_pct) << " % to "
-        << exact(views.typical.slew_high_pct)
-        << " %. Energy is the mean internal energy of an input edge, and leakage the mean over input states.\n\n"
-        << table_row({"Corner", "Worst delay (ns)", "Worst arc", "Its transition (ns)", "Energy (fJ)", "Leakage (pW)"})
-        << table_rule(6);
-    for (int c = 0; c < 2; ++c) {
-        const Summary summary = summary_of(libraries[c]->cell(name));
-        out << table_row({corners[c], figure(summary.delay), summary.arc, figure(summary.transition),
-                          figure(summary.energy * 1e3), figure(summary.leakage)});
-    }
-
-    out << "\nThe plot gives the worst delay of any arc against the load at the same input slew, at each load that "
-           "every delay table holds.\n\n"
-        << "<img src=\"" << plot_file(name) << "\" alt=\"Worst delay of " << name << " against load at both corners\">\n";
 
     const std::string text = out.str();
     if (page_words(text) > PAGE_WORDS)
@@ -301,11 +448,20 @@ void write_delay_plot(std::ostream& out, const DatasheetInputs& in) {
     const char* const colours[] = {"#1f5fa8", "#b2401f"};
     const char* const dashes[] = {"", " stroke-dasharray=\"6 4\""};
 
+    // a latch's data arc at its slower edge, or the worst arc of a combinational cell
     std::vector<LoadPoint> curves[2];
+    std::string title = "Worst delay (ns)";
     double delay_max = 0;
     for (int c = 0; c < 2; ++c) {
         const LibertyCell& cell = libraries[c]->cell(views.cell);
-        curves[c] = worst_delay_curve(cell, common_loads(cell), SPECIFY_SLEW);
+        if (cell.latch()) {
+            const LatchView view = latch_view(cell);
+            title = view.data + " to " + view.output + " delay (ns)";
+            for (const double load : arc_loads(*view.data_arc))
+                curves[c].push_back(LoadPoint{load, slower_edge(*view.data_arc, SPECIFY_SLEW, load).delay});
+        } else {
+            curves[c] = worst_delay_curve(cell, common_loads(cell), SPECIFY_SLEW);
+        }
         for (const LoadPoint& point : curves[c]) delay_max = std::max(delay_max, point.delay);
     }
     double load_max = 0;
@@ -344,7 +500,7 @@ void write_delay_plot(std::ostream& out, const DatasheetInputs& in) {
         << "<text" << attribute("x", (frame.left + right) / 2) << attribute("y", frame.height - 8)
         << " text-anchor=\"middle\">Load (fF)</text>\n"
         << "<text" << attribute("x", 16) << attribute("y", (frame.top + base) / 2) << " text-anchor=\"middle\" "
-        << "transform=\"rotate(-90 16 " << svg_number((frame.top + base) / 2) << ")\">Worst delay (ns)</text>\n";
+        << "transform=\"rotate(-90 16 " << svg_number((frame.top + base) / 2) << ")\">" << title << "</text>\n";
 
     // one line a corner, with its points and a legend entry above the plot
     double legend_x = frame.left;

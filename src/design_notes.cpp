@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdlib>
+#include <filesystem>
 #include <regex>
 #include <set>
 #include <sstream>
@@ -227,7 +228,7 @@ DatasheetNotes parse_notes(const std::string& text, const std::string& source) {
         {"article_load_ff", 1}, {"reference", 3}, {"reference_note", 1}, {"table5", 5},
         {"table5_note", 1},    {"table7", 4},     {"table7_note", 1},    {"levels", 2},
         {"sweep", 5},          {"sweep_log", 1},  {"kit", 4},            {"kit_cell", 2},
-        {"kit_circuit", 3},    {"area", 1}};
+        {"kit_circuit", 3},    {"area", 1},       {"kit_log", 4},        {"read_bench", 3}};
     DatasheetNotes notes;
     std::set<std::string> seen;
     std::istringstream stream(text);
@@ -280,6 +281,12 @@ DatasheetNotes parse_notes(const std::string& text, const std::string& source) {
             const std::vector<std::string> cells = words(fields[3]);
             if (cells.size() < 2) throw DatasheetError(at + ": kit_circuit " + fields[2] + " names fewer than two kit cells");
             rows.kit_entries.push_back(KitEntry{fields[1], fields[2], cells});
+        } else if (record == "kit_log") {
+            if (again) throw DatasheetError(at + ": kit_log given twice");
+            rows.kit_log = KitLog{fields[1], fields[2], fields[3], fields[4]};
+        } else if (record == "read_bench") {
+            if (again) throw DatasheetError(at + ": read_bench given twice");
+            rows.read = ReadBench{fields[1], fields[2], fields[3]};
         } else if (record == "area") {
             if (again) throw DatasheetError(at + ": area given twice");
             rows.area_row = fields[1];
@@ -310,8 +317,20 @@ DatasheetNotes parse_notes(const std::string& text, const std::string& source) {
         }
     }
 
+    // a latch cell has neither the supply sweep nor the article's figures
+    const std::set<std::string> latch_kinds = {"kit_log", "read_bench"};
+    const std::set<std::string> common = {"title", "summary", "group", "reason", "area"};
+    if (seen.count("kit_log") || seen.count("read_bench")) {
+        for (const std::string& kind : seen)
+            if (!common.count(kind) && !latch_kinds.count(kind))
+                throw DatasheetError(source + ": " + kind + " record beside the records of a latch cell");
+        for (const std::string kind : {"title", "summary", "group", "reason", "kit_log", "read_bench"})
+            if (!seen.count(kind)) throw DatasheetError(source + ": no " + kind + " record");
+        return notes;
+    }
+
     // the levels, area and kit records and one of the article's tables may be left out
-    const std::set<std::string> optional = {"levels", "area", "kit_cell", "kit_circuit",
+    const std::set<std::string> optional = {"levels", "area", "kit_cell", "kit_circuit", "kit_log", "read_bench",
                                             "table5", "table5_note", "table7", "table7_note"};
     for (const auto& [kind, count] : kinds)
         if (!optional.count(kind) && !seen.count(kind)) throw DatasheetError(source + ": no " + kind + " record");
@@ -351,9 +370,14 @@ void check_corners(const CellViews& views) {
         throw DatasheetError(cell + ": leakage states differ between the Liberty files");
     for (const LibertyPin& pin : typical.pins) {
         const LibertyPin& other = slow.pin(pin.name);
-        if (other.direction != pin.direction || other.function != pin.function)
+        if (other.direction != pin.direction || other.function != pin.function || other.three_state != pin.three_state ||
+            other.complementary_pin != pin.complementary_pin || other.clock != pin.clock)
             throw DatasheetError(cell + ": pin " + pin.name + " differs between the Liberty files");
     }
+    if (typical.latches.size() != slow.latches.size() ||
+        (typical.latch() && (typical.latches[0].enable != slow.latches[0].enable ||
+                             typical.latches[0].data_in != slow.latches[0].data_in)))
+        throw DatasheetError(cell + ": the latch group differs between the Liberty files");
     if (views.typical.slews != views.slow.slews || views.typical.loads != views.slow.loads)
         throw DatasheetError(cell + ": the Liberty indices differ between the corners");
 }
@@ -384,14 +408,80 @@ CellViews read_cell_views(const std::string& cell, const DatasheetPaths& paths) 
     } catch (const LibertyError& error) {
         throw DatasheetError(error.what());
     }
+    const bool latch = views.typical.cell(cell).latch();
+    if (latch && views.notes.benches.kit_log.bench.empty())
+        throw DatasheetError(views.paths.notes + ": " + cell + " is a latch cell, and its notes give no kit_log record");
+    if (!latch && !views.notes.benches.kit_log.bench.empty())
+        throw DatasheetError(views.paths.notes + ": kit_log record for " + cell + ", which has no latch group");
     views.schematic = read_cdl(paths.cells + "/" + cell + ".cdl");
     return views;
 }
+
+namespace {
+
+// the kit comparison and the read bench of a latch cell, from the logs at each corner of its Liberty
+void read_latch_figures(DesignFigures& figures, const DatasheetPaths& paths) {
+    const CellBenches& rows = figures.views.notes.benches;
+    const KitLog& kit = rows.kit_log;
+    const std::string spec = paths.signoff + "/spec";
+    const std::string corners[] = {corner_of(figures.views.typical), corner_of(figures.views.slow)};
+
+    // kit comparison, when the bench logs any figure of the cell
+    std::vector<std::string> names;
+    for (const std::string figure : {"errors", "delay_ps", "energy_fj", "leak_pw"}) {
+        names.push_back(kit.own + "_" + figure);
+        names.push_back(kit.kit + "_" + figure);
+    }
+    for (const std::string ratio : {"delay_ratio", "energy_ratio", "leak_ratio"}) names.push_back(kit.own + "_" + ratio);
+    std::vector<std::string> with, without;
+    for (const std::string& corner : corners) {
+        const std::string log = spec + "/" + kit.bench + "/" + corner + "/run.log";
+        const std::string text = read_input(log, "run signoff run signoff/sumcell.toml first");
+        std::istringstream lines(text);
+        std::string line;
+        bool any = false;
+        while (std::getline(lines, line)) {
+            const std::string content = trim(line);
+            any = any || (content.rfind(kit.own + "_", 0) == 0 && content.find('=') != std::string::npos);
+        }
+        (any ? with : without).push_back(corner);
+        if (!any) continue;
+        LatchKitPoint point{corner, parse_bench_log(text, log, names)};
+        for (const auto& [figure, unit] : {std::pair<std::string, std::string>{"delay", "_ps"}, {"energy", "_fj"}, {"leak", "_pw"}}) {
+            const std::string own = kit.own + "_" + figure + unit, other = kit.kit + "_" + figure + unit;
+            if (!agree(point.raw.at(own) / point.raw.at(other), point.raw.at(kit.own + "_" + figure + "_ratio")))
+                throw DatasheetError(log + ": " + kit.own + "_" + figure + "_ratio is not " + own + " over " + other);
+        }
+        figures.latch_kit.push_back(point);
+    }
+    if (!with.empty() && !without.empty())
+        throw DatasheetError(spec + "/" + kit.bench + ": figures of " + kit.own + " at " + with.front() + " but not at " +
+                             without.front());
+    if (with.empty()) figures.missing.push_back(kit.bench + " (no " + kit.own + "_ figures)");
+
+    // read bench, when signoff has run it
+    const ReadBench& read = rows.read;
+    if (!std::filesystem::is_directory(spec + "/" + read.bench)) {
+        figures.missing.push_back(read.bench + " (no folder " + spec + "/" + read.bench + ")");
+        return;
+    }
+    for (const std::string& corner : corners) {
+        const std::string log = spec + "/" + read.bench + "/" + corner + "/run.log";
+        const auto logged = parse_bench_log(read_input(log, "no bench log of " + corner), log, {read.flips, read.disturb});
+        figures.read.push_back(ReadPoint{corner, logged.at(read.flips), logged.at(read.disturb)});
+    }
+}
+
+}  // namespace
 
 DesignFigures read_design_figures(const std::string& cell, const DatasheetPaths& paths) {
     DesignFigures figures;
     figures.views = read_cell_views(cell, paths);
     const CellBenches& rows = figures.views.notes.benches;
+    if (!rows.kit_log.bench.empty()) {
+        read_latch_figures(figures, paths);
+        return figures;
+    }
 
     // spec rows of the last signoff run
     const std::string spec = paths.signoff + "/spec";
@@ -503,6 +593,10 @@ public:
 
     void write() {
         const std::string& cell = views_.cell;
+        if (cell_at(0).latch()) {
+            write_latch();
+            return;
+        }
         out_ << "This section is written by " << code("sumcell notes " + cell) << " from the schematic "
              << code(views_.paths.cells + "/" + cell + ".cdl") << ", the Liberty files " << code(views_.paths.typical)
              << " (" << corner_conditions(views_.typical) << ") and " << code(views_.paths.slow) << " ("
@@ -532,6 +626,23 @@ private:
     }
 
     const LibertyCell& cell_at(int corner) const { return libraries_[corner]->cell(views_.cell); }
+
+    void write_latch() {
+        const std::string& cell = views_.cell;
+        out_ << "This section is written by " << code("sumcell notes " + cell) << " from the schematic "
+             << code(views_.paths.cells + "/" + cell + ".cdl") << ", the Liberty files " << code(views_.paths.typical)
+             << " (" << corner_conditions(views_.typical) << ") and " << code(views_.paths.slow) << " ("
+             << corner_conditions(views_.slow) << ") that " << code("make char")
+             << " writes from ngspice on the extracted cell, and the bench logs of the last " << run_ << " in "
+             << code(views_.paths.signoff + "/spec") << ". Its text on the sizes is kept in " << code(views_.paths.notes)
+             << ".\n\n";
+        sizes();
+        latch_delays();
+        latch_checks();
+        latch_energy();
+        latch_kit();
+        latch_read();
+    }
 
     void sizes() {
         std::set<std::string> lengths;
@@ -622,8 +733,12 @@ private:
             out_ << table_row({corners_[c], figure(most.energy * 1e3), edge,
                                figure(sum / events.size() * 1e3) + " over " + std::to_string(events.size())});
         }
+        out_ << "\n";
+        leakage();
+    }
 
-        // leakage by state and corner, states across up to four and down beyond
+    // leakage by state and corner, states across up to four and down beyond
+    void leakage() {
         const LibertyCell& typical = cell_at(0);
         const std::string library_paths[] = {views_.paths.typical, views_.paths.slow};
         std::vector<std::vector<std::string>> leakage(2);
@@ -637,8 +752,10 @@ private:
             }
             leakage[c].push_back(figure(cell.leakage_mean));
         }
-        out_ << "\nThe leakage power by input state is listed in the following table. The mean is the Liberty "
-                "cell_leakage_power.\n\n";
+        // a latch's states name its output while it is driven
+        const std::string state_label = typical.latch() ? "State" : "Input state";
+        out_ << "The leakage power by " << lower(state_label) << " is listed in the following table. The mean is the "
+                "Liberty cell_leakage_power.\n\n";
         if (typical.leakage.size() <= 4) {
             std::vector<std::string> header = {"Corner"};
             for (const auto& [when, power] : typical.leakage) header.push_back(describe_when(when) + " (pW)");
@@ -650,13 +767,213 @@ private:
                 out_ << table_row(cells);
             }
         } else {
-            out_ << table_row({"Input state", corners_[0] + " (pW)", corners_[1] + " (pW)"}) << table_rule(3);
+            out_ << table_row({state_label, corners_[0] + " (pW)", corners_[1] + " (pW)"}) << table_rule(3);
             for (std::size_t k = 0; k <= typical.leakage.size(); ++k) {
                 const std::string state = k < typical.leakage.size() ? describe_when(typical.leakage[k].first) : "Mean";
                 out_ << table_row({state, leakage[0][k], leakage[1][k]});
             }
         }
         out_ << "\n";
+    }
+
+    // --------------------------------------------------------------------------
+    // Latch cells
+    // --------------------------------------------------------------------------
+
+    void latch_delays() {
+        const LatchView view = latch_view(cell_at(0));
+
+        // the least and greatest slew and load that every table of both corners holds
+        double slew_low = 0, slew_high = 1e300, load_low = 0, load_high = 1e300;
+        for (int c = 0; c < 2; ++c) {
+            const LatchView corner = latch_view(cell_at(c));
+            for (const LibertyArc* arc : {corner.data_arc, corner.enable_arc, corner.drive_arc, corner.float_arc}) {
+                for (const Table* table : {&arc->cell_rise, &arc->cell_fall, &arc->rise_transition, &arc->fall_transition}) {
+                    slew_low = std::max(slew_low, table->index_1.front());
+                    slew_high = std::min(slew_high, table->index_1.back());
+                    load_low = std::max(load_low, table->index_2.front());
+                    load_high = std::min(load_high, table->index_2.back());
+                }
+            }
+        }
+        const std::vector<std::pair<double, double>> points = {
+            {slew_low, load_low}, {SPECIFY_SLEW, SPECIFY_LOAD}, {slew_high, load_high}};
+
+        const LibertyLibrary& typical = views_.typical;
+        const std::string to = " to " + view.output;
+        heading("Delay and Transition");
+        out_ << "The delay of each arc at its slower output edge is listed in the following table at three points: the "
+                "least input slew and load that every table holds, the point of the Verilog specify delays and the "
+                "greatest slew and load. Delays run from "
+             << exact(typical.delay_pct) << " % of the input to " << exact(typical.delay_pct)
+             << " % of the output and transitions from " << exact(typical.slew_low_pct) << " % to "
+             << exact(typical.slew_high_pct) << " %. " << view.data << to << " runs while " << view.enable << " and "
+             << view.output_enable << " are high, and " << view.enable << to << " is the rising edge of " << view.enable
+             << " that writes the opposite bit. " << view.output_enable << " to " << view.output
+             << " driven starts from the floating pin, and " << view.output_enable << " to " << view.output
+             << " floating ends where the driver's current has fallen to a tenth. A point between the entries of a "
+                "table is read by linear interpolation in slew and load. The last column is the greatest transition of "
+                "the three arcs that drive "
+             << view.output << ".\n\n"
+             << table_row({"Corner", "Input slew (ns)", "Load (pF)", view.data + to + " (ns)", view.enable + to + " (ns)",
+                           view.output_enable + to + " driven (ns)", view.output_enable + to + " floating (ns)",
+                           "Greatest transition (ns)"})
+             << table_rule(8);
+        for (int c = 0; c < 2; ++c) {
+            const LatchView corner = latch_view(cell_at(c));
+            for (const auto& [slew, load] : points) {
+                std::vector<std::string> cells = {corners_[c], exact(slew), exact(load)};
+                double widest = 0;
+                for (const LibertyArc* arc : {corner.data_arc, corner.enable_arc, corner.drive_arc, corner.float_arc}) {
+                    const OutputEdge edge = slower_edge(*arc, slew, load);
+                    cells.push_back(figure(edge.delay) + (edge.rising ? " rise" : " fall"));
+                    if (arc == corner.float_arc) continue;
+                    for (const Table* table : {&arc->rise_transition, &arc->fall_transition})
+                        widest = std::max(widest, lookup(*table, slew, load));
+                }
+                cells.push_back(figure(widest));
+                out_ << table_row(cells);
+            }
+        }
+        out_ << "\n";
+    }
+
+    void latch_checks() {
+        const LatchView view = latch_view(cell_at(0));
+        heading("Setup, Hold and Pulse Width");
+        out_ << "The setup and hold times of " << view.data << " against the falling edge of " << view.enable
+             << ", for each edge of " << view.data << ", and the least high pulse of " << view.enable
+             << " are listed in the following table. Each is given at the least slews of its table, where the Verilog "
+                "model takes it, and as the greatest value of the table with the slews at which it lies.\n\n"
+             << table_row({"Corner", "Check", "At the least slews (ns)", "Greatest (ns)",
+                           view.enable + " slew, " + view.data + " slew (ns)"})
+             << table_rule(5);
+        for (int c = 0; c < 2; ++c) {
+            const LatchView corner = latch_view(cell_at(c));
+            for (const auto& [check, name] : {std::pair<const LibertyConstraint*, std::string>{corner.setup, "Setup"},
+                                              {corner.hold, "Hold"}}) {
+                for (const bool rising : {true, false}) {
+                    const Table& table = rising ? check->rise : check->fall;
+                    std::size_t row = 0, column = 0;
+                    for (std::size_t i = 0; i < table.values.size(); ++i)
+                        for (std::size_t j = 0; j < table.values[i].size(); ++j)
+                            if (table.values[i][j] > table.values[row][column]) row = i, column = j;
+                    out_ << table_row({corners_[c], name + ", " + view.data + (rising ? " rise" : " fall"),
+                                       figure(lookup(table, table.index_1.front(), table.index_2.front())),
+                                       figure(table.values[row][column]),
+                                       exact(table.index_1[row]) + ", " + exact(table.index_2[column])});
+                }
+            }
+            const Table& pulse = corner.pulse->rise;
+            std::size_t row = 0;
+            for (std::size_t i = 0; i < pulse.values.size(); ++i)
+                if (pulse.values[i][0] > pulse.values[row][0]) row = i;
+            out_ << table_row({corners_[c], view.enable + " high pulse", figure(lookup(pulse, pulse.index_1.front())),
+                               figure(pulse.values[row][0]), exact(pulse.index_1[row])});
+        }
+        out_ << "\n";
+    }
+
+    void latch_energy() {
+        const LatchView view = latch_view(cell_at(0));
+        heading("Internal Energy and Leakage");
+        out_ << "The internal energy of each input edge that moves " << view.output
+             << " is listed in the following table at " << exact(SPECIFY_SLEW) << " ns and " << exact(SPECIFY_LOAD)
+             << " pF. " << view.data << " moves " << view.output << " while " << view.enable << " and "
+             << view.output_enable << " are high, " << view.enable << " rising writes the opposite bit, and "
+             << view.output_enable << " drives " << view.output
+             << " from the floating pin. As in every Liberty internal_power table, the energy that charges the load "
+                "is not included.\n\n";
+        std::vector<std::string> header = {"Corner"};
+        for (const OutputEvent& event : latch_events(cell_at(0), SPECIFY_SLEW, SPECIFY_LOAD)) {
+            std::string name = event.input + (event.input_rising ? " rise" : " fall");
+            if (event.input != view.data) name += ", " + view.output + (event.output_rising ? " rise" : " fall");
+            header.push_back(name + " (fJ)");
+        }
+        header.push_back("Mean (fJ)");
+        out_ << table_row(header) << table_rule(header.size());
+        for (int c = 0; c < 2; ++c) {
+            const std::vector<OutputEvent> events = latch_events(cell_at(c), SPECIFY_SLEW, SPECIFY_LOAD);
+            std::vector<std::string> cells = {corners_[c]};
+            double sum = 0;
+            for (const OutputEvent& event : events) {
+                cells.push_back(figure(event.energy * 1e3));
+                sum += event.energy;
+            }
+            cells.push_back(figure(sum / events.size() * 1e3));
+            out_ << table_row(cells);
+        }
+        out_ << "\n";
+        leakage();
+    }
+
+    void latch_kit() {
+        const KitLog& kit = views_.notes.benches.kit_log;
+        const std::string log = code(views_.paths.signoff + "/spec/" + kit.bench + "/CORNER/run.log");
+        heading("Kit Comparison");
+        if (in_.latch_kit.empty()) {
+            out_ << "The logs " << log << " of the last " << run_ << " hold no " << kit.own << "_ figure, so the "
+                 << kit.bench << " comparison of " << views_.cell << " with " << kit.kit_cell << " is not given.\n\n";
+            return;
+        }
+        out_ << "The " << kit.bench << " bench compares " << views_.cell << " with " << kit.kit_cell
+             << " at each corner. Each ratio divides the figure of " << views_.cell << " by that of " << kit.kit_cell
+             << ". The figures are listed in the following table.\n\n";
+        struct Quantity {
+            std::string label, ratio_label, figure, ratio;
+        };
+        const Quantity quantities[] = {{"delay (ps)", "Delay ratio", "delay_ps", "delay_ratio"},
+                                       {"energy (fJ)", "Energy ratio", "energy_fj", "energy_ratio"},
+                                       {"leakage (pW)", "Leakage ratio", "leak_pw", "leak_ratio"}};
+        std::vector<std::string> header = {"Corner"};
+        for (const Quantity& quantity : quantities) {
+            header.push_back(views_.cell + " " + quantity.label);
+            header.push_back(kit.kit_cell + " " + quantity.label);
+            header.push_back(quantity.ratio_label);
+        }
+        out_ << table_row(header) << table_rule(header.size());
+        std::vector<std::string> missed;
+        for (const LatchKitPoint& point : in_.latch_kit) {
+            std::vector<std::string> cells = {point.corner};
+            for (const Quantity& quantity : quantities) {
+                cells.push_back(figure(point.raw.at(kit.own + "_" + quantity.figure)));
+                cells.push_back(figure(point.raw.at(kit.kit + "_" + quantity.figure)));
+                cells.push_back(figure(point.raw.at(kit.own + "_" + quantity.ratio), 3));
+            }
+            out_ << table_row(cells);
+            if (point.raw.at(kit.own + "_errors") != 0) missed.push_back(views_.cell + " at " + point.corner);
+            if (point.raw.at(kit.kit + "_errors") != 0) missed.push_back(kit.kit_cell + " at " + point.corner);
+        }
+        out_ << "\n";
+        if (missed.empty()) {
+            out_ << "Both cells reached their output levels in every run of the bench.";
+        } else {
+            out_ << "The bench counted level errors for ";
+            for (std::size_t i = 0; i < missed.size(); ++i) out_ << (i == 0 ? "" : ", ") << missed[i];
+            out_ << ".";
+        }
+        out_ << " The figures come from the " << kit.own << "_ and " << kit.kit << "_ lines of " << log
+             << " of the last " << run_ << ".\n\n";
+    }
+
+    void latch_read() {
+        const ReadBench& read = views_.notes.benches.read;
+        const std::string folder = code(views_.paths.signoff + "/spec/" + read.bench);
+        heading("Read Disturb");
+        if (in_.read.empty()) {
+            out_ << "The last " << run_ << " left no folder " << folder << ", so the figures of the " << read.bench
+                 << " bench are not given.\n";
+            return;
+        }
+        out_ << "The " << read.bench << " bench reads the stored bit of " << views_.cell << " at each corner. Its "
+             << read.flips << " figure counts the reads after which the stored bit had changed, and " << read.disturb
+             << " is the greatest excursion of the storage node during a read. The figures are listed in the "
+                "following table.\n\n"
+             << table_row({"Corner", "Flips", "Disturb (% of VDD)"}) << table_rule(3);
+        for (const ReadPoint& point : in_.read)
+            out_ << table_row({point.corner, count(point.flips), figure(point.disturb_pct)});
+        out_ << "\nThe figures come from " << code(views_.paths.signoff + "/spec/" + read.bench + "/CORNER/run.log")
+             << " of the last " << run_ << ".\n";
     }
 
     void sweep() {

@@ -97,6 +97,23 @@ struct KitEntry {
     std::vector<std::string> cells;  // the cells of a circuit, empty for a single kit cell
 };
 
+// A kit comparison read from the bench log alone, at each corner of the Liberty files. The log gives
+// own_ and kit_ figures errors, delay_ps, energy_fj and leak_pw, and own_ figures delay_ratio,
+// energy_ratio and leak_ratio.
+struct KitLog {
+    std::string bench;
+    std::string own;       // prefix of the cell's figures
+    std::string kit;       // prefix of the kit cell's figures
+    std::string kit_cell;
+};
+
+// a bench that reads the stored bit at each corner and logs the flips and the disturb of the storage node
+struct ReadBench {
+    std::string bench;
+    std::string flips;    // figure name, a count
+    std::string disturb;  // figure name, % of VDD
+};
+
 // spec rows and log figures of the cell's benches
 struct CellBenches {
     std::string level_low, level_high;                           // empty without a levels record
@@ -106,6 +123,8 @@ struct CellBenches {
     std::string own;                                             // prefix of the cell's figures in the kit log
     std::vector<KitEntry> kit_entries;                           // in the order of the notes
     std::string area_row;                                        // spec row of the area limit, or empty
+    KitLog kit_log;                                              // latch cells, in place of the rows above
+    ReadBench read;                                              // latch cells
 };
 
 struct DatasheetNotes {
@@ -124,9 +143,11 @@ struct DatasheetNotes {
 
 // Tab-separated records with '#' comments. Text records of one kind are joined, and kit_cell and
 // kit_circuit records are listed in order. The levels and area records may be left out, and at least
-// one of Table 5 and Table 7 must be given, each with its note. A missing kind, an unknown kind, a
-// wrong field count, a figure that is no number, a supply given twice in Table 7 or an article row
-// whose PDP is not its delay times its power within the rounding of the written figures throws.
+// one of Table 5 and Table 7 must be given, each with its note. The notes of a latch cell give
+// kit_log and read_bench records instead of the bench and article records. A missing kind, an unknown
+// kind, a kind of the other set, a wrong field count, a figure that is no number, a supply given
+// twice in Table 7 or an article row whose PDP is not its delay times its power within the rounding
+// of the written figures throws.
 DatasheetNotes read_notes(const std::string& path);
 DatasheetNotes parse_notes(const std::string& text, const std::string& source);
 
@@ -154,8 +175,8 @@ struct CellViews {
     DatasheetNotes notes;
 };
 
-// the Liberty files, the schematic and the notes. A missing file or cell, or corners that differ in
-// area, pins, leakage states or table indices, throws.
+// the Liberty files, the schematic and the notes. A missing file or cell, corners that differ in area,
+// pins, latch groups, leakage states or table indices, or notes of the other kind of cell throw.
 CellViews read_cell_views(const std::string& cell, const DatasheetPaths& paths);
 
 // the library name without its prefix, typ_1p20V_25C
@@ -177,14 +198,30 @@ struct KitPoint {
     std::map<std::string, double> raw;  // the kit_compare log figures
 };
 
+struct LatchKitPoint {
+    std::string corner;
+    std::map<std::string, double> raw;  // the log figures of the cell and its kit cell
+};
+
+struct ReadPoint {
+    std::string corner;
+    double flips = 0, disturb_pct = 0;
+};
+
 struct DesignFigures {
     CellViews views;
     std::vector<std::pair<std::string, double>> levels_low, levels_high;  // where, % of VDD
     std::vector<SweepPoint> sweep;
     std::vector<KitPoint> kit;
+    std::vector<LatchKitPoint> latch_kit;  // latch cells; empty where the log holds none of its figures
+    std::vector<ReadPoint> read;           // latch cells; empty where the read bench has not run
+    std::vector<std::string> missing;      // benches of a latch cell that gave no figures, for the log
 };
 
-// every input of the generated part. A missing file, row, point or figure throws.
+// every input of the generated part. A missing file, row, point or figure throws. For a latch cell a
+// kit log without any figure of the cell at every corner, or a read bench without a folder, is
+// listed in missing and named as such in the part; figures at some corners only, a missing figure
+// or a ratio that its figures do not give throw.
 DesignFigures read_design_figures(const std::string& cell, const DatasheetPaths& paths);
 
 // --------------------------------------------------------------------------

@@ -311,10 +311,12 @@ int notes(const std::vector<std::string>& args) {
     if (paths.design.empty()) paths.design = "doc/" + cell + ".md";
     if (out_path.empty()) out_path = paths.design;
 
-    const std::string text =
-        replace_design_figures(read_input(paths.design, ""), read_design_figures(cell, paths), paths.design);
+    const DesignFigures figures = read_design_figures(cell, paths);
+    const std::string text = replace_design_figures(read_input(paths.design, ""), figures, paths.design);
     write_file(out_path, text);
     std::cout << "sumcell notes: " << out_path << "\n";
+    for (const std::string& bench : figures.missing)
+        std::cout << "sumcell notes: " << cell << ": no figures of " << bench << ", named as missing in the notes\n";
     return 0;
 }
 

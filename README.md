@@ -45,6 +45,8 @@ Each cell has a one-page datasheet in `doc/datasheets`, with its truth table, pi
 
 `make datasheet` also writes the last section of each cell's design notes (`doc/su_xnx2_1.md`, `doc/su_fa_1.md`) with `sumcell notes`, between two marker lines, from the same inputs and the bench results of the last `signoff run`: the sizes and their reasons, the delay, energy and leakage tables, the supply sweep beside the article's figures and the kit comparison.
 
+A latch cell with a three-state output gets a function table in place of the truth table, and its page gives the delays to the output, setup, hold, the least enable pulse, energy and leakage at the same point, each read between table entries where a table lacks the point. Its design notes take the kit comparison and the read bench from the bench logs of the last `signoff run` and say so where a bench has left no figures. su_latbit_1 has its notes file and design notes, and its page waits for its Liberty files and its place in the datasheet targets.
+
 `make test` writes the pages, plots and design notes again into `build/datasheets` and compares them with the committed ones, and `tests/page_check.sh` prints each new page through pandoc (with `doc/datasheets/print.css`) and headless Chromium and requires one A4 sheet. The picture is drawn again but not compared.
 
 The die's own sign-off (`make die-signoff`) does not fit in the CI budget and runs outside CI. The die is not built yet.
