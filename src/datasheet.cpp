@@ -326,8 +326,8 @@ void write_latch_figures(std::ostream& out, const CellViews& views, const std::s
         row.push_back(corners[c]);
         for (const LibertyArc* arc : {corner.data_arc, corner.enable_arc, corner.drive_arc, corner.float_arc}) {
             row.push_back(figure(slower_edge(*arc, SPECIFY_SLEW, SPECIFY_LOAD).delay));
-            interpolated = interpolated || !on_grid(arc->cell_rise, SPECIFY_SLEW, SPECIFY_LOAD) ||
-                           !on_grid(arc->cell_fall, SPECIFY_SLEW, SPECIFY_LOAD);
+            for (const Table* table : {&arc->cell_rise, &arc->cell_fall, &arc->rise_power, &arc->fall_power})
+                interpolated = interpolated || (!table->values.empty() && !on_grid(*table, SPECIFY_SLEW, SPECIFY_LOAD));
         }
         row.push_back(figure(worst_constraint(*corner.setup).value));
         row.push_back(figure(worst_constraint(*corner.hold).value));

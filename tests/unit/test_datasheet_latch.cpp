@@ -549,6 +549,18 @@ TEST(latch_page) {
     CHECK(text.find("| slow_1p08V_125C | 0.54 | 0.63 | 0.375 | 0.3 | 0.09 | 0.045 | 0.15 | " +
                     figure(0.1225 * 1.5 * 1e3) + " | 1065 |") != std::string::npos);
     CHECK(text.find("interpolated") == std::string::npos);
+
+    // energy tables off the specify point are read between their entries, and the page says so
+    LatchScratch coarse("page_coarse_energy");
+    for (const std::string& path : {coarse.paths.typical, coarse.paths.slow}) {
+        std::string liberty = read_text(path);
+        const auto power = liberty.find("rise_power (energy_template)");
+        const auto index = liberty.find("0.0186, 0.0966, ", power);
+        liberty.replace(index, 16, "0.0186, 0.0976, ");
+        write_text(path, liberty);
+    }
+    CHECK(page(read_datasheet_inputs("su_latbit_1", coarse.paths)).find("interpolated between table entries") !=
+          std::string::npos);
     CHECK(text.find("<img src=\"su_latbit_1_delay.svg\" alt=\"D to RBL delay of su_latbit_1") != std::string::npos);
     CHECK(page_words(text) <= PAGE_WORDS);
 }
