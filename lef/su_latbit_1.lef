@@ -14,17 +14,23 @@ MACRO su_latbit_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.93 1.105 4.09 1.265 ;
-        RECT 4.01 1.105 4.265 1.265 ;
-        RECT 4.185 1.105 4.345 1.265 ;
-        RECT 4.265 1.105 4.605 1.265 ;
-        RECT 4.525 1.105 4.685 1.265 ;
-        RECT 4.605 1.105 4.945 1.265 ;
-        RECT 4.84 0.625 5.05 0.915 ;
-        RECT 4.865 0.77 5.025 1.185 ;
-        RECT 4.865 1.105 5.025 1.265 ;
-        RECT 4.945 0.64 5.285 0.9 ;
-        RECT 5.205 0.64 5.365 0.9 ;
+        RECT 4.355 1.935 4.515 2.095 ;
+        RECT 4.435 1.935 4.69 2.095 ;
+        RECT 4.61 1.935 4.77 2.095 ;
+        RECT 4.69 1.935 5.03 2.095 ;
+        RECT 4.95 1.935 5.11 2.095 ;
+        RECT 5.03 1.935 5.455 2.095 ;
+        RECT 5.375 0.64 5.535 0.9 ;
+        RECT 5.375 0.77 5.535 1.185 ;
+        RECT 5.375 1.105 5.535 1.265 ;
+        RECT 5.375 1.185 5.535 1.6 ;
+        RECT 5.375 1.52 5.535 1.68 ;
+        RECT 5.375 1.6 5.535 2.015 ;
+        RECT 5.375 1.935 5.535 2.095 ;
+        RECT 5.375 2.015 5.535 2.43 ;
+        RECT 5.375 2.35 5.535 2.51 ;
+        RECT 5.375 2.43 5.535 2.845 ;
+        RECT 5.375 2.715 5.535 2.975 ;
     END
   END RBL
   PIN D
@@ -32,15 +38,13 @@ MACRO su_latbit_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.19 1.105 0.35 1.265 ;
-        RECT 0.27 1.105 0.61 1.265 ;
-        RECT 0.53 1.055 0.69 1.315 ;
-        RECT 0.61 1.105 0.865 1.265 ;
-        RECT 0.785 1.105 0.945 1.265 ;
-        RECT 0.865 1.105 1.12 1.265 ;
-        RECT 1.04 1.105 1.2 1.265 ;
-        RECT 1.12 1.105 1.375 1.265 ;
-        RECT 1.295 1.105 1.455 1.265 ;
+        RECT 0.615 1.885 0.775 2.145 ;
+        RECT 0.695 1.935 1.035 2.095 ;
+        RECT 0.955 1.935 1.115 2.095 ;
+        RECT 1.035 1.935 1.33 2.095 ;
+        RECT 1.25 1.935 1.41 2.095 ;
+        RECT 1.33 1.935 1.63 2.095 ;
+        RECT 1.55 1.935 1.71 2.095 ;
     END
   END D
   PIN WE
@@ -48,17 +52,17 @@ MACRO su_latbit_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.53 1.935 0.69 2.095 ;
-        RECT 0.61 1.935 0.865 2.095 ;
-        RECT 0.785 1.935 0.945 2.095 ;
-        RECT 0.865 1.935 1.12 2.095 ;
-        RECT 1.04 1.935 1.2 2.095 ;
-        RECT 1.12 1.935 1.375 2.095 ;
-        RECT 1.295 1.935 1.455 2.095 ;
-        RECT 1.375 1.935 1.63 2.095 ;
-        RECT 1.55 1.935 1.71 2.095 ;
-        RECT 1.55 2.015 1.71 2.43 ;
-        RECT 1.55 2.3 1.71 2.56 ;
+        RECT 0.615 1.52 0.775 1.68 ;
+        RECT 0.695 1.52 1.035 1.68 ;
+        RECT 0.955 1.52 1.115 1.68 ;
+        RECT 1.035 1.52 1.33 1.68 ;
+        RECT 1.25 1.52 1.41 1.68 ;
+        RECT 1.33 1.52 1.63 1.68 ;
+        RECT 1.55 1.52 1.71 1.68 ;
+        RECT 1.63 1.52 2.055 1.68 ;
+        RECT 1.975 1.52 2.135 1.68 ;
+        RECT 1.975 1.6 2.135 2.015 ;
+        RECT 1.975 1.885 2.135 2.145 ;
     END
   END WE
   PIN WE_N
@@ -66,13 +70,15 @@ MACRO su_latbit_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.23 1.885 2.39 2.145 ;
-        RECT 2.31 1.935 2.735 2.095 ;
-        RECT 2.655 1.935 2.815 2.095 ;
-        RECT 2.735 1.935 2.99 2.095 ;
-        RECT 2.91 1.935 3.07 2.095 ;
-        RECT 2.99 1.935 3.245 2.095 ;
-        RECT 3.165 1.935 3.325 2.095 ;
+        RECT 1.55 2.35 1.71 2.51 ;
+        RECT 1.63 2.35 2.055 2.51 ;
+        RECT 1.975 2.35 2.135 2.51 ;
+        RECT 2.055 2.35 2.395 2.51 ;
+        RECT 2.315 2.35 2.475 2.51 ;
+        RECT 2.395 2.35 2.65 2.51 ;
+        RECT 2.57 1.885 2.73 2.145 ;
+        RECT 2.57 2.015 2.73 2.43 ;
+        RECT 2.57 2.35 2.73 2.51 ;
     END
   END WE_N
   PIN RE
@@ -80,30 +86,24 @@ MACRO su_latbit_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.865 1.885 5.025 2.145 ;
-        RECT 4.865 2.015 5.025 2.43 ;
-        RECT 4.865 2.35 5.025 2.51 ;
-        RECT 4.865 2.43 5.025 2.845 ;
-        RECT 4.865 2.765 5.025 2.925 ;
-        RECT 4.945 2.765 5.285 2.925 ;
-        RECT 5.205 2.765 5.365 2.925 ;
-        RECT 5.205 2.845 5.365 3.26 ;
-        RECT 5.205 3.18 5.365 3.34 ;
-        RECT 5.285 2.765 5.625 2.925 ;
-        RECT 5.285 3.18 5.625 3.34 ;
-        RECT 5.545 2.765 5.705 2.925 ;
-        RECT 5.545 3.18 5.705 3.34 ;
-        RECT 5.625 2.765 5.965 2.925 ;
-        RECT 5.625 3.18 5.965 3.34 ;
-        RECT 5.885 2.765 6.045 2.925 ;
-        RECT 5.885 3.18 6.045 3.34 ;
-        RECT 5.965 3.18 6.305 3.34 ;
-        RECT 6.225 2.35 6.385 2.51 ;
-        RECT 6.225 2.43 6.385 2.845 ;
-        RECT 6.225 2.765 6.385 2.925 ;
-        RECT 6.225 2.845 6.385 3.26 ;
-        RECT 6.225 3.18 6.385 3.34 ;
-        RECT 6.305 2.35 6.645 2.51 ;
+        RECT 4.95 2.3 5.11 2.56 ;
+        RECT 4.95 2.43 5.11 2.845 ;
+        RECT 4.95 2.765 5.11 2.925 ;
+        RECT 4.95 2.845 5.11 3.26 ;
+        RECT 4.95 3.18 5.11 3.34 ;
+        RECT 5.03 3.18 5.455 3.34 ;
+        RECT 5.375 3.18 5.535 3.34 ;
+        RECT 5.455 3.18 5.795 3.34 ;
+        RECT 5.715 3.18 5.875 3.34 ;
+        RECT 5.795 3.18 6.05 3.34 ;
+        RECT 5.97 2.35 6.13 2.51 ;
+        RECT 5.97 2.43 6.13 2.845 ;
+        RECT 5.97 2.765 6.13 2.925 ;
+        RECT 5.97 2.845 6.13 3.26 ;
+        RECT 5.97 3.18 6.13 3.34 ;
+        RECT 6.05 2.35 6.39 2.51 ;
+        RECT 6.31 2.35 6.47 2.51 ;
+        RECT 6.39 2.35 6.645 2.51 ;
         RECT 6.565 2.35 6.725 2.51 ;
         RECT 6.645 2.35 6.985 2.51 ;
         RECT 6.905 2.3 7.065 2.56 ;
@@ -116,14 +116,14 @@ MACRO su_latbit_1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 7.68 4 ;
-        RECT 0.19 2.715 0.35 2.975 ;
-        RECT 0.19 2.845 0.35 3.26 ;
-        RECT 0.19 3.18 0.35 3.34 ;
-        RECT 0.19 3.26 0.35 3.78 ;
-        RECT 3.93 2.715 4.09 2.975 ;
-        RECT 3.93 2.845 4.09 3.26 ;
-        RECT 3.93 3.18 4.09 3.34 ;
-        RECT 3.93 3.26 4.09 3.78 ;
+        RECT 0.275 2.715 0.435 2.975 ;
+        RECT 0.275 2.845 0.435 3.26 ;
+        RECT 0.275 3.18 0.435 3.34 ;
+        RECT 0.275 3.26 0.435 3.78 ;
+        RECT 4.1 2.715 4.26 2.975 ;
+        RECT 4.1 2.845 4.26 3.26 ;
+        RECT 4.1 3.18 4.26 3.34 ;
+        RECT 4.1 3.26 4.26 3.78 ;
         RECT 6.565 2.715 6.725 2.975 ;
         RECT 6.565 2.845 6.725 3.26 ;
         RECT 6.565 3.18 6.725 3.34 ;
@@ -137,229 +137,197 @@ MACRO su_latbit_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 7.68 0.22 ;
-        RECT 0.19 0 0.35 0.77 ;
-        RECT 0.19 0.64 0.35 0.9 ;
-        RECT 3.93 0 4.09 0.77 ;
-        RECT 3.93 0.64 4.09 0.9 ;
+        RECT 0.275 0 0.435 0.77 ;
+        RECT 0.275 0.64 0.435 0.9 ;
+        RECT 4.1 0 4.26 0.77 ;
+        RECT 4.1 0.64 4.26 0.9 ;
         RECT 6.565 0 6.725 0.77 ;
         RECT 6.565 0.64 6.725 0.9 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.19 1.52 0.35 1.68 ;
-      RECT 0.19 1.6 0.35 2.015 ;
-      RECT 0.19 1.935 0.35 2.095 ;
-      RECT 0.19 2.015 0.35 2.43 ;
-      RECT 0.19 2.35 0.35 2.51 ;
-      RECT 0.27 1.52 0.61 1.68 ;
-      RECT 0.27 2.35 0.61 2.51 ;
-      RECT 0.53 1.52 0.69 1.68 ;
-      RECT 0.53 2.35 0.69 2.51 ;
-      RECT 0.61 1.52 0.865 1.68 ;
-      RECT 0.61 2.35 0.865 2.51 ;
-      RECT 0.76 2.285 0.97 2.575 ;
-      RECT 0.785 0.64 0.945 0.9 ;
-      RECT 0.785 1.52 0.945 1.68 ;
-      RECT 0.785 2.43 0.945 2.845 ;
-      RECT 0.785 2.715 0.945 2.975 ;
-      RECT 0.865 0.64 1.12 0.9 ;
-      RECT 0.865 1.52 1.12 1.68 ;
-      RECT 1.015 0.625 1.225 0.915 ;
-      RECT 1.015 1.455 1.225 1.745 ;
-      RECT 1.12 0.64 1.375 0.9 ;
-      RECT 1.295 0.64 1.455 0.9 ;
-      RECT 1.295 2.715 1.455 2.975 ;
-      RECT 1.295 2.845 1.455 3.26 ;
-      RECT 1.295 3.18 1.455 3.34 ;
-      RECT 1.375 3.18 1.63 3.34 ;
+      RECT 0.275 1.105 0.435 1.265 ;
+      RECT 0.275 1.185 0.435 1.6 ;
+      RECT 0.275 1.52 0.435 1.68 ;
+      RECT 0.275 1.6 0.435 2.015 ;
+      RECT 0.275 1.935 0.435 2.095 ;
+      RECT 0.275 2.015 0.435 2.43 ;
+      RECT 0.275 2.35 0.435 2.51 ;
+      RECT 0.355 1.105 0.695 1.265 ;
+      RECT 0.355 2.35 0.695 2.51 ;
+      RECT 0.615 0.69 0.775 0.85 ;
+      RECT 0.615 0.77 0.775 1.185 ;
+      RECT 0.615 1.105 0.775 1.265 ;
+      RECT 0.615 2.35 0.775 2.51 ;
+      RECT 0.615 2.43 0.775 2.845 ;
+      RECT 0.615 2.765 0.775 2.925 ;
+      RECT 0.695 0.69 1.035 0.85 ;
+      RECT 0.695 2.765 1.035 2.925 ;
+      RECT 0.955 0.64 1.115 0.9 ;
+      RECT 0.955 2.715 1.115 2.975 ;
+      RECT 1.035 0.64 1.33 0.9 ;
+      RECT 1.225 0.625 1.435 0.915 ;
+      RECT 1.33 0.64 1.63 0.9 ;
+      RECT 1.55 0.64 1.71 0.9 ;
+      RECT 1.55 2.715 1.71 2.975 ;
+      RECT 1.55 2.845 1.71 3.26 ;
       RECT 1.55 3.18 1.71 3.34 ;
-      RECT 1.63 3.18 1.97 3.34 ;
-      RECT 1.89 0.64 2.05 0.9 ;
-      RECT 1.89 0.77 2.05 1.185 ;
-      RECT 1.89 1.105 2.05 1.265 ;
-      RECT 1.89 1.185 2.05 1.6 ;
-      RECT 1.89 1.52 2.05 1.68 ;
-      RECT 1.89 1.6 2.05 2.015 ;
-      RECT 1.89 1.935 2.05 2.095 ;
-      RECT 1.89 2.015 2.05 2.43 ;
-      RECT 1.89 2.35 2.05 2.51 ;
-      RECT 1.89 2.43 2.05 2.845 ;
-      RECT 1.89 2.715 2.05 2.975 ;
-      RECT 1.89 3.18 2.05 3.34 ;
-      RECT 1.97 1.105 2.31 1.265 ;
-      RECT 1.97 3.18 2.31 3.34 ;
-      RECT 2.23 1.105 2.39 1.265 ;
-      RECT 2.23 3.18 2.39 3.34 ;
-      RECT 2.31 1.105 2.735 1.265 ;
-      RECT 2.31 3.18 2.735 3.34 ;
-      RECT 2.63 2.285 2.84 2.575 ;
-      RECT 2.655 0.64 2.815 0.9 ;
-      RECT 2.655 1.105 2.815 1.265 ;
-      RECT 2.655 2.43 2.815 2.845 ;
-      RECT 2.655 2.715 2.815 2.975 ;
-      RECT 2.655 3.18 2.815 3.34 ;
-      RECT 2.735 0.69 2.99 0.85 ;
-      RECT 2.735 1.105 2.99 1.265 ;
-      RECT 2.735 3.18 2.99 3.34 ;
-      RECT 2.91 0.69 3.07 0.85 ;
-      RECT 2.91 1.105 3.07 1.265 ;
+      RECT 1.63 3.18 2.055 3.34 ;
+      RECT 1.95 2.7 2.16 2.99 ;
+      RECT 1.975 3.18 2.135 3.34 ;
+      RECT 2.055 2.715 2.395 2.975 ;
+      RECT 2.055 3.18 2.395 3.34 ;
+      RECT 2.29 1.04 2.5 1.33 ;
+      RECT 2.315 0.64 2.475 0.9 ;
+      RECT 2.315 0.77 2.475 1.185 ;
+      RECT 2.315 2.715 2.475 2.975 ;
+      RECT 2.315 3.18 2.475 3.34 ;
+      RECT 2.395 3.18 2.65 3.34 ;
+      RECT 2.57 3.18 2.73 3.34 ;
+      RECT 2.65 3.18 2.99 3.34 ;
+      RECT 2.885 1.455 3.095 1.745 ;
+      RECT 2.91 0.64 3.07 0.9 ;
+      RECT 2.91 1.6 3.07 2.015 ;
+      RECT 2.91 1.935 3.07 2.095 ;
+      RECT 2.91 2.015 3.07 2.43 ;
+      RECT 2.91 2.35 3.07 2.51 ;
+      RECT 2.91 2.43 3.07 2.845 ;
+      RECT 2.91 2.715 3.07 2.975 ;
       RECT 2.91 3.18 3.07 3.34 ;
-      RECT 2.99 0.69 3.245 0.85 ;
-      RECT 2.99 1.105 3.245 1.265 ;
-      RECT 2.99 3.18 3.245 3.34 ;
-      RECT 3.165 0.64 3.325 0.9 ;
-      RECT 3.165 1.105 3.325 1.265 ;
-      RECT 3.165 2.715 3.325 2.975 ;
-      RECT 3.165 2.845 3.325 3.26 ;
-      RECT 3.165 3.18 3.325 3.34 ;
-      RECT 3.245 1.105 3.585 1.265 ;
-      RECT 3.505 1.105 3.665 1.265 ;
-      RECT 3.505 1.185 3.665 1.6 ;
-      RECT 3.505 1.52 3.665 1.68 ;
-      RECT 3.505 2.3 3.665 2.56 ;
-      RECT 3.585 1.52 4.01 1.68 ;
-      RECT 3.585 2.35 4.01 2.51 ;
-      RECT 3.905 1.455 4.115 1.745 ;
-      RECT 3.93 2.35 4.09 2.51 ;
-      RECT 4.01 1.47 4.265 1.73 ;
-      RECT 4.01 2.35 4.265 2.51 ;
-      RECT 4.185 1.47 4.345 1.73 ;
-      RECT 4.185 2.35 4.345 2.51 ;
-      RECT 4.265 2.35 4.605 2.51 ;
-      RECT 4.525 1.52 4.685 1.68 ;
-      RECT 4.525 1.6 4.685 2.015 ;
-      RECT 4.525 1.935 4.685 2.095 ;
-      RECT 4.525 2.015 4.685 2.43 ;
-      RECT 4.525 2.35 4.685 2.51 ;
-      RECT 4.525 2.43 4.685 2.845 ;
-      RECT 4.525 2.715 4.685 2.975 ;
-      RECT 4.605 1.52 4.945 1.68 ;
-      RECT 4.865 1.52 5.025 1.68 ;
-      RECT 4.945 1.52 5.285 1.68 ;
-      RECT 5.205 1.105 5.365 1.265 ;
-      RECT 5.205 1.185 5.365 1.6 ;
-      RECT 5.205 1.52 5.365 1.68 ;
-      RECT 5.205 2.3 5.365 2.56 ;
-      RECT 5.285 1.105 5.625 1.265 ;
-      RECT 5.285 2.3 5.625 2.56 ;
-      RECT 5.52 2.285 5.73 2.575 ;
-      RECT 5.545 1.105 5.705 1.265 ;
-      RECT 5.545 1.47 5.705 1.73 ;
-      RECT 5.545 1.6 5.705 2.015 ;
-      RECT 5.545 1.935 5.705 2.095 ;
-      RECT 5.625 1.105 5.965 1.265 ;
-      RECT 5.625 1.935 5.965 2.095 ;
-      RECT 5.885 0.64 6.045 0.9 ;
-      RECT 5.885 0.77 6.045 1.185 ;
-      RECT 5.885 1.105 6.045 1.265 ;
-      RECT 5.885 1.935 6.045 2.095 ;
-      RECT 5.965 1.935 6.305 2.095 ;
-      RECT 6.225 1.47 6.385 1.73 ;
-      RECT 6.225 1.935 6.385 2.095 ;
-      RECT 6.305 1.47 6.645 1.73 ;
-      RECT 6.305 1.935 6.645 2.095 ;
+      RECT 2.99 0.69 3.285 0.85 ;
+      RECT 2.99 3.18 3.285 3.34 ;
+      RECT 3.205 0.69 3.365 0.85 ;
+      RECT 3.205 3.18 3.365 3.34 ;
+      RECT 3.285 0.69 3.585 0.85 ;
+      RECT 3.285 3.18 3.585 3.34 ;
+      RECT 3.505 0.64 3.665 0.9 ;
+      RECT 3.505 2.715 3.665 2.975 ;
+      RECT 3.505 2.845 3.665 3.26 ;
+      RECT 3.505 3.18 3.665 3.34 ;
+      RECT 3.845 1.105 4.005 1.265 ;
+      RECT 3.845 1.185 4.005 1.6 ;
+      RECT 3.845 1.52 4.005 1.68 ;
+      RECT 3.845 1.6 4.005 2.015 ;
+      RECT 3.845 1.935 4.005 2.095 ;
+      RECT 3.845 2.015 4.005 2.43 ;
+      RECT 3.845 2.3 4.005 2.56 ;
+      RECT 3.925 1.105 4.18 1.265 ;
+      RECT 3.925 2.35 4.18 2.51 ;
+      RECT 4.1 1.105 4.26 1.265 ;
+      RECT 4.1 2.35 4.26 2.51 ;
+      RECT 4.18 1.105 4.435 1.265 ;
+      RECT 4.18 2.35 4.435 2.51 ;
+      RECT 4.355 1.105 4.515 1.265 ;
+      RECT 4.355 1.47 4.515 1.73 ;
+      RECT 4.355 2.35 4.515 2.51 ;
+      RECT 4.435 1.105 4.69 1.265 ;
+      RECT 4.435 1.47 4.69 1.73 ;
+      RECT 4.435 2.35 4.69 2.51 ;
+      RECT 4.585 1.455 4.795 1.745 ;
+      RECT 4.61 1.105 4.77 1.265 ;
+      RECT 4.61 2.35 4.77 2.51 ;
+      RECT 4.61 2.43 4.77 2.845 ;
+      RECT 4.61 2.715 4.77 2.975 ;
+      RECT 4.69 1.105 5.03 1.265 ;
+      RECT 4.925 1.04 5.135 1.33 ;
+      RECT 5.715 1.885 5.875 2.145 ;
+      RECT 5.795 1.935 6.05 2.095 ;
+      RECT 5.945 1.04 6.155 1.33 ;
+      RECT 5.97 0.64 6.13 0.9 ;
+      RECT 5.97 0.77 6.13 1.185 ;
+      RECT 5.97 1.935 6.13 2.095 ;
+      RECT 6.05 1.935 6.39 2.095 ;
+      RECT 6.31 1.47 6.47 1.73 ;
+      RECT 6.31 1.935 6.47 2.095 ;
+      RECT 6.39 1.47 6.645 1.73 ;
+      RECT 6.39 1.935 6.645 2.095 ;
       RECT 6.54 1.455 6.75 1.745 ;
       RECT 6.565 1.935 6.725 2.095 ;
       RECT 6.645 1.935 6.985 2.095 ;
       RECT 6.905 1.935 7.065 2.095 ;
-      RECT 6.985 1.935 7.41 2.095 ;
-      RECT 7.33 0.64 7.49 0.9 ;
-      RECT 7.33 0.77 7.49 1.185 ;
-      RECT 7.33 1.105 7.49 1.265 ;
-      RECT 7.33 1.185 7.49 1.6 ;
-      RECT 7.33 1.52 7.49 1.68 ;
-      RECT 7.33 1.6 7.49 2.015 ;
-      RECT 7.33 1.935 7.49 2.095 ;
-      RECT 7.33 2.015 7.49 2.43 ;
-      RECT 7.33 2.35 7.49 2.51 ;
-      RECT 7.33 2.43 7.49 2.845 ;
-      RECT 7.33 2.715 7.49 2.975 ;
+      RECT 6.985 1.935 7.325 2.095 ;
+      RECT 7.245 0.64 7.405 0.9 ;
+      RECT 7.245 0.77 7.405 1.185 ;
+      RECT 7.245 1.105 7.405 1.265 ;
+      RECT 7.245 1.185 7.405 1.6 ;
+      RECT 7.245 1.52 7.405 1.68 ;
+      RECT 7.245 1.6 7.405 2.015 ;
+      RECT 7.245 1.935 7.405 2.095 ;
+      RECT 7.245 2.015 7.405 2.43 ;
+      RECT 7.245 2.35 7.405 2.51 ;
+      RECT 7.245 2.43 7.405 2.845 ;
+      RECT 7.245 2.715 7.405 2.975 ;
     LAYER Metal2 ;
-      RECT 0.71 2.33 1.02 2.53 ;
-      RECT 0.865 2.33 1.12 2.53 ;
-      RECT 0.965 0.67 1.275 0.87 ;
-      RECT 0.965 1.5 1.275 1.7 ;
-      RECT 1.02 2.33 1.22 2.53 ;
-      RECT 1.12 0.67 1.375 0.87 ;
-      RECT 1.12 1.5 1.375 1.7 ;
-      RECT 1.12 2.33 1.375 2.53 ;
-      RECT 1.275 0.67 1.475 0.87 ;
-      RECT 1.275 1.5 1.475 1.7 ;
-      RECT 1.275 2.33 1.475 2.53 ;
-      RECT 1.375 0.67 1.63 0.87 ;
-      RECT 1.375 1.5 1.63 1.7 ;
-      RECT 1.375 2.33 1.63 2.53 ;
+      RECT 1.175 0.67 1.485 0.87 ;
+      RECT 1.33 0.67 1.63 0.87 ;
       RECT 1.53 0.67 1.73 0.87 ;
-      RECT 1.53 1.5 1.73 1.7 ;
-      RECT 1.53 2.33 1.73 2.53 ;
-      RECT 1.63 0.67 1.97 0.87 ;
-      RECT 1.63 1.5 1.97 1.7 ;
-      RECT 1.63 2.33 1.97 2.53 ;
-      RECT 1.87 0.67 2.07 0.87 ;
-      RECT 1.87 1.5 2.07 1.7 ;
-      RECT 1.87 2.33 2.07 2.53 ;
-      RECT 1.97 0.67 2.31 0.87 ;
-      RECT 1.97 1.5 2.31 1.7 ;
-      RECT 1.97 2.33 2.31 2.53 ;
-      RECT 2.21 0.67 2.41 0.87 ;
-      RECT 2.21 0.77 2.41 1.185 ;
-      RECT 2.21 1.085 2.41 1.285 ;
-      RECT 2.21 1.185 2.41 1.6 ;
-      RECT 2.21 1.5 2.41 1.7 ;
-      RECT 2.21 2.33 2.41 2.53 ;
-      RECT 2.31 2.33 2.735 2.53 ;
-      RECT 2.58 2.33 2.89 2.53 ;
-      RECT 3.855 1.5 4.165 1.7 ;
-      RECT 4.01 1.5 4.265 1.7 ;
-      RECT 4.165 1.5 4.365 1.7 ;
-      RECT 4.265 1.5 4.605 1.7 ;
-      RECT 4.505 1.5 4.705 1.7 ;
-      RECT 4.605 1.5 4.945 1.7 ;
-      RECT 4.79 0.67 5.1 0.87 ;
-      RECT 4.845 1.5 5.045 1.7 ;
-      RECT 4.945 0.67 5.285 0.87 ;
-      RECT 4.945 1.5 5.285 1.7 ;
-      RECT 5.185 0.67 5.385 0.87 ;
-      RECT 5.185 1.5 5.385 1.7 ;
-      RECT 5.285 0.67 5.625 0.87 ;
-      RECT 5.285 1.5 5.625 1.7 ;
-      RECT 5.47 2.33 5.78 2.53 ;
-      RECT 5.525 0.67 5.725 0.87 ;
-      RECT 5.525 1.5 5.725 1.7 ;
-      RECT 5.625 0.67 5.965 0.87 ;
-      RECT 5.625 1.5 5.965 1.7 ;
-      RECT 5.625 2.33 5.965 2.53 ;
-      RECT 5.865 0.67 6.065 0.87 ;
-      RECT 5.865 1.5 6.065 1.7 ;
-      RECT 5.865 2.33 6.065 2.53 ;
-      RECT 5.965 0.67 6.305 0.87 ;
-      RECT 5.965 1.5 6.305 1.7 ;
-      RECT 5.965 2.33 6.305 2.53 ;
-      RECT 6.205 0.67 6.405 0.87 ;
-      RECT 6.205 1.5 6.405 1.7 ;
-      RECT 6.205 2.33 6.405 2.53 ;
-      RECT 6.305 0.67 6.645 0.87 ;
-      RECT 6.305 1.5 6.645 1.7 ;
-      RECT 6.305 2.33 6.645 2.53 ;
+      RECT 1.63 0.67 2.055 0.87 ;
+      RECT 1.9 2.745 2.21 2.945 ;
+      RECT 1.955 0.67 2.155 0.87 ;
+      RECT 2.055 0.67 2.395 0.87 ;
+      RECT 2.055 2.745 2.395 2.945 ;
+      RECT 2.24 1.085 2.55 1.285 ;
+      RECT 2.295 0.67 2.495 0.87 ;
+      RECT 2.295 1.185 2.495 1.6 ;
+      RECT 2.295 1.5 2.495 1.7 ;
+      RECT 2.295 1.6 2.495 2.015 ;
+      RECT 2.295 1.915 2.495 2.115 ;
+      RECT 2.295 2.745 2.495 2.945 ;
+      RECT 2.395 0.67 2.65 0.87 ;
+      RECT 2.395 1.915 2.65 2.115 ;
+      RECT 2.395 2.745 2.65 2.945 ;
+      RECT 2.55 0.67 2.75 0.87 ;
+      RECT 2.55 1.915 2.75 2.115 ;
+      RECT 2.55 2.745 2.75 2.945 ;
+      RECT 2.65 0.67 2.99 0.87 ;
+      RECT 2.65 1.915 2.99 2.115 ;
+      RECT 2.65 2.745 2.99 2.945 ;
+      RECT 2.835 1.5 3.145 1.7 ;
+      RECT 2.89 0.67 3.09 0.87 ;
+      RECT 2.89 0.77 3.09 1.185 ;
+      RECT 2.89 1.085 3.09 1.285 ;
+      RECT 2.89 1.185 3.09 1.6 ;
+      RECT 2.89 1.915 3.09 2.115 ;
+      RECT 2.89 2.745 3.09 2.945 ;
+      RECT 2.99 1.915 3.285 2.115 ;
+      RECT 2.99 2.745 3.285 2.945 ;
+      RECT 3.185 1.915 3.385 2.115 ;
+      RECT 3.185 2.015 3.385 2.43 ;
+      RECT 3.185 2.33 3.385 2.53 ;
+      RECT 3.185 2.43 3.385 2.845 ;
+      RECT 3.185 2.745 3.385 2.945 ;
+      RECT 3.285 1.915 3.585 2.115 ;
+      RECT 3.485 1.5 3.685 1.7 ;
+      RECT 3.485 1.6 3.685 2.015 ;
+      RECT 3.485 1.915 3.685 2.115 ;
+      RECT 3.585 1.5 3.925 1.7 ;
+      RECT 3.825 1.5 4.025 1.7 ;
+      RECT 3.925 1.5 4.18 1.7 ;
+      RECT 4.08 1.5 4.28 1.7 ;
+      RECT 4.18 1.5 4.435 1.7 ;
+      RECT 4.335 1.5 4.535 1.7 ;
+      RECT 4.435 1.5 4.69 1.7 ;
+      RECT 4.535 1.5 4.845 1.7 ;
+      RECT 4.69 1.5 5.03 1.7 ;
+      RECT 4.875 1.085 5.185 1.285 ;
+      RECT 4.93 1.5 5.13 1.7 ;
+      RECT 5.03 1.085 5.455 1.285 ;
+      RECT 5.03 1.5 5.455 1.7 ;
+      RECT 5.355 1.085 5.555 1.285 ;
+      RECT 5.355 1.5 5.555 1.7 ;
+      RECT 5.455 1.085 5.795 1.285 ;
+      RECT 5.455 1.5 5.795 1.7 ;
+      RECT 5.695 1.085 5.895 1.285 ;
+      RECT 5.695 1.5 5.895 1.7 ;
+      RECT 5.795 1.085 6.05 1.285 ;
+      RECT 5.795 1.5 6.05 1.7 ;
+      RECT 5.895 1.085 6.205 1.285 ;
+      RECT 5.95 1.5 6.15 1.7 ;
+      RECT 6.05 1.5 6.39 1.7 ;
+      RECT 6.29 1.5 6.49 1.7 ;
+      RECT 6.39 1.5 6.645 1.7 ;
       RECT 6.49 1.5 6.8 1.7 ;
-      RECT 6.545 0.67 6.745 0.87 ;
-      RECT 6.545 1.915 6.745 2.115 ;
-      RECT 6.545 2.015 6.745 2.43 ;
-      RECT 6.545 2.33 6.745 2.53 ;
-      RECT 6.645 0.67 6.985 0.87 ;
-      RECT 6.645 1.915 6.985 2.115 ;
-      RECT 6.885 0.67 7.085 0.87 ;
-      RECT 6.885 0.77 7.085 1.185 ;
-      RECT 6.885 1.085 7.085 1.285 ;
-      RECT 6.885 1.915 7.085 2.115 ;
-      RECT 6.985 1.085 7.41 1.285 ;
-      RECT 6.985 1.915 7.41 2.115 ;
-      RECT 7.31 1.085 7.51 1.285 ;
-      RECT 7.31 1.185 7.51 1.6 ;
-      RECT 7.31 1.5 7.51 1.7 ;
-      RECT 7.31 1.6 7.51 2.015 ;
-      RECT 7.31 1.915 7.51 2.115 ;
   END
 END su_latbit_1
 

@@ -21,11 +21,11 @@ module su_latbit_1 (RBL, D, WE, WE_N, RE);
 	// Timing from typ_1p20V_25C at 0.0966 ns input slew and 0.0234 pF load, constraints at 0.0186 ns slews
 
 	specify
-		(D => RBL) = (0.313, 0.320);
-		(posedge WE => (RBL +: D)) = (0.285, 0.286);
-		(RE => RBL) = (0.222, 0.151, 0.003, 0.222, 0.069, 0.151);
-		$setuphold(negedge WE, D, 0.165, -0.090);
-		$width(posedge WE, 0.131);
+		(D => RBL) = (0.321, 0.322);
+		(posedge WE => (RBL +: D)) = (0.294, 0.291);
+		(RE => RBL) = (0.230, 0.153, 0.003, 0.230, 0.065, 0.153);
+		$setuphold(negedge WE, D, 0.154, -0.089);
+		$width(posedge WE, 0.126);
 	endspecify
 
 endmodule

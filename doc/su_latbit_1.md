@@ -49,7 +49,7 @@ Because nothing fights the write, the width of the write gate sets the write tim
 
 ### 3.4 Read Stage
 
-The read stage has the kit's drive-1 output widths, 1.12 um PMOS and 0.74 um NMOS as in sg13g2_inv_1, for each device of its two stacks. The enable devices MPR2 and MNR2 stand next to RBL, so that RBL with the driver off sees only their drains. Wider read devices do not fit the 17 sites of spec row latbit_area. In copies of the schematic drawn by `sumcell build` with the layout engine of commit a16d5f4, the cell took 19 sites with MPR1 and MPR2 at 1.4 um and 22 sites with all four read devices at 1.4 um. The copies are scratch files and are not committed.
+The read stage stands just under the kit's drive-1 output widths (1.12 um PMOS and 0.74 um NMOS, as in sg13g2_inv_1 and the Q stage of sg13g2_dlhq_1), at 1.0 um PMOS and 0.7 um NMOS for each device of its two stacks. The enable devices MPR2 and MNR2 stand next to RBL, so that RBL with the driver off sees only their drains. At the kit's widths the engine drew the cell in 16 sites as well, but in the routed block (`make block`) the detailed router found no access point for WE on two of the sixteen bits (DRT-0073), because the cell's own Metal2 ran on both sides of the WE pin. At 1.0 um and 0.7 um the pins are drawn differently and the block routes with no violation. The engine does not yet keep an escape free for each pin, which is the pending row `plan:engine:pin_escape`. Wider read devices do not fit the 17 sites of spec row latbit_area. In copies of the schematic drawn by `sumcell build` with the layout engine of commit a16d5f4, the cell took 19 sites with MPR1 and MPR2 at 1.4 um and 22 sites with all four read devices at 1.4 um. The copies are scratch files and are not committed.
 
 ## 4 Layout
 
