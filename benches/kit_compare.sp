@@ -1,13 +1,21 @@
-* kit_compare  su_xnx2_1 and su_fa_1 against the kit cells
+* kit_compare  su_xnx2_1, su_fa_1 and su_latbit_1 against the kit cells
 
 * ==========================================================================
-* kit_compare.sp  delay and energy of su_xnx2_1 and su_fa_1 against the kit
+* kit_compare.sp  delay, energy and leakage of the cells against the kit
 * ==========================================================================
 
 * step length and edge of the ideal sources
 .param tstep = 10n
 .param tedge = 20p
 .csparam tstep = {tstep}
+
+* latch step, the circuits of the next run (0 gates and adders, 1 latches),
+* and the stored bit and D level of the leakage operating points
+.param latch_step = 2n
+.param part       = 0
+.param stored     = 0
+.param data       = 0
+.csparam latch_step = {latch_step}
 
 * --------------------------------------------------------------------------
 * Sources
@@ -75,6 +83,8 @@ VFAC  fa_ciin  0  pwl(0 0
 * Circuits
 * --------------------------------------------------------------------------
 
+.if (part == 0)
+
 * su_xnx2_1
 XDRVA    a       ain  vdrv  vss  sg13g2_buf_1
 XDRVB    b       bin  vdrv  vss  sg13g2_buf_1
@@ -113,7 +123,208 @@ XADDCO   adder_co  adder_p   adder_ci  adder_g  vadder  vss  sg13g2_a21o_1
 CADDS    adder_s   vss  2.1f
 CADDCO   adder_co  vss  2.1f
 
+.else
+
+* one supply for each latch
+VLATBIT  vlatbit  0  {vdd}
+VDLHQ    vdlhq    0  {vdd}
+
+* latches: open, D up and down, closed, write 1, write 0, read port off
+VLD    lat_din    0  pwl(0 {data*vdd}
++  {2*latch_step}  {data*vdd}  {2*latch_step+tedge}  {vdd}
++  {3*latch_step}  {vdd}  {3*latch_step+tedge}  0
++  {5*latch_step}  0  {5*latch_step+tedge}  {vdd}
++  {8*latch_step}  {vdd}  {8*latch_step+tedge}  0)
+VLWE   lat_wein   0  pwl(0 0
++  {1*latch_step}  0  {1*latch_step+tedge}  {vdd}
++  {4*latch_step}  {vdd}  {4*latch_step+tedge}  0
++  {6*latch_step}  0  {6*latch_step+tedge}  {vdd}
++  {7*latch_step}  {vdd}  {7*latch_step+tedge}  0
++  {9*latch_step}  0  {9*latch_step+tedge}  {vdd}
++  {10*latch_step}  {vdd}  {10*latch_step+tedge}  0)
+VLWEN  lat_wenin  0  pwl(0 {vdd}
++  {1*latch_step}  {vdd}  {1*latch_step+tedge}  0
++  {4*latch_step}  0  {4*latch_step+tedge}  {vdd}
++  {6*latch_step}  {vdd}  {6*latch_step+tedge}  0
++  {7*latch_step}  0  {7*latch_step+tedge}  {vdd}
++  {9*latch_step}  {vdd}  {9*latch_step+tedge}  0
++  {10*latch_step}  0  {10*latch_step+tedge}  {vdd})
+VLRE   lat_rein   0  pwl(0 0
++  {1*latch_step}  0  {1*latch_step+tedge}  {vdd}
++  {11*latch_step}  {vdd}  {11*latch_step+tedge}  0)
+
+* su_latbit_1, WE_N from a driver of its own as from the word-line driver
+XDRVLD   lat_d     lat_din    vdrv  vss  sg13g2_buf_1
+XDRVLW   lat_we    lat_wein   vdrv  vss  sg13g2_buf_1
+XDRVLN   lat_we_n  lat_wenin  vdrv  vss  sg13g2_buf_1
+XDRVLR   lat_re    lat_rein   vdrv  vss  sg13g2_buf_1
+XLAT     lat_rbl  lat_d  lat_we  lat_we_n  lat_re  vlatbit  vss  su_latbit_1
+CLAT     lat_rbl  vss  2.1f
+
+* sg13g2_dlhq_1, GATE as WE
+XDRVKD   dlhq_d     lat_din   vdrv  vss  sg13g2_buf_1
+XDRVKG   dlhq_gate  lat_wein  vdrv  vss  sg13g2_buf_1
+XDLHQ    dlhq_q  dlhq_d  dlhq_gate  vdlhq  vss  sg13g2_dlhq_1
+CDLHQ    dlhq_q  vss  2.1f
+
+* stored state of the leakage operating points
+* Every driven node of the kit latch is set as well, because Newton must
+* converge from the node sets at once. ngspice drops them when it falls back
+* to gmin stepping, and each latch then settles in either state.
+.nodeset v(xlat.qn)={(1-stored)*vdd} v(xlat.q)={stored*vdd}
+.nodeset v(xdlhq.qint)={stored*vdd} v(xdlhq.qint_b)={(1-stored)*vdd}
+.nodeset v(xdlhq.db)={(1-data)*vdd} v(xdlhq.gate_b)={vdd} v(xdlhq.gate_bb)=0
+
+.endif
+
 .control
+* latches as a circuit of their own
+* The latches are simulated apart, so that their devices do not ride through
+* the 25 steps of the gates and adders.
+alterparam part = 1
+
+* leakage of each stored bit and D level, enables low
+setplot const
+let state = 0
+let bit = 0
+let level = 0
+let leak_state_misses = 0
+let latbit_leak_sum = 0
+let dlhq_leak_sum = 0
+foreach name q0_d0_pw q0_d1_pw q1_d0_pw q1_d1_pw
+  let const.bit   = floor(const.state / 2)
+  let const.level = const.state - 2 * const.bit
+  alterparam stored = $&const.bit
+  alterparam data = $&const.level
+  reset
+  op
+  let latbit_leak  = -v(vlatbit) * i(VLATBIT) * 1e12
+  let dlhq_leak    = -v(vdlhq) * i(VDLHQ) * 1e12
+  let latbit_wrong = abs(v(xlat.q) - const.bit * v(vlatbit)) gt 0.5 * v(vlatbit)
+  let dlhq_wrong   = abs(v(dlhq_q) - const.bit * v(vdlhq)) gt 0.5 * v(vdlhq)
+  let const.leak_state_misses = const.leak_state_misses + latbit_wrong + dlhq_wrong
+  let const.latbit_leak_sum   = const.latbit_leak_sum + latbit_leak
+  let const.dlhq_leak_sum     = const.dlhq_leak_sum + dlhq_leak
+  echo "latbit_leak_$name = $&latbit_leak"
+  echo "dlhq_leak_$name = $&dlhq_leak"
+  let const.state = const.state + 1
+end
+setplot const
+let latbit_leak_mean_pw = latbit_leak_sum / 4
+let dlhq_leak_mean_pw   = dlhq_leak_sum / 4
+echo "leak_state_misses = $&leak_state_misses"
+echo "latbit_leak_mean_pw = $&latbit_leak_mean_pw"
+echo "dlhq_leak_mean_pw = $&dlhq_leak_mean_pw"
+
+* latch sequence on the gates' grid
+alterparam stored = 0
+alterparam data = 0
+reset
+setplot const
+let points       = 2000
+let grid         = tstep / points
+let latch_finish = 12 * latch_step
+let latch_points = floor(0.5 + latch_step / grid)
+tran $&grid $&latch_finish
+linearize
+
+compose seqd   values 0 0 1 0 0 1 1 1 0 0 0
+compose seqout values 0 0 1 0 0 0 1 1 1 0 0
+let supply = v(vlatbit)[0]
+let half   = supply / 2
+
+* each latch in turn, RBL and Q alike
+let c = 0
+while c lt 2
+  if c eq 0
+    let in_d  = v(lat_d)
+    let out_q = v(lat_rbl)
+  else
+    let in_d  = v(dlhq_d)
+    let out_q = v(dlhq_q)
+  end
+
+  * levels from the first open step to the last write
+  let misses = 0
+  let k = 1
+  while k lt 11
+    let last = (k + 1) * latch_points - 1
+    let misses = misses + (abs(out_q[last] - seqout[k] * supply) gt 0.1 * supply)
+    let k = k + 1
+  end
+
+  * 50 % crossings after D rises and falls through the open latch
+  * Crossings are found as for the gates below.
+  let worst = 0
+  let k = 2
+  while k lt 4
+    let first = k * latch_points
+    let final = first + latch_points - 1
+    let old = seqd[k - 1]
+
+    let wave = in_d[first, final]
+    let above = wave gt half
+    let count = floor(0.5 + latch_points * mean(above * old + (1 - above) * (1 - old)))
+    let time_in = grid * (first + count - 1 + (half - wave[count - 1]) / (wave[count] - wave[count - 1]))
+
+    let wave = out_q[first, final]
+    let above = wave gt half
+    let count = floor(0.5 + latch_points * mean(above * old + (1 - above) * (1 - old)))
+    if count lt 1
+      let count = 1
+    end
+    if count lt latch_points
+      let time_out = grid * (first + count - 1)
+      let rise = wave[count] - wave[count - 1]
+      if rise ne 0
+        let time_out = time_out + grid * (half - wave[count - 1]) / rise
+      end
+    else
+      let time_out = grid * final
+    end
+    if (time_out - time_in) gt worst
+      let worst = time_out - time_in
+    end
+    let k = k + 1
+  end
+
+  if c eq 0
+    let latbit_errors = misses
+    let latbit_delay  = worst
+  else
+    let dlhq_errors = misses
+    let dlhq_delay  = worst
+  end
+  let c = c + 1
+end
+
+* each latch's supply alone over steps 5 to 10, which write a 1 and a 0
+let first = 5 * latch_points
+let last  = 11 * latch_points - 1
+let span  = 6 * latch_step
+let latbit_energy = -supply * mean(i(VLATBIT)[first, last]) * span / 2
+let dlhq_energy   = -supply * mean(i(VDLHQ)[first, last]) * span / 2
+let latbit_delay_ratio  = latbit_delay / dlhq_delay
+let latbit_energy_ratio = latbit_energy / dlhq_energy
+
+let latbit_delay_ps  = latbit_delay * 1e12
+let dlhq_delay_ps    = dlhq_delay * 1e12
+let latbit_energy_fj = latbit_energy * 1e15
+let dlhq_energy_fj   = dlhq_energy * 1e15
+echo "latbit_errors = $&latbit_errors"
+echo "dlhq_errors = $&dlhq_errors"
+echo "latbit_delay_ps = $&latbit_delay_ps"
+echo "dlhq_delay_ps = $&dlhq_delay_ps"
+echo "latbit_energy_fj = $&latbit_energy_fj"
+echo "dlhq_energy_fj = $&dlhq_energy_fj"
+echo "latbit_delay_ratio = $&latbit_delay_ratio"
+echo "latbit_energy_ratio = $&latbit_energy_ratio"
+
+* gates and adders
+alterparam part = 0
+reset
+setplot const
+
 save v(vxnx) v(a) v(b) v(x) v(xn) i(VXNX)
 save v(xor_a) v(xor_b) v(xor_x) i(VXOR)
 save v(xnor_a) v(xnor_b) v(xnor_y) i(VXNOR)
