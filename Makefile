@@ -176,6 +176,7 @@ cross: $(PYTHON)
 	$(PYTHON) tests/sta_check.py
 	$(PYTHON) tests/energy_check.py
 	$(PYTHON) tests/ripple_check.py
+	$(PYTHON) tests/latbit_check.py
 
 # outside the specification: gates the skewed cases that the sized cells clear, prints the other misses
 skew:

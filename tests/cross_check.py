@@ -121,10 +121,11 @@ def point_figures(values, row):
             for line in table if line.get("row") == row}
 
 
-def bench_figure(signoff, figure, where):
+def bench_figure(signoff, figure, where, rows=None):
     # The report holds one value per row, the worst over corners and
     # supplies, so the value at one point is read from the value table.
-    rows = spec_rows(ROOT / "signoff" / "sumcell.limits.toml")
+    if rows is None:
+        rows = spec_rows(ROOT / "signoff" / "sumcell.limits.toml")
     if figure not in rows:
         raise CrossError(f"no spec row has the figure {figure}")
     row = rows[figure]
