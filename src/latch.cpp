@@ -27,7 +27,7 @@ constexpr double GLITCH_BAND     = 0.10;     // of vdd
 constexpr double PUSH_OUT        = 0.01;     // of the reference delay
 constexpr double PUSH_OUT_FLOOR  = 1e-12;    // s
 constexpr double DRIVER_OFF      = 0.10;     // of the driver's current
-constexpr double RESOLUTION      = 0.5e-12;  // s
+constexpr double RESOLUTION      = 1e-12;    // s
 constexpr double CONSTRAINT_LOAD = 0.001;    // pF
 constexpr double CONSTRAINT_SPAN = 0.6e-9;   // s, the search's ends beside the enable's edge, beyond the ramps
 constexpr double LEAST_STEP      = 2e-12;    // s
@@ -540,18 +540,22 @@ LatchPart constraint_task(Bench& bench, const std::vector<double>& enable_slews,
                             " ns, slews " + spice_number(slews_of(k).enable) + " and " + spice_number(slews_of(k).data) +
                             " ns, data " + (points[k].rising ? "rising" : "falling"));
 
-    auto open = [&]() {
-        for (const Point& point : points)
-            if (std::abs(point.search.working - point.search.failing) > RESOLUTION) return true;
-        return false;
-    };
-    while (open()) {
+    // each deck holds only the searches that are still open
+    for (;;) {
+        std::vector<std::size_t> open;
         for (std::size_t k = 0; k < points.size(); ++k)
+            if (std::abs(points[k].search.working - points[k].search.failing) > RESOLUTION) open.push_back(k);
+        if (open.empty()) break;
+        std::vector<Run> runs;
+        for (const std::size_t k : open) {
             offsets[k] = 0.5 * (points[k].search.failing + points[k].search.working);
-        waves = run_all(offsets);
-        for (std::size_t k = 0; k < points.size(); ++k) {
+            runs.push_back(make(slews_of(k), points[k].rising, offsets[k]));
+        }
+        waves = bench.simulate(runs);
+        for (std::size_t r = 0; r < open.size(); ++r) {
+            const std::size_t k = open[r];
             Search& search = points[k].search;
-            (works(waves[k], slews_of(k), points[k].rising, offsets[k], search.reference) ? search.working
+            (works(waves[r], slews_of(k), points[k].rising, offsets[k], search.reference) ? search.working
                                                                                             : search.failing) = offsets[k];
         }
     }

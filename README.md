@@ -37,7 +37,7 @@ The two set-up commands are listed in the following table.
 | `make`      | builds `sumcell`, writes `build/gds`, `build/dump` and `build/lef` for every cell, extracts the cells with `signoff extract`, characterises them into `build/lib` and `build/verilog`, and places and routes the block into `build/block` |
 | `make test` | unit tests, GDS read-back, the block's synthesis and scan testbench, `signoff run signoff/sumcell.toml`, the second simulations of its bench and Liberty figures, the datasheet comparison and print check, and the skewed-corner probe |
 
-The characteriser (`make char`) simulates the netlists that `signoff extract` writes to `build/extracted`, with the kit's corner models and the options and input ramp of the sign-off's arcs check. Each job is one cell, corner, input and side state, run as one single-threaded ngspice process in its own folder under `build/char`. The worker pool takes its size from the cores that the process may run on. The output functions are listed in `cells/functions.tsv`. A latch cell gives its output the function IQ and adds rows for the latch's enable and data, the enable's complementary pin and the output's three-state condition. Its views are then written by the latch tasks of `src/latch.cpp`: the enable's rising edge and the read enable against the output, the read disable (the time from RE at 50 % until the driver's current has fallen to a tenth, with the output held at the opposite rail), setup and hold against the enable's falling edge and the least enable pulse by bisection to 0.5 ps (at most 1 % push-out of the output's delay and no excursion past 10 % of the supply), the output's capacitance with the driver off and the leakage of every state, each stored bit written first. The disable delay and the driver-off capacitance, which the sign-off does not simulate, are simulated a second time by `tests/tristate_check.py`.
+The characteriser (`make char`) simulates the netlists that `signoff extract` writes to `build/extracted`, with the kit's corner models and the options and input ramp of the sign-off's arcs check. Each job is one cell, corner, input and side state, run as one single-threaded ngspice process in its own folder under `build/char`. The worker pool takes its size from the cores that the process may run on. The output functions are listed in `cells/functions.tsv`. A latch cell gives its output the function IQ and adds rows for the latch's enable and data, the enable's complementary pin and the output's three-state condition. Its views are then written by the latch tasks of `src/latch.cpp`: the enable's rising edge and the read enable against the output, the read disable (the time from RE at 50 % until the driver's current has fallen to a tenth, with the output held at the opposite rail), setup and hold against the enable's falling edge and the least enable pulse by bisection to 1 ps (at most 1 % push-out of the output's delay and no excursion past 10 % of the supply), the output's capacitance with the driver off and the leakage of every state, each stored bit written first. The disable delay and the driver-off capacitance, which the sign-off does not simulate, are simulated a second time by `tests/tristate_check.py`.
 
 After a change to a schematic, a recipe or the characteriser, `make update-views` copies the rebuilt LEF, Liberty and Verilog into `lef/`, `lib/` and `verilog/`, where the sign-off compares them with the ones just built. The rule table is regenerated with `python3 rules/write_rules.py -o rules/sg13g2_rules.tsv`.
 
