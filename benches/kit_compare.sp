@@ -210,11 +210,13 @@ foreach name q0_d0_pw q0_d1_pw q1_d0_pw q1_d1_pw
   let const.state = const.state + 1
 end
 setplot const
-let latbit_leak_mean_pw = latbit_leak_sum / 4
-let dlhq_leak_mean_pw   = dlhq_leak_sum / 4
+let latbit_leak_pw    = latbit_leak_sum / 4
+let dlhq_leak_pw      = dlhq_leak_sum / 4
+let latbit_leak_ratio = latbit_leak_pw / dlhq_leak_pw
 echo "leak_state_misses = $&leak_state_misses"
-echo "latbit_leak_mean_pw = $&latbit_leak_mean_pw"
-echo "dlhq_leak_mean_pw = $&dlhq_leak_mean_pw"
+echo "latbit_leak_pw = $&latbit_leak_pw"
+echo "dlhq_leak_pw = $&dlhq_leak_pw"
+echo "latbit_leak_ratio = $&latbit_leak_ratio"
 
 * latch sequence on the gates' grid
 alterparam stored = 0

@@ -24,7 +24,7 @@ module su_latbit_1 (RBL, D, WE, WE_N, RE);
 		(D => RBL) = (0.321, 0.322);
 		(posedge WE => (RBL +: D)) = (0.294, 0.291);
 		(RE => RBL) = (0.230, 0.153, 0.003, 0.230, 0.065, 0.153);
-		$setuphold(negedge WE, D, 0.154, -0.089);
+		$setuphold(negedge WE, D, 0.155, -0.089);
 		$width(posedge WE, 0.126);
 	endspecify
 
