@@ -100,7 +100,7 @@ The array's inputs come from an update register of eight sg13g2_sdfrbp_1 outside
 
 `make block` runs OpenROAD-flow-scripts on `block/config.mk` in a fresh `build/block` and copies 6_final.odb, 6_final.gds and 6_final.v to the top of that folder, where the routed check of the sign-off reads them. The design uses the ihp-sg13g2 platform with the library's LEF, typical Liberty and GDS added, a 120 um core inside a 160 um die for the platform's power ring, fill cells without decap cells, and tracks at 0.48 um by 0.42 um on Metal1 to Metal5, set half a pitch in from the site and row edges (`block/make_tracks.tcl`). The clock period of the SDC is 10 ns. OpenROAD counts only the first driver of a net, so before the floorplan `block/keep_columns.tcl` marks each net with a bidirectional pin dont_touch, because the flow's removal of dead logic would otherwise delete three of the four words of every column.
 
-In `make block` of the commit that added the block, the flow placed 51 instances besides 3,262 fill cells: the 25 flip-flops, the eight library cells, 10 port buffers, five clock buffers and three clock inverters. Their area is 2,269.81 um2 in a core of 14,061.6 um2 (31 rows of 3.78 um by 120 um), a utilisation of 16.1 %. The detailed router ended with no violation after five iterations, and the sign-off's routed check found the GDS clean in the kit's DRC and matched 1,416 devices in LVS. The flow's own timing report, with the typical Liberty of both libraries, gives a worst setup slack of 7.40 ns. The sign-off does not judge the block's timing.
+In `make block` of commit 959f01b, the flow placed 110 instances besides 2,703 fill cells: the 45 flip-flops of the chain and the update register, the 24 library cells (16 of them su_latbit_1), the gates of the array's decode and WE_N, port and timing-repair buffers, and the clock tree. Their area is 4,330.97 um2 in a core of 14,061.6 um2 (31 rows of 3.78 um by 120 um), a utilisation of 30.8 %. The detailed router ended with no violation after five iterations (117, 41, 38, 5 and 0 violations), and the sign-off's routed check of the same commit passed DRC and LVS. The flow's own timing report, with the typical Liberty of both libraries, gives a worst setup slack of 7.24 ns. The sign-off does not judge the block's timing.
 
 `tests/block_sim.sh` runs the testbench `tests/block_tb.v` in Icarus Verilog on a netlist with the library's Verilog models and the kit's. It first shifts a pattern through the whole chain, then writes the four words with distinct data through the update register and the write pulse, reads each back through RBL, writes their complements and reads them again. It checks that an update without the pulse writes nothing, scans in all 512 combinations of A, B and the carry in, captures, and compares every sum, carry and comparator output with the arithmetic and RBL with the word read. Last, it reads every word again after these shifts. A wrong bit, an X, a netlist that is missing or does not compile, or a missing kit model fails it. `make block` runs it on the routed netlist, and `make test` also synthesises the block alone (`make block-synth`) and runs it on the synthesised netlist.
 
