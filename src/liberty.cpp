@@ -291,30 +291,35 @@ std::string delay(double value) {
     return text;
 }
 
+std::string joined(const std::vector<std::string>& names) {
+    std::string text;
+    for (const std::string& name : names) text += (text.empty() ? "" : ", ") + name;
+    return text;
+}
+
+// banner, timescale and module line of a cell's model
+void write_module(std::ostream& out, const CellResult& typical, const std::string& description) {
+    out << "// " << std::string(74, '=') << "\n"
+        << "// " << typical.cell << ".v  " << description << "\n"
+        << "// " << std::string(74, '=') << "\n\n"
+        << "`timescale 1ns / 1ps\n"
+        << "`celldefine\n\n"
+        << "module " << typical.cell << " (" << joined(typical.ports) << ");\n\n";
+}
+
 // a latch with a three-state output; constraints at the least slews of their tables
 void write_latch_verilog(std::ostream& out, const CellResult& typical, const std::string& description) {
     const LatchTables& latch = typical.latches.front();
     const LatchGroup& g = latch.group;
     std::vector<std::string> inputs;
-    std::string ports;
-    for (const std::string& pin : typical.ports) {
-        ports += (ports.empty() ? "" : ", ") + pin;
+    for (const std::string& pin : typical.ports)
         if (pin != g.output) inputs.push_back(pin);
-    }
-    std::string input_list;
-    for (const std::string& pin : inputs) input_list += (input_list.empty() ? "" : ", ") + pin;
     const double slew = constraint_slews().front();
     auto at = [&](const Table& table) { return table.values.at(0).at(0); };
     const ArcTables& data = typical.arcs.at(0);
-    const std::string file = typical.cell + ".v";
-    out << "// " << std::string(74, '=') << "\n"
-        << "// " << file << "  " << description << "\n"
-        << "// " << std::string(74, '=') << "\n\n"
-        << "`timescale 1ns / 1ps\n"
-        << "`celldefine\n\n"
-        << "module " << typical.cell << " (" << ports << ");\n\n"
-        << "\tinout " << g.output << ";\n"
-        << "\tinput " << input_list << ";\n\n"
+    write_module(out, typical, description);
+    out << "\tinout " << g.output << ";\n"
+        << "\tinput " << joined(inputs) << ";\n\n"
         << "\t// Function\n\n"
         << "\treg IQ;\n\n"
         << "\talways @(*) if (" << g.enable << ") IQ = " << g.data_in << ";\n\n"
@@ -357,19 +362,8 @@ void write_verilog(std::ostream& out, const CellResult& typical, const std::stri
                                         [&](const auto& entry) { return entry.first == pin; });
         (output ? outputs : inputs).push_back(pin);
     }
-    auto joined = [](const std::vector<std::string>& names) {
-        std::string text;
-        for (const std::string& name : names) text += (text.empty() ? "" : ", ") + name;
-        return text;
-    };
-    const std::string file = typical.cell + ".v";
-    out << "// " << std::string(74, '=') << "\n"
-        << "// " << file << "  " << description << "\n"
-        << "// " << std::string(74, '=') << "\n\n"
-        << "`timescale 1ns / 1ps\n"
-        << "`celldefine\n\n"
-        << "module " << typical.cell << " (" << joined(typical.ports) << ");\n\n"
-        << "\toutput " << joined(outputs) << ";\n"
+    write_module(out, typical, description);
+    out << "\toutput " << joined(outputs) << ";\n"
         << "\tinput " << joined(inputs) << ";\n\n"
         << "\t// Function\n\n";
     for (const auto& [pin, expression] : typical.function.outputs)

@@ -44,7 +44,7 @@ OFF        = 0.10       # of the current before the edge
 
 # The Liberty disable delay must lie within 10 % or 3 ps of this one. A
 # table doubled, or the two edges exchanged (0 to Z against 1 to Z, which
-# differed by a factor of 4.5 at typ when this check was written), fail.
+# differed by a factor of 4.3 at typ when this check was written), fail.
 TOLERANCE = 0.10
 FLOOR     = 3e-3        # ns
 
@@ -133,26 +133,31 @@ def delay_table(library, group, source):
 # Deck
 # --------------------------------------------------------------------------
 
-def deck(case, netlist, ports, models=MODELS, slew=SLEW, load=LOAD):
-    level = case.stored * SUPPLY
-    held = SUPPLY - level
-    begin, end = EDGE - ramp(slew) / 2, EDGE + ramp(slew) / 2
+def header(title, netlist, ports, models, stored):
+    # title, models, cell, supplies and the write of the stored bit
+    level = stored * SUPPLY
     return (
-        f"* {CELL} disable, stored {case.stored}, RBL held at {held:g} V, at {PROCESS}, {SUPPLY:g} V, "
-        f"{TEMPERATURE:g} C\n"
+        f"* {CELL} {title}, at {PROCESS}, {SUPPLY:g} V, {TEMPERATURE:g} C\n"
         f".lib {models} mos_{PROCESS}\n"
         f'.include "{netlist}"\n'
         f".temp {TEMPERATURE:g}\n"
         f".option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-18\n"
         f"\n"
-        f"* cell, supplies and inputs\n"
         f"xcell {' '.join(port.lower() for port in ports)} {CELL}\n"
         f"vvdd vdd 0 {SUPPLY:g}\n"
         f"vvss vss 0 0\n"
         f"vd d 0 dc {level:g}\n"
         f"vwe we 0 pwl(0 {SUPPLY:g} {WRITE_END:.6g} {SUPPLY:g} {WRITE_END + 20e-12:.6g} 0)\n"
         f"vwe_n we_n 0 pwl(0 0 {WRITE_END:.6g} 0 {WRITE_END + 20e-12:.6g} {SUPPLY:g})\n"
-        f"vre re 0 pwl(0 {SUPPLY:g} {begin:.6g} {SUPPLY:g} {end:.6g} 0)\n"
+    )
+
+
+def deck(case, netlist, ports, models=MODELS, slew=SLEW, load=LOAD):
+    held = SUPPLY - case.stored * SUPPLY
+    begin, end = EDGE - ramp(slew) / 2, EDGE + ramp(slew) / 2
+    return (
+        header(f"disable, stored {case.stored}, RBL held at {held:g} V", netlist, ports, models, case.stored)
+        + f"vre re 0 pwl(0 {SUPPLY:g} {begin:.6g} {SUPPLY:g} {end:.6g} 0)\n"
         f"vhold rbl 0 dc {held:g}\n"
         f"cload rbl 0 {load * 1e-12:.6g}\n"
         f"\n"
@@ -167,23 +172,11 @@ def deck(case, netlist, ports, models=MODELS, slew=SLEW, load=LOAD):
 
 def swing_deck(stored, netlist, ports, models=MODELS):
     # RE low, the bit written, the held RBL ramped up and down again
-    level = stored * SUPPLY
     up, top = SWING_AT, SWING_AT + SWING_RAMP
     down, bottom = SWING_AT + 1e-9, SWING_AT + 1e-9 + SWING_RAMP
     return (
-        f"* {CELL} RBL capacitance with RE low, stored {stored}, at {PROCESS}, {SUPPLY:g} V, {TEMPERATURE:g} C\n"
-        f".lib {models} mos_{PROCESS}\n"
-        f'.include "{netlist}"\n'
-        f".temp {TEMPERATURE:g}\n"
-        f".option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-18\n"
-        f"\n"
-        f"xcell {' '.join(port.lower() for port in ports)} {CELL}\n"
-        f"vvdd vdd 0 {SUPPLY:g}\n"
-        f"vvss vss 0 0\n"
-        f"vd d 0 dc {level:g}\n"
-        f"vwe we 0 pwl(0 {SUPPLY:g} {WRITE_END:.6g} {SUPPLY:g} {WRITE_END + 20e-12:.6g} 0)\n"
-        f"vwe_n we_n 0 pwl(0 0 {WRITE_END:.6g} 0 {WRITE_END + 20e-12:.6g} {SUPPLY:g})\n"
-        f"vre re 0 dc 0\n"
+        header(f"RBL capacitance with RE low, stored {stored}", netlist, ports, models, stored)
+        + f"vre re 0 dc 0\n"
         f"vhold rbl 0 pwl(0 0 {up:.6g} 0 {top:.6g} {SUPPLY:g} {down:.6g} {SUPPLY:g} {bottom:.6g} 0)\n"
         f"\n"
         f".meas tran charge_up integ i(vhold) from={up - 0.2e-9:.6g} to={down - 0.2e-9:.6g}\n"

@@ -11,6 +11,7 @@
 
 #include "char.hpp"
 #include "check.hpp"
+#include "datasheet_helpers.hpp"
 #include "datasheet.hpp"
 #include "design_notes.hpp"
 #include "liberty_reader.hpp"
@@ -19,14 +20,11 @@
 
 namespace fs = std::filesystem;
 using namespace sumcell;
+using namespace datasheet_helpers;
 
 namespace {
 
 const std::string FIXTURE = "tests/cases/datasheet_signoff";
-
-bool near(double actual, double expected) {
-    return std::abs(actual - expected) <= 1e-9 * std::max(1.0, std::abs(expected));
-}
 
 // --------------------------------------------------------------------------
 // Liberty written by the characteriser's own writer
@@ -78,12 +76,6 @@ std::string synthetic_liberty() {
     std::ostringstream out;
     write_liberty(out, "sumcell_typ_test", cell.corner, {cell});
     return out.str();
-}
-
-std::string replaced(std::string text, const std::string& from, const std::string& to) {
-    const auto at = text.find(from);
-    if (at == std::string::npos) throw std::runtime_error("test text lacks " + from);
-    return text.replace(at, from.size(), to);
 }
 
 const LibertyArc& arc_of(const LibertyCell& cell, const std::string& pin, const std::string& related,
@@ -155,24 +147,6 @@ struct Scratch {
     }
 };
 
-std::string page(const DatasheetInputs& inputs) {
-    std::ostringstream out;
-    write_datasheet(out, inputs);
-    return out.str();
-}
-
-std::string notes_part(const DesignFigures& figures) {
-    std::ostringstream out;
-    write_design_figures(out, figures, "5");
-    return out.str();
-}
-
-std::string plot(const DatasheetInputs& inputs) {
-    std::ostringstream out;
-    write_delay_plot(out, inputs);
-    return out.str();
-}
-
 const std::string NOTES =
     "title\tTest gate\n"
     "summary\tA test gate.\n"
@@ -237,11 +211,6 @@ CellResult synthetic_adder(const Corner& corner) {
     int k = 1;
     for (const Assignment& state : input_states({"A", "B", "CI"})) cell.leakage.push_back(Leakage{state, 1e-10 * k++});
     return cell;
-}
-
-void write_text(const fs::path& path, const std::string& text) {
-    fs::create_directories(path.parent_path());
-    std::ofstream(path) << text;
 }
 
 // Liberty, schematic, LEF, limits, notes and bench results of su_add in a scratch folder

@@ -11,6 +11,7 @@
 
 #include "char.hpp"
 #include "check.hpp"
+#include "datasheet_helpers.hpp"
 #include "datasheet.hpp"
 #include "design_notes.hpp"
 #include "latch.hpp"
@@ -21,34 +22,13 @@
 
 namespace fs = std::filesystem;
 using namespace sumcell;
+using namespace datasheet_helpers;
 
 namespace {
 
 const std::string TWO_POINT_TYPICAL = "tests/cases/latbit_2x2_typ_1p20V_25C.lib";
 const std::string TWO_POINT_SLOW    = "tests/cases/latbit_2x2_slow_1p08V_125C.lib";
 const std::string LATCH_NOTES       = "doc/datasheets/su_latbit_1.notes";
-
-bool near(double actual, double expected) {
-    return std::abs(actual - expected) <= 1e-9 * std::max(1.0, std::abs(expected));
-}
-
-std::string replaced(std::string text, const std::string& from, const std::string& to) {
-    const auto at = text.find(from);
-    if (at == std::string::npos) throw std::runtime_error("test text lacks " + from);
-    return text.replace(at, from.size(), to);
-}
-
-void write_text(const fs::path& path, const std::string& text) {
-    fs::create_directories(path.parent_path());
-    std::ofstream(path) << text;
-}
-
-std::string read_text(const fs::path& path) {
-    std::ifstream in(path);
-    std::stringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
 
 // --------------------------------------------------------------------------
 // su_latbit_1 written by the characteriser's own writer
@@ -191,24 +171,6 @@ struct LatchScratch {
         write_text(path, replaced(read_text(path), from, to));
     }
 };
-
-std::string page(const DatasheetInputs& inputs) {
-    std::ostringstream out;
-    write_datasheet(out, inputs);
-    return out.str();
-}
-
-std::string plot(const DatasheetInputs& inputs) {
-    std::ostringstream out;
-    write_delay_plot(out, inputs);
-    return out.str();
-}
-
-std::string notes_part(const DesignFigures& figures) {
-    std::ostringstream out;
-    write_design_figures(out, figures, "5");
-    return out.str();
-}
 
 Table point_table(const std::vector<double>& slews, const std::vector<double>& loads,
                   const std::vector<std::vector<double>>& values) {
@@ -657,7 +619,7 @@ TEST(latch_design_figures_without_their_benches) {
     CHECK(text.find("### 5.1 Sizes") < text.find("### 5.2 Delay and Transition"));
     CHECK(text.find("### 5.3 Setup, Hold and Pulse Width") < text.find("### 5.4 Internal Energy and Leakage"));
     CHECK(text.find("### 5.5 Kit Comparison") < text.find("### 5.6 Read Disturb"));
-    CHECK(text.find("| MPR1, MPR2, MNR2, MNR1 | three-state read stage, qn to RBL | 1120 | 740 |") != std::string::npos);
+    CHECK(text.find("| MPR1, MPR2, MNR2, MNR1 | three-state read stage, qn to RBL | 1000 | 700 |") != std::string::npos);
     CHECK(text.find("| typ_1p20V_25C | 0.0966 | 0.0234 | 0.36 fall | 0.42 rise | 0.25 fall | 0.2 rise | 0.1875 |")
           != std::string::npos);
     CHECK(text.find("| typ_1p20V_25C | Setup, D fall | 0.06 | 0.082 | 2.5074, 2.5074 |") != std::string::npos);
@@ -732,8 +694,15 @@ TEST(latch_design_figures_partial_or_garbled_fail) {
 TEST(latch_design_notes_between_the_markers) {
     const LatchScratch scratch("markers");
     const std::string design = read_text("doc/su_latbit_1.md");
-    const std::string text = replace_design_figures(design, read_design_figures("su_latbit_1", scratch.paths), "d.md");
+    const DesignFigures figures = read_design_figures("su_latbit_1", scratch.paths);
+    const std::string text = replace_design_figures(design, figures, "d.md");
     CHECK(text.find("### 5.1 Sizes") != std::string::npos);
     CHECK(text.rfind(design.substr(0, design.find(FIGURES_BEGIN)), 0) == 0);
-    CHECK(text.size() > design.size());
+
+    // the part between the markers is written anew, whatever stood there
+    const std::string begin = FIGURES_BEGIN;
+    const std::string emptied =
+        design.substr(0, design.find(begin) + begin.size()) + "\n" + design.substr(design.find(FIGURES_END));
+    CHECK(replace_design_figures(emptied, figures, "d.md") == text);
+    CHECK(replace_design_figures(text, figures, "d.md") == text);
 }
