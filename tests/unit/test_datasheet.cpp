@@ -132,18 +132,13 @@ struct Scratch {
 
     // the committed notes, with the notes path moved to a copy in the folder that the test writes
     std::string own_notes() {
-        std::ifstream in(paths.notes);
-        std::stringstream text;
-        text << in.rdbuf();
+        const std::string text = read_text(paths.notes);
         paths.notes = (folder / "su_xnx2_1.notes").string();
-        return text.str();
+        return text;
     }
 
     void edit(const fs::path& path, const std::string& from, const std::string& to) const {
-        std::ifstream in(path);
-        std::stringstream text;
-        text << in.rdbuf();
-        std::ofstream(path) << replaced(text.str(), from, to);
+        write_text(path, replaced(read_text(path), from, to));
     }
 };
 
