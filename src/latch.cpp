@@ -10,6 +10,8 @@
 #include <set>
 #include <sstream>
 
+#include "text.hpp"
+
 namespace fs = std::filesystem;
 
 namespace sumcell {
@@ -33,11 +35,6 @@ constexpr double CONSTRAINT_SPAN = 0.6e-9;   // s, the search's ends beside the 
 constexpr double LEAST_STEP      = 2e-12;    // s
 constexpr int    STEPS_A_RUN     = 400;
 constexpr int    RETRIES         = 3;
-
-std::string lower(std::string text) {
-    for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
 
 double ramp(double slew_ns) { return slew_ns * 1e-9 / 0.6; }
 
@@ -298,7 +295,7 @@ Table empty_table(const std::vector<double>& index_1, const std::vector<double>&
 using ArcRun = std::function<Run(double slew, double load, bool output_rising, double window)>;
 using ArcExtra = std::function<void(LatchPart& part, const Waveform& wave)>;
 
-// the input rises at MAIN_EDGE in every run, and the output rises or falls by the state before it
+// the input rises at its main edge in every run, and the output rises or falls by the state before it
 LatchPart delay_task(Bench& bench, const std::string& input, const ArcRun& make, const ArcExtra& extra,
                      const std::string& name) {
     const Grid grid = base_grid();
@@ -479,7 +476,7 @@ LatchPart output_disable(Bench& bench) {
 
 // one search a grid point and data edge, all searches of a task stepping together in one deck
 struct Search {
-    double failing, working;
+    Bracket bracket;
     double reference = 0;  // s, the delay of a run far from the limit
 };
 
@@ -507,7 +504,7 @@ LatchPart constraint_task(Bench& bench, const std::vector<double>& enable_slews,
         for (std::size_t j = 0; j < data_slews.size(); ++j)
             for (const bool rising : {true, false}) {
                 const Slews slews{enable_slews[i], data_slews[j]};
-                points.push_back({i, j, rising, {failing(slews), working(slews)}});
+                points.push_back({i, j, rising, {Bracket{failing(slews), working(slews)}}});
             }
     auto slews_of = [&](std::size_t k) { return Slews{enable_slews[points[k].i], data_slews[points[k].j]}; };
     auto run_all = [&](const std::vector<double>& offsets) {
@@ -517,46 +514,49 @@ LatchPart constraint_task(Bench& bench, const std::vector<double>& enable_slews,
     };
 
     // the reference delay far from the limit, then both ends
+    auto where = [&](std::size_t k) {
+        return ", slews " + spice_number(slews_of(k).enable) + " and " + spice_number(slews_of(k).data) + " ns, data " +
+               (points[k].rising ? "rising" : "falling");
+    };
     std::vector<double> offsets(points.size());
-    for (std::size_t k = 0; k < points.size(); ++k) offsets[k] = points[k].search.working;
+    for (std::size_t k = 0; k < points.size(); ++k) offsets[k] = points[k].search.bracket.working;
     auto waves = run_all(offsets);
+    std::vector<bool> at_working(points.size());
     for (std::size_t k = 0; k < points.size(); ++k) {
         try {
             points[k].search.reference = reference(waves[k], slews_of(k), points[k].rising);
         } catch (const CharError& error) {
-            throw CharError(std::string(error.what()) + ", slews " + spice_number(slews_of(k).enable) + " and " +
-                            spice_number(slews_of(k).data) + " ns");
+            throw CharError(std::string(error.what()) + where(k));
         }
-        if (!works(waves[k], slews_of(k), points[k].rising, offsets[k], points[k].search.reference))
-            throw CharError(name + ": the cell fails at the working end " + spice_number(offsets[k] * 1e9) +
-                            " ns, slews " + spice_number(slews_of(k).enable) + " and " + spice_number(slews_of(k).data) +
-                            " ns, data " + (points[k].rising ? "rising" : "falling"));
+        at_working[k] = works(waves[k], slews_of(k), points[k].rising, offsets[k], points[k].search.reference);
     }
-    for (std::size_t k = 0; k < points.size(); ++k) offsets[k] = points[k].search.failing;
+    for (std::size_t k = 0; k < points.size(); ++k) offsets[k] = points[k].search.bracket.failing;
     waves = run_all(offsets);
-    for (std::size_t k = 0; k < points.size(); ++k)
-        if (works(waves[k], slews_of(k), points[k].rising, offsets[k], points[k].search.reference))
-            throw CharError(name + ": the cell works at the failing end " + spice_number(offsets[k] * 1e9) +
-                            " ns, slews " + spice_number(slews_of(k).enable) + " and " + spice_number(slews_of(k).data) +
-                            " ns, data " + (points[k].rising ? "rising" : "falling"));
+    for (std::size_t k = 0; k < points.size(); ++k) {
+        try {
+            points[k].search.bracket.check_ends(
+                at_working[k], works(waves[k], slews_of(k), points[k].rising, offsets[k], points[k].search.reference));
+        } catch (const CharError& error) {
+            throw CharError(name + ": " + error.what() + where(k));
+        }
+    }
 
     // each deck holds only the searches that are still open
     for (;;) {
         std::vector<std::size_t> open;
         for (std::size_t k = 0; k < points.size(); ++k)
-            if (std::abs(points[k].search.working - points[k].search.failing) > RESOLUTION) open.push_back(k);
+            if (points[k].search.bracket.open(RESOLUTION)) open.push_back(k);
         if (open.empty()) break;
         std::vector<Run> runs;
         for (const std::size_t k : open) {
-            offsets[k] = 0.5 * (points[k].search.failing + points[k].search.working);
+            offsets[k] = points[k].search.bracket.middle();
             runs.push_back(make(slews_of(k), points[k].rising, offsets[k]));
         }
         waves = bench.simulate(runs);
         for (std::size_t r = 0; r < open.size(); ++r) {
             const std::size_t k = open[r];
             Search& search = points[k].search;
-            (works(waves[r], slews_of(k), points[k].rising, offsets[k], search.reference) ? search.working
-                                                                                            : search.failing) = offsets[k];
+            search.bracket.record(offsets[k], works(waves[r], slews_of(k), points[k].rising, offsets[k], search.reference));
         }
     }
 
@@ -564,7 +564,7 @@ LatchPart constraint_task(Bench& bench, const std::vector<double>& enable_slews,
     part.rise = empty_table(enable_slews, data_slews);
     part.fall = empty_table(enable_slews, data_slews);
     for (const Point& point : points)
-        (point.rising ? part.rise : part.fall).values[point.i][point.j] = point.search.working * 1e9;
+        (point.rising ? part.rise : part.fall).values[point.i][point.j] = point.search.bracket.working * 1e9;
     part.transients = bench.transients;
     return part;
 }
@@ -922,20 +922,19 @@ LatchTables merge_latch_parts(const LatchGroup& group, const std::vector<LatchPa
 // Searches and states
 // --------------------------------------------------------------------------
 
-double least_working(const std::function<bool(double)>& works, double failing, double working, double resolution,
-                     int& calls) {
-    if (!(resolution > 0)) throw CharError("search: resolution must be positive");
-    ++calls;
-    if (!works(working)) throw CharError("search: fails at the working end " + spice_number(working));
-    ++calls;
-    if (works(failing)) throw CharError("search: works at the failing end " + spice_number(failing));
-    while (std::abs(working - failing) > resolution) {
-        const double middle = 0.5 * (working + failing);
-        ++calls;
-        (works(middle) ? working : failing) = middle;
-    }
-    return working;
+void Bracket::check_ends(bool works_at_working, bool works_at_failing) const {
+    if (!works_at_working) throw CharError("the cell fails at the working end " + spice_number(working * 1e9) + " ns");
+    if (works_at_failing) throw CharError("the cell works at the failing end " + spice_number(failing * 1e9) + " ns");
 }
+
+bool Bracket::open(double resolution) const {
+    if (!(resolution > 0)) throw CharError("search: resolution must be positive");
+    return std::abs(working - failing) > resolution;
+}
+
+double Bracket::middle() const { return 0.5 * (working + failing); }
+
+void Bracket::record(double at, bool works) { (works ? working : failing) = at; }
 
 std::vector<std::pair<double, double>> ramp_points(bool start_high, const std::vector<InputRamp>& ramps, double vdd) {
     bool level = start_high;

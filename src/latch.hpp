@@ -51,10 +51,17 @@ LatchTables merge_latch_parts(const LatchGroup& group, const std::vector<LatchPa
 // Searches and states
 // --------------------------------------------------------------------------
 
-// Least value in [failing, working] at which works() holds, to within resolution, by bisection; the
-// ends are tried first and one that does not behave as named throws. Every call of works() counts.
-double least_working(const std::function<bool(double)>& works, double failing, double working, double resolution,
-                     int& calls);
+// One bisection of a constraint: the cell fails at failing and works at working, in either order.
+// A bracket whose ends do not behave so throws; each tried value replaces the end that it matches.
+struct Bracket {
+    double failing = 0;
+    double working = 0;
+
+    void check_ends(bool works_at_working, bool works_at_failing) const;
+    bool open(double resolution) const;  // wider than resolution, which must be positive
+    double middle() const;
+    void record(double at, bool works);
+};
 
 // an input's edge, at 50 % of the supply
 struct InputRamp {

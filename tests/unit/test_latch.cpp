@@ -118,24 +118,53 @@ TEST(latch_rows_refuse_a_missing_a_second_or_a_garbled_row) {
 // Searches
 // --------------------------------------------------------------------------
 
-TEST(least_working_finds_the_limit_from_either_side) {
-    int calls = 0;
-    const auto works = [](double value) { return value >= 0.3; };
-    CHECK(std::abs(least_working(works, 0.0, 1.0, 1e-3, calls) - 0.3) <= 1e-3);
-    CHECK(least_working(works, 0.0, 1.0, 1e-3, calls) >= 0.3);
-    CHECK(calls > 20);
+namespace {
 
-    // the ends given in the other order: a limit above which the cell fails
-    const auto below = [](double value) { return value <= 0.7; };
-    CHECK(std::abs(least_working(below, 1.0, 0.0, 1e-3, calls) - 0.7) <= 1e-3);
+// bisection of one bracket against a cell that works on one side of limit, as constraint_task runs it
+double bisect(Bracket bracket, double limit, double resolution) {
+    const auto works = [&](double value) {
+        return bracket.working > bracket.failing ? value >= limit : value <= limit;
+    };
+    bracket.check_ends(works(bracket.working), works(bracket.failing));
+    while (bracket.open(resolution)) {
+        const double middle = bracket.middle();
+        bracket.record(middle, works(middle));
+    }
+    return bracket.working;
 }
 
-TEST(least_working_refuses_ends_that_do_not_behave) {
-    int calls = 0;
-    const auto works = [](double value) { return value >= 0.3; };
-    CHECK_THROWS(CharError, least_working(works, 0.0, 0.299, 1e-3, calls), "fails at the working end");
-    CHECK_THROWS(CharError, least_working(works, 0.301, 1.0, 1e-3, calls), "works at the failing end");
-    CHECK_THROWS(CharError, least_working(works, 0.0, 1.0, 0.0, calls), "resolution");
+}  // namespace
+
+TEST(bracket_finds_the_limit_from_either_side) {
+    // a setup: works from 0.3 up, the result on the working side
+    const double least = bisect(Bracket{0.0, 1.0}, 0.3, 1e-3);
+    CHECK(least >= 0.3 && least - 0.3 <= 1e-3);
+
+    // the ends in the other order: works from 0.7 down
+    const double most = bisect(Bracket{1.0, 0.0}, 0.7, 1e-3);
+    CHECK(most <= 0.7 && 0.7 - most <= 1e-3);
+}
+
+TEST(bracket_width_just_inside_and_just_past_the_resolution) {
+    CHECK(!Bracket{0.3, 0.3009}.open(1e-3));
+    CHECK(Bracket{0.3, 0.3011}.open(1e-3));
+    CHECK(Bracket{0.3011, 0.3}.open(1e-3));
+    const Bracket wide{0.0, 1.0};
+    CHECK_THROWS(CharError, wide.open(0.0), "resolution");
+}
+
+TEST(bracket_refuses_ends_that_do_not_behave) {
+    const Bracket bracket{0.0, 1.0};
+    bracket.check_ends(true, false);
+    CHECK_THROWS(CharError, bracket.check_ends(false, false), "fails at the working end");
+    CHECK_THROWS(CharError, bracket.check_ends(true, true), "works at the failing end");
+
+    // each tried value replaces the end that it matches
+    Bracket moved{0.0, 1.0};
+    moved.record(0.5, true);
+    CHECK(moved.working == 0.5 && moved.failing == 0.0);
+    moved.record(0.25, false);
+    CHECK(moved.working == 0.5 && moved.failing == 0.25);
 }
 
 // --------------------------------------------------------------------------
