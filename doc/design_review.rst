@@ -285,3 +285,28 @@ The findings of the third review are listed in the following table.
        too near that contact is closed to its net.
      - ``router_keeps_a_net_from_shutting_out_its_own_contact``.
      - Built.
+
+5 Findings on the Built Cells
+=============================
+
+The following table lists a case found by simulation of a cell after it was
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 25 25 17 18
+
+   * - ID
+     - Severity
+     - Case
+     - Fix
+     - Covered by
+     - Status
+   * - DR-21
+     - medium
+     - A WE_N that lags WE keeps MPW on, so D falling at the hold figure
+       overwrites a stored 1.
+     - The design notes and datasheet state that the figures hold while WE_N
+       switches with WE.
+     - ``latch_page`` (datasheet)
+     - Built.

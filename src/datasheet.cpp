@@ -345,7 +345,9 @@ void write_latch_figures(std::ostream& out, const CellViews& views, const std::s
         << exact(SPECIFY_LOAD * 1e3) << " fF" << (interpolated ? ", interpolated between table entries" : "")
         << ". Delays run from " << exact(views.typical.delay_pct) << " % to " << exact(views.typical.delay_pct)
         << " % at the slower output edge, the floating time at a tenth of the driver's current. Setup and hold of "
-        << view.data << " against " << view.enable << " falling are the greater of " << view.data
+        << view.data << " against " << view.enable << " falling"
+        << (view.complement.empty() ? "" : ", with " + view.complement + " switching with " + view.enable + ",")
+        << " are the greater of " << view.data
         << " rising and falling at the least slews. Energy is the mean internal energy of an edge that moves "
         << view.output << ".\n\n"
         << table_row(header) << table_rule(header.size());

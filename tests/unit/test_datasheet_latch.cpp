@@ -506,7 +506,8 @@ TEST(latch_page) {
     CHECK(text.find("| Corner | D to RBL (ns) | WE rise to RBL (ns) | RE rise to RBL driven (ns) | RE fall to RBL floating (ns) | "
                     "Setup (ns) | Hold (ns) | WE high pulse (ns) | Energy (fJ) | Mean leakage (pW) |")
           != std::string::npos);
-    CHECK(text.find("Setup and hold of D against WE falling are the greater of D rising and falling") != std::string::npos);
+    CHECK(text.find("Setup and hold of D against WE falling, with WE_N switching with WE, are the greater of D rising and "
+                    "falling") != std::string::npos);
     CHECK(text.find("| typ_1p20V_25C | 0.36 | 0.42 | 0.25 | 0.2 | 0.06 | 0.03 | 0.1 | 122.5 | 710 |") != std::string::npos);
     CHECK(text.find("| slow_1p08V_125C | 0.54 | 0.63 | 0.375 | 0.3 | 0.09 | 0.045 | 0.15 | " +
                     figure(0.1225 * 1.5 * 1e3) + " | 1065 |") != std::string::npos);
@@ -525,6 +526,16 @@ TEST(latch_page) {
           std::string::npos);
     CHECK(text.find("<img src=\"su_latbit_1_delay.svg\" alt=\"D to RBL delay of su_latbit_1") != std::string::npos);
     CHECK(page_words(text) <= PAGE_WORDS);
+}
+
+// a latch with no complementary pin states its checks without a condition on one
+TEST(latch_page_without_a_complement) {
+    LatchScratch scratch("no_complement");
+    for (const std::string& path : {scratch.paths.typical, scratch.paths.slow})
+        scratch.edit(path, "complementary_pin : \"WE\";", "");
+    const std::string text = page(read_datasheet_inputs("su_latbit_1", scratch.paths));
+    CHECK(text.find("Setup and hold of D against WE falling are the greater of D rising and falling") != std::string::npos);
+    CHECK(text.find("switching with") == std::string::npos);
 }
 
 TEST(latch_page_of_two_point_tables) {

@@ -29,7 +29,7 @@ The input inverter makes pin D drive gates only, as every input of the library d
 
 While WE is high and WE_N low, MNW and MPW conduct and qn takes dn, the inverse of D. MPG has WE on its gate and MNG has WE_N, so both are off and the feedback from q to qn is cut. The write gate therefore meets no opposing device, and the storage inverter gives q, which equals D.
 
-When WE falls, the write gate turns off and the feedback turns on. MNW and MPG share WE, and MPW and MNG share WE_N, so each side of the feedback turns on as the matching side of the write gate turns off, and dn still equals qn at that moment. D must therefore be stable for the setup time before the falling edge of WE and for the hold time after it. The Liberty files give both as setup_falling and hold_falling checks of D, and the least high pulse of WE as a min_pulse_width check. WE_N must be the complement of WE, and both come from the word-line driver of the row.
+When WE falls, the write gate turns off and the feedback turns on. MNW and MPG share WE, and MPW and MNG share WE_N, so each side of the feedback turns on as the matching side of the write gate turns off, and dn still equals qn at that moment. D must therefore be stable for the setup time before the falling edge of WE and for the hold time after it. The Liberty files give both as setup_falling and hold_falling checks of D, and the least high pulse of WE as a min_pulse_width check. WE_N must be the complement of WE, and both come from the word-line driver of the row. The setup, hold and pulse-width figures hold while WE_N switches with WE. A WE_N that lags WE, such as the one from the sg13g2_inv_1 on WE in the routed block, keeps MPW on after WE falls, and a D that falls at the hold figure then overwrites a stored 1. D must then be held until WE_N has risen, as the routed block's update register holds it through the whole write.
 
 While RE is high, MNR2 on RE and MPR2 on re_n conduct, and the read stage drives RBL to the inverse of qn, which is the stored bit. While RE is low, both enable devices are off and RBL floats, so that another bit of the column may drive it. At most one word of a column may have RE high at a time. With WE and RE both high, RBL follows D through the latch (the D to RBL arc of the Liberty files).
 

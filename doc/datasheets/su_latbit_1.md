@@ -39,7 +39,7 @@ The cell is 16 sites wide, 7.68 um by 3.78 um or 29.0304 um2 (`lef/su_latbit_1.l
 
 ## 4 Timing, Energy and Leakage
 
-The following table gives the figures at an input slew of 0.0966 ns and a load of 23.4 fF. Delays run from 50 % to 50 % at the slower output edge, the floating time at a tenth of the driver's current. Setup and hold of D against WE falling are the greater of D rising and falling at the least slews. Energy is the mean internal energy of an edge that moves RBL.
+The following table gives the figures at an input slew of 0.0966 ns and a load of 23.4 fF. Delays run from 50 % to 50 % at the slower output edge, the floating time at a tenth of the driver's current. Setup and hold of D against WE falling, with WE_N switching with WE, are the greater of D rising and falling at the least slews. Energy is the mean internal energy of an edge that moves RBL.
 
 | Corner | D to RBL (ns) | WE rise to RBL (ns) | RE rise to RBL driven (ns) | RE fall to RBL floating (ns) | Setup (ns) | Hold (ns) | WE high pulse (ns) | Energy (fJ) | Mean leakage (pW) |
 |---|---|---|---|---|---|---|---|---|---|
